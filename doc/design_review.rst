@@ -1,0 +1,86 @@
+huisarcal design review
+=======================
+
+The plan (a 10-bit two-step SAR with calibrated fine references) was reviewed by reading and
+arithmetic before design work: ordinary operation; limits, errors and mode changes; the budgets. A
+second reading of the plan and the specification added cases 7 and 8. Each finding below has its
+failing case, severity, the fix built, and the run or test that covers it. "Pending" means the part that
+covers it is not built yet and stands in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 30 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix (as built)
+     - Covered by
+   * - 1
+     - Keep rule and code polarity reversed: at VIN = 0.50 V the top plate sits at 1.10 V and stays
+       above VCM with C6 on VREFN1, so a rule "keep if the input is above the DAC" returns every trial
+       (code 0) or a mirrored transfer (767 for an ideal 256).
+     - blocks the design
+     - rtl/huisarcal_ctrl.sv keeps a move while the comparator says the top plate is above VCM;
+       dout = 1023 - n (n the kept weights, 32 x coarse + fine); calibration compares dout values.
+     - converter bench (function_tt, function, static_error: 16 inputs from code 24 to 999);
+       rtl/tb_huisarcal_ctrl.sv (conversions over the whole range with an ideal array, `make rtl-test`).
+   * - 2
+     - The walk from the small-step side agrees falsely: with the comparator offset within 1/8 LSB and a
+       cold start 3.75 LSB high, A and B both end at the top of their coarse step, the walk stops at
+       once, both references stay 3.75 LSB off, and the model gives 49.5 dB.
+     - blocks the design
+     - Trim code 31 is the largest fine step (lowest VREFP2, VREFN2, trim_ladder taps 111+T units below
+       the coarse reference); the walk goes down from it and stops at the first code with
+       dout(B) >= dout(A); restart 4 codes higher when the first code agrees; cal_fail at 31 agreeing at
+       once or past 0.
+     - refp2_error and refn2_error at every corner (converter bench; the nominal comparator's offset is
+       the failing case); rtl/tb_huisarcal_ctrl.sv walks with offsets of +/-20 LSB, zero offset and
+       pre-trim errors of +/-3 LSB; the model's walk is pending (step 3).
+   * - 3
+     - Follower gain and offset use up the trim window: at A0 = 60 dB VREFP2 sits 1.6 LSB low, and with
+       tap error and follower offset at 3 sigma a seed needs a tap beyond the window.
+     - misses a limit
+     - Followers sized for DC gain >= 70 dB at every corner and input pairs for offset sigma <= 0.5 mV
+       (design/size_ota_refp.py, size_ota_refn.py); window centres raised 1 unit (0.25 LSB) for the
+       gain error (design/size_trim_ladder.py).
+     - ota_stability prints dc_gain_db at each corner; refp2_error_mismatch and refn2_error_mismatch
+       (calibration bench, 8 seeds at tt).
+   * - 4
+     - The converter bench overruns its CPU budget: a driver on each of 64 tap selects brings the
+       netlist to about 385 MOS and the run past signoff's 30-minute limit.
+     - risk
+     - Tap switches gated directly by the controller's one-hot and one-cold outputs (no tap drivers);
+       converter has minutes = 45; each calibration seed finds its own answer in its own session.
+     - runs/cpu.md (CPU time of each bench at each corner, device count of the converter netlist).
+   * - 5
+     - Untrimmed comparator offset clips the ends of the span: 3 mV of offset is 5.1 LSB, and the end
+       codes clip.
+     - misses a limit on silicon
+     - Comparator input pair >= 14 um^2 each for offset sigma <= 1.5 mV (design/size_comparator.py);
+       the 16 DC inputs lie from code 24 to 999 (tests/cases/dc_inputs.csv).
+     - static_error at every corner; the comparator's offset spread for the datasheet is pending (step 3).
+   * - 6
+     - Comparator noise (0.26 LSB rms a decision) decides the quarter-LSB calibration bits: 8 % of
+       single-pair walks end beyond 0.5 LSB on silicon; transistor transients cannot show it.
+     - misses a limit on silicon
+     - cal_avg (1, 2, 4, 8 pairs summed before each comparison) in the controller; transistor benches
+       run 1 pair and say so (devices are silent in a transient).
+     - rtl/tb_huisarcal_ctrl.sv runs cal_avg settings; the model bench with the .noise estimate and the
+       recorded 8-pair make target are pending (step 3).
+   * - 7
+     - A conversion requested during calibration had no port and, as written, would be served mid-walk
+       with VREFP2 up to 3.75 LSB off while dvalid flags it valid.
+     - misses a limit
+     - Input `start` (level) with a defined sampling instant (start seen at edge X: sampling at the
+       falling edge 3.5 cycles later); requests during calibration are held until cal_done; dvalid
+       stays low throughout calibration.
+     - rtl/tb_huisarcal_ctrl.sv (a start request during the walk is served after cal_done, dvalid low
+       during calibration); the converter bench raises start only after the walk's budget.
+   * - 8
+     - The power row summed only the ngspice sources, leaving out the controller's budgeted 50 uW, so
+       it could pass while the converter draws more than 500 uW.
+     - misses a limit
+     - converter.power_uw adds the controller's 50 uW budget to the transistors' VDD and reference
+       power until the flow gives the controller's own figure (benches/converter.py says so in its log).
+     - power row (converter bench at tt); the flow figure is pending (step 3).
