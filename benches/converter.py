@@ -64,7 +64,7 @@ def spiceinit(workdir: pathlib.Path) -> None:
     osdi = PDK + "/libs.tech/ngspice/osdi"
     (workdir / ".spiceinit").write_text(
         "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\n"
-        + "".join(f"osdi {osdi}/{f}\n" for f in ("psp103.osdi", "r3_cmc.osdi", "mosvar.osdi"))
+        + "".join(f"osdi {osdi}/{f}\n" for f in ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"))
         + f"setcs sourcepath = ( $sourcepath '{ROOT}' )\n")
 
 
@@ -138,7 +138,7 @@ def deck(bench: str, header, netlist, vdd: float, codes: list[int]) -> tuple[str
               "+ tsp4 tsp3 tsp2 tsp1 tsp0 tsn4 tsn3 tsn2 tsn1 tsn0 " + outs + " huisarcal"]
     lines += [f"R{o} {o} 0 1meg" for o in outs.split()]
     # the control script: one transient; it stops after the sweep, the answer is set, and it resumes
-    c = [".control", "set noaskquit", "set wr_singlescale", "option method=gear reltol=1e-4",
+    c = [".control", "set noaskquit", "set wr_singlescale", "option method=gear reltol=1e-4 xtrtol=7",
          f"save v(xdut.vrefp2) v(xdut.vrefn2) v(vrefp1) v(vrefn1) v(vcm) i(VDD) i(VRP1) i(VRN1) i(VVCM) "
          + " ".join(f"v({o})" for o in outs.split()),
          f"stop when time > {t_sweep_end:.4e}",
