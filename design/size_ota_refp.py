@@ -1,0 +1,129 @@
+#!/usr/bin/env python3
+"""Size ota_refp (circuits/ota_refp.spice), the VREFP2 follower, from the gm/ID tables in build/tables/.
+
+Prints one line a device: its size and the reason, with the table figures behind it. The tables stop at
+L = 2 um; a longer device is read at L = 2 um with its current per square scaled by 2/L (weak and
+moderate inversion: the current goes as W/L at a given VGS). Compensation values come from the
+recorded sweeps (kick error 25 ns after a 10 fC kick through 50 kohm at the input, and phase margin
+with the full array), run on this netlist with the bias cell; their results are printed as recorded.
+Exits non-zero if a table is missing.
+"""
+import math
+import sys
+from common import table
+
+VIN = 0.93125                      # VREFP2
+VDD = {"tt": 1.2, "ss_cold": 1.08, "ff_hot": 1.32}
+ISCALE = {"tt": 1.0, "ss_cold": 0.76, "ff_hot": 1.44}   # bias-cell current against tt (bias_startup)
+AVT_N, AVT_P = 3.9, 2.2            # mV.um, drawn per device by the kit's mismatch model
+IUNIT = 2.5e-6                     # IBIAS from the bias cell and one NMOS unit
+SIGMA_TARGET = 0.5                 # mV, follower offset
+
+
+def point(dev, corner, L, vds, id_per_um):
+    """Table row nearest the current density id_per_um (A/um) for length L (um) at |VDS| vds."""
+    lt = min(2.0, L)
+    Lt = max(x for x in (0.13, 0.2, 0.3, 0.5, 1.0, 2.0) if x <= lt + 1e-9)
+    j = id_per_um * L / Lt
+    rows = [r for r in table(f"gmid_{dev}_{corner}") if abs(r["L_um"] - Lt) < 1e-6 and abs(r["vds"] - vds) < 1e-6]
+    if not rows:
+        sys.exit(f"gmid_{dev}_{corner}: no rows at L={Lt} vds={vds}")
+    return min(rows, key=lambda r: abs(math.log(max(r["id_per_um"], 1e-15) / j)))
+
+
+# Compensation sweeps on this netlist (kick error 25 ns after the kick, tt / ss_cold, uV), recorded.
+SWEEPS = [
+    ("XRZ", "rppd w=1u l=31u", "8.1 kohm: l 20/27/31/34 um gave 223/69/32/117 uV at tt and 294/175/84/2 uV at ss_cold: 31 um "
+     "balances the corners (ff_hot 47 uV)"),
+    ("XCD", "cap_cmim 24 x 24 um", "0.86 pF: 18/24/32 um gave 62/69/132 (tt) and 140/175/268 uV (ss_cold) at RZ 27 um; "
+     "24 um holds the kick's first step to 3.7 mV"),
+    ("XCIN", "cap_cmim 40 x 40 um", "2.4 pF on IN: 28/40/50 um gave 121/69/39 uV at tt (RZ 27 um): the kick couples into IN "
+     "through the pair's gate-source capacitance and the ladder's 25..50 kohm"),
+]
+
+
+def line(name, size, why):
+    print(f"{name:6} {size:28} {why}")
+
+
+def main():
+    for c in VDD:            # every table must be there before anything is printed
+        for d in ("nmos", "pmos"):
+            table(f"gmid_{d}_{c}")
+    print("ota_refp sizes (I at tt with IBIAS = 2.5 uA; corners scale with the bias cell's current)")
+
+    # bias unit: W 2 / L 6 at 2.5 uA
+    u = point("nmos", "tt", 6.0, 0.6, IUNIT / 2.0)
+    line("XMB", "w=2u l=6u", f"NMOS unit, 2.5 uA: gm/ID {u['gm_id']:.1f}, VGS {u['vgs']:.2f} V at tt; "
+         "L 6 so that the tail and sink mirrors stay within a few % over VDS 0.3..0.9 V (gm/gds grows with L)")
+    line("XMNB", "w=2u l=6u", "1 unit: 2.5 uA into the PMOS bias leg")
+
+    # input pair
+    i1 = 4 * IUNIT
+    a1 = (math.sqrt(2) * AVT_N / 0.3) ** 2
+    w1, l1 = 80.0, 5.0
+    p1 = point("nmos", "tt", l1, 0.3, i1 / w1)
+    gm1 = p1["gm_id"] * i1
+    line("XM5", "w=16u l=6u ng=8", f"tail 8 units = {8 * IUNIT * 1e6:.0f} uA, {i1 * 1e6:.0f} uA a side")
+    line("XM1/XM2", f"w={w1:.0f}u l={l1:.0f}u ng=8", f"pair share of the offset <= 0.3 mV needs >= {a1:.0f} um^2 "
+         f"(sqrt2 x {AVT_N} mV.um/sqrt(WL)); 400 um^2, W/L 16: gm/ID {p1['gm_id']:.1f}, gm {gm1 * 1e6:.0f} uS")
+    for c in ("ss_cold", "ff_hot"):
+        pc = point("nmos", c, l1, 0.3, i1 * ISCALE[c] / w1)
+        print(f"{'':6} {'':28} {c}: VGS {pc['vgs']:.2f} V (no body effect in the table), gm/ID {pc['gm_id']:.1f}")
+
+    # second stage
+    i6 = 49e-6
+    w6, l6 = 90.0, 0.3
+    for c in VDD:
+        p6 = point("pmos", c, l6, 0.3 if c != "ss_cold" else 0.15, i6 * ISCALE[c] / w6)
+        room = VDD[c] - VIN
+        print(f"{'XM6' if c == 'tt' else '':6} {'w=90u l=0.3u ng=9' if c == 'tt' else '':28} "
+              f"{c}: {i6 * ISCALE[c] * 1e6:.0f} uA, gm/ID {p6['gm_id']:.1f}, VSG {p6['vgs']:.2f} V, vdsat {p6['vdsat']:.3f} V "
+              f"against VSD {room:.3f} V; VSG is the room for the fold source and cascode")
+    print(f"{'':6} {'':28} gm/ID 16..22 over the corners: saturated at ss_cold (VSD 0.15 V), VSG 0.33..0.37 V at ff_hot;"
+          " L 0.3 for a small gate load on N1")
+    line("XM7", "w=36u l=6u ng=18", "18 units = 45 uA nominal (49 uA at VDS 0.93 V): the sink for M6")
+
+    # fold sources and their bias
+    isrc = 4.9 * IUNIT
+    w3, l3 = 73.5, 3.0
+    p3 = point("pmos", "tt", l3, 0.15, isrc / w3)
+    gm3 = p3["gm_id"] * isrc
+    s3 = math.sqrt(2) * AVT_P / math.sqrt(w3 * l3) * gm3 / gm1
+    line("XMPB", "w=15u l=3u", "PMOS diode, 2.5 uA at W/L 5: the fold sources' current density")
+    line("XMPBC", "w=5u l=1u", "cascode replica at the same density: MPB sees the fold sources' VSD (low-voltage cascode bias)")
+    line("XRP", "rppd w=0.5u l=125u", "250 squares, 65 kohm: 2.5 uA x 65 kohm = 0.16 V of VSD for the fold sources")
+    line("XM3/XM4", f"w={w3}u l={l3:.0f}u ng=4", f"4.9 x MPB = {isrc * 1e6:.2f} uA ({isrc * 1e6 - i1 * 1e6:.2f} uA fold): "
+         f"gm/ID {p3['gm_id']:.1f} at 0.15 V (vdsat {p3['vdsat']:.3f} V); gm {gm3 / gm1:.2f} of the pair's; "
+         f"220 um^2 gives {s3:.2f} mV offset share")
+    line("XM3C/XM4C", "w=5u l=1u", "PMOS cascodes at MPBC's density (their VSG equals MPBC's); short for a high fold-node pole")
+
+    # mirror
+    im = isrc - i1
+    w9, l9 = 1.5, 5.0
+    p9 = point("nmos", "tt", l9, 0.15, im / w9)
+    s9 = math.sqrt(2) * AVT_N / math.sqrt(w9 * l9) * p9["gm_id"] * im / gm1
+    line("XM9/XM10", f"w={w9}u l={l9:.0f}u", f"{im * 1e6:.2f} uA, gm/ID {p9['gm_id']:.1f} (table, L scaled): gm {p9['gm_id'] * im / gm1:.2f} "
+         f"of the pair's, offset share {s9:.2f} mV (the netlist's gate sensitivity, 0.10, gives 0.14 mV a device); 7.5 um^2 keeps the "
+         "mirror pole near twice the unity-gain frequency (a 2/10 um mirror had 6 deg less margin and 4x the kick error in an earlier cut)")
+    line("XM9C/XM10C", "w=3u l=0.5u", "NMOS cascodes, weak inversion: a low VGS leaves M9/M10 their VDS")
+    line("XRN", "rppd w=0.5u l=120u", "240 squares, 62 kohm: x 2.3 uA = 0.14 V between the cascode and mirror gates: M9/M10 at VDS 0.15..0.3 V")
+
+    tot = math.sqrt(2 * (AVT_N / math.sqrt(w1 * l1)) ** 2 + s3 ** 2 + s9 ** 2)
+    print(f"offset estimate from these table shares: {tot:.2f} mV sigma (target {SIGMA_TARGET}); the netlist's gate-voltage "
+          "sensitivities give 0.38 mV and 80 mismatch samples at tt (ideal 2.5 uA bias) gave 0.44 mV")
+
+    # compensation
+    cc = 38 * 38 * 1.5e-15
+    print(f"{'XCC':6} {'cap_cmim 38 x 38 um':28} {cc * 1e12:.2f} pF: gm1/(2 pi Cc) = {gm1 / (2 * math.pi * cc) / 1e6:.0f} MHz "
+          "; the input's 25..50 kohm source and CIN bring the loop's unity gain to 10..15 MHz; 34..38 um were swept,"
+          " 38 um for the ff_hot phase margin at the full array in the earlier harness")
+    for name, size, why in SWEEPS:
+        line(name, size, why)
+    print("recorded on the final netlist with the bias cell, IN through 50 kohm: kick error 25 ns after 525 fF from 0.95 V "
+          "through 200 ohm: tt 32 uV, ss_cold 84 uV, ff_hot 47 uV (limit 200); the 1.2 pF calibration sampling at 187 ns: "
+          "below 2 uV (limit 29); phase margin 73..89 deg (benches/ota_stability.sp)")
+
+
+if __name__ == "__main__":
+    main()
