@@ -9,7 +9,12 @@ Exits non-zero if a table is missing.
 """
 import math
 import sys
-from common import table
+from common import table, point
+from common import line as _line
+
+
+def line(name, size, why):
+    _line(name, size, why, 26)
 
 K = 4
 I_BRANCH = 2.5e-6
@@ -18,15 +23,8 @@ TEMP = {"tt": 27.0, "ss_cold": 0.0, "ff_hot": 85.0}
 VDD = {"tt": 1.2, "ss_cold": 1.08, "ff_hot": 1.32}
 
 
-def point(dev, corner, L, vds, id_per_um):
-    rows = [r for r in table(f"gmid_{dev}_{corner}") if abs(r["L_um"] - L) < 1e-6 and abs(r["vds"] - vds) < 1e-6]
-    if not rows:
-        sys.exit(f"gmid_{dev}_{corner}: no rows at L={L} vds={vds}")
-    return min(rows, key=lambda r: abs(math.log(max(r["id_per_um"], 1e-15) / id_per_um)))
 
 
-def line(name, size, why):
-    print(f"{name:6} {size:26} {why}")
 
 
 def main():

@@ -9,7 +9,7 @@ is missing.
 """
 import math
 import sys
-from common import table
+from common import table, point, line
 
 VIN = 0.33125                      # VREFN2
 VDD = {"tt": 1.2, "ss_cold": 1.08, "ff_hot": 1.32}
@@ -25,17 +25,8 @@ SWEEPS = [
 ]
 
 
-def point(dev, corner, L, vds, id_per_um):
-    Lt = max(x for x in (0.13, 0.2, 0.3, 0.5, 1.0, 2.0) if x <= min(2.0, L) + 1e-9)
-    j = id_per_um * L / Lt
-    rows = [r for r in table(f"gmid_{dev}_{corner}") if abs(r["L_um"] - Lt) < 1e-6 and abs(r["vds"] - vds) < 1e-6]
-    if not rows:
-        sys.exit(f"gmid_{dev}_{corner}: no rows at L={Lt} vds={vds}")
-    return min(rows, key=lambda r: abs(math.log(max(r["id_per_um"], 1e-15) / j)))
 
 
-def line(name, size, why):
-    print(f"{name:6} {size:28} {why}")
 
 
 def main():

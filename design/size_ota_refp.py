@@ -10,7 +10,7 @@ Exits non-zero if a table is missing.
 """
 import math
 import sys
-from common import table
+from common import table, point, line
 
 VIN = 0.93125                      # VREFP2
 VDD = {"tt": 1.2, "ss_cold": 1.08, "ff_hot": 1.32}
@@ -20,15 +20,6 @@ IUNIT = 2.5e-6                     # IBIAS from the bias cell and one NMOS unit
 SIGMA_TARGET = 0.5                 # mV, follower offset
 
 
-def point(dev, corner, L, vds, id_per_um):
-    """Table row nearest the current density id_per_um (A/um) for length L (um) at |VDS| vds."""
-    lt = min(2.0, L)
-    Lt = max(x for x in (0.13, 0.2, 0.3, 0.5, 1.0, 2.0) if x <= lt + 1e-9)
-    j = id_per_um * L / Lt
-    rows = [r for r in table(f"gmid_{dev}_{corner}") if abs(r["L_um"] - Lt) < 1e-6 and abs(r["vds"] - vds) < 1e-6]
-    if not rows:
-        sys.exit(f"gmid_{dev}_{corner}: no rows at L={Lt} vds={vds}")
-    return min(rows, key=lambda r: abs(math.log(max(r["id_per_um"], 1e-15) / j)))
 
 
 # Compensation sweeps on this netlist (kick error 25 ns after the kick, tt / ss_cold, uV), recorded.
@@ -42,8 +33,6 @@ SWEEPS = [
 ]
 
 
-def line(name, size, why):
-    print(f"{name:6} {size:28} {why}")
 
 
 def main():

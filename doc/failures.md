@@ -28,3 +28,36 @@ Each entry: what failed, where it was seen, its cause, and the fix now in the so
 - **Up to 190 uV of error after a large overdrive.** A 30 uA tail with the first output capacitances did
   not recover in the 31 ns reset. Fix: 40 uA tail and the output capacitance split into a differential
   part and parts to VSS: 18 uV or less at every corner.
+
+## ota_refp, ota_refn, bias
+
+- **Plain mirror-loaded first stage has no headroom for VREFP2 at ss_cold.** Its input-pair drains would
+  sit near 0.57 V while the sources sit near 0.6 V (VDD 1.08 V, input 0.931 V). Fix: a folded-cascode
+  first stage (NMOS pair into PMOS fold sources) and a PMOS common-source second stage.
+- **An NMOS second stage for VREFN2 reaches only about 29 gm/gds at its 0.33 V output and leaves the fold
+  no headroom at ff_hot.** Fix: ota_refn also uses a PMOS second stage (the plan had NMOS).
+- **Input pairs of about 120 um^2 miss the 0.5 mV offset budget.** The kit applies 3.9 mV.um (NMOS) and
+  2.2 mV.um (PMOS) to each device, so a pair of 120 um^2 alone gives 0.5 mV. Fix: 400 um^2 (refp) and
+  200 um^2 (refn) pairs: 0.44 and 0.36 mV sigma in 80 and 60 mismatch samples.
+- **A larger output decoupling capacitor slowed the kick recovery** (132 uV at 25 ns against 69 uV with
+  a 32 um square): the second stage's current is capped by the power budget. Fix: 0.86 pF on OUT and the
+  Miller loop sized for the kick.
+- **The kick coupled back into the 25 to 50 kohm ladder tap.** Fix: 2.4 pF on IN; a trim step now settles
+  with a 60 to 120 ns time constant, inside the 0.4 us that the benches hold each sweep code.
+- **Follower power is over its 100 uW budget at ff_hot** (148 uW refp, 139 uW refn; 94.5 and 90.0 uW
+  at tt): the constant-gm bias gives 1.44 times the typical current there. Open: the power row is
+  judged at typical only, where the converter is within its limit.
+- **The bias core leaked 55 nA (tt) to 0.8 uA (ff_hot) with EN low.** Fix: a footer device on the
+  resistor branch.
+- **Systematic follower error of +0.12 to +0.42 mV** (gain error included) against the one unit
+  (0.15 mV) by which the ladder raises each window centre; the ff_hot shift uses part of the trim window.
+
+## controller
+
+- **The calibration comparison had its sign reversed in a first statement of the walk.** The
+  calibration code m grows with the input like dout, so "agree when sum m(B) <= sum m(A)" agrees at
+  code 31 at once and sets cal_fail (found with a separate model of the walk). Fix: agree when
+  sum m(B) >= sum m(A), the plan's dout(B) >= dout(A).
+- **ngspice's d_cosim shim cannot take a port wider than 32 bits:** a single 127-bit output vector failed
+  to compile. Fix: the wrapper's outputs are four ports that together form dout[126:0]; rtl/build.sh
+  checks their order in the generated header.
