@@ -2,25 +2,26 @@ huisarcal ref_settling: fine-reference settling after the largest fine-phase kic
 * The followers ota_refp and ota_refn, biased by the bias cell and fed from the trim ladder (tap 16),
 * drive the cdac's VREFP2 and VREFN2 inputs; the array's top plate drives the comparator (its real
 * load). Bench references VREFP1, VREFN1 and VCM: ideal sources behind 50 ohm with 100 pF at the pin.
+* Power-up: supply, references, VCM and input ramp from 0 in 100 ns (an all-zero operating point).
 * Selects: 0/VDD sources with 100 ps edges into the cdac's own drivers (the controller's bridges in the
 * converter). Sequence: 4 us start-up with C6..C0 on VREFP1 and the top plate on VCM; sampling at 4 us;
 * at 4.2 us C6 (14 units) moves VREFP1 -> VREFP2 (the largest fine kick on VREFP2); at 5.5 us C6 moves to
 * VREFN1 (a coarse move, on the bench reference); at 6.5 us C6 moves VREFN1 -> VREFN2 (the largest kick
 * on VREFN2). error_uv = |V(kick + 25 ns) - V(kick + 1 us)| for each reference (schematic array; the
 * row asks for the extracted array, which follows when cdac is drawn).
-VDD vdd 0 {vdd}
-VRP1 rp1s 0 0.95
+VDD vdd 0 PWL(0 0 100n {vdd})
+VRP1 rp1s 0 PWL(0 0 100n 0.95)
 RRP1 rp1s vrefp1 50
 CRP1 vrefp1 0 100p
-VRN1 rn1s 0 0.35
+VRN1 rn1s 0 PWL(0 0 100n 0.35)
 RRN1 rn1s vrefn1 50
 CRN1 vrefn1 0 100p
-VVCM vcms 0 0.65
+VVCM vcms 0 PWL(0 0 100n 0.65)
 RVCM vcms vcm 50
 CVCM vcm 0 100p
-VIN vins 0 0.65
+VIN vins 0 PWL(0 0 100n 0.65)
 RIN vins vin 1k
-VEN ens 0 PWL(0 0 0.1u 0 0.1001u {vdd})
+VEN ens 0 PWL(0 0 0.15u 0 0.1501u {vdd})
 REN ens en 1k
 XBIAS vdd 0 en ib_cmp ib_otap ib_otan bias
 XLAD vdd 0 vrefp1 vrefn1 vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd 0 vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 vdd 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 vtp vtn vh0 vh1 vh2 vh3 trim_ladder
@@ -29,11 +30,11 @@ XOTAN vdd 0 ib_otan vtn vrefn2 ota_refn
 XCPP vrefp2 0 cparasitic c=20f
 XCPN vrefn2 0 cparasitic c=20f
 * C6 selects: SP16 on until 4.2 us, SP26 from 4.2 to 5.5 us, SN16 from 5.5 to 6.5 us, SN26 after
-VSP16 sp16 0 PWL(0 {vdd} 4.2u {vdd} 4.2001u 0)
+VSP16 sp16 0 PWL(0 0 100n {vdd} 4.2u {vdd} 4.2001u 0)
 VSP26 sp26 0 PWL(0 0 4.2u 0 4.2001u {vdd} 5.5u {vdd} 5.5001u 0)
 VSN16 sn16 0 PWL(0 0 5.5u 0 5.5001u {vdd} 6.5u {vdd} 6.5001u 0)
 VSN26 sn26 0 PWL(0 0 6.5u 0 6.5001u {vdd})
-VRST rst 0 PWL(0 {vdd} 4u {vdd} 4.0001u 0)
+VRST rst 0 PWL(0 0 100n {vdd} 4u {vdd} 4.0001u 0)
 XDAC vdd 0 vin vrefp1 vrefn1 vrefp2 vrefn2 vcm vh0 vh1 vh2 vh3 top
 + 0 sp16 sp26 sn16 sn26 0 vdd 0 0 0 0 vdd 0 0 0
 + 0 vdd 0 0 0 0 vdd 0 0 0 0 vdd 0 0 0

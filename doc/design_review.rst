@@ -75,8 +75,9 @@ covers it is not built yet and stands in signoff/pending.
      - Input `start` (level) with a defined sampling instant (start seen at edge X: sampling at the
        falling edge 3.5 cycles later); requests during calibration are held until cal_done; dvalid
        stays low throughout calibration.
-     - rtl/tb_huisarcal_ctrl.sv (a start request during the walk is served after cal_done, dvalid low
-       during calibration); the converter bench raises start only after the walk's budget.
+     - The project's row requests_during_calibration (controller_tb bench: the Icarus testbench's
+       checks of a start request held through the walk and served after cal_done, dvalid low during
+       calibration); the converter bench raises start only after the walk's budget.
    * - 8
      - The power row summed only the ngspice sources, leaving out the controller's budgeted 50 uW, so
        it could pass while the converter draws more than 500 uW.

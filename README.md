@@ -36,7 +36,38 @@ fine step until the two codes agree.
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is from the schematic (leaf cells as hand-written transistor netlists with estimated
+wire loads; nothing is drawn or extracted yet) and was printed by `signoff run signoff/huisarcal.toml`
+on 2026-12-20 in a clean clone by `.ci/run` (run times in runs/cpu.md). No figure comes from a model: the real-number model is not built yet.
+Worst value over the corners tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, 0 C, resistors and capacitors wcs)
+and ff_hot (ff, 1.32 V, 85 C, bcs) unless the row names fewer.
+
+| row (limit) | worst figure | where | status |
+|---|---|---|---|
+| function_tt: bad codes of 16 after calibration (0) | 0 | converter, tt | met |
+| function: bad codes at every corner (0) | 0 at tt, ss_cold and ff_hot | converter | met |
+| static_error, after one fitted offset (+/-2 LSB) | +0.94 LSB (code 999 at tt); 0.00 at ss_cold and ff_hot; fitted offsets -1.9, -1.0, -2.0 LSB | converter | met |
+| refp2_error after the walk (+/-0.5 LSB) | -0.198 tt, +0.014 ss_cold, -0.060 ff_hot | converter | met |
+| refn2_error after the walk (+/-0.5 LSB) | -0.019 tt, -0.244 ss_cold, -0.127 ff_hot | converter | met |
+| refp2_error_mismatch, 8 seeds at tt (+/-0.5 LSB) | +0.142 LSB | calibration | met |
+| refn2_error_mismatch, 8 seeds at tt (+/-0.5 LSB) | -0.236 LSB | calibration | met |
+| power at tt (500 uW) | 305 uW: 255 uW of transistors (VDD and references) + the controller's 50 uW budget | converter, tt | met |
+| comparator_noise, estimate from .noise (200 uV rms) | 109 uV (ff_hot) | comparator_noise | met |
+| decision_time at ss_cold, 1 mV overdrive (5 ns) | 0.78 ns | comparator_delay | met |
+| ref_settling, 25 ns after the largest fine kick (200 uV) | 134 uV (VREFN2, ss_cold), on the schematic array | ref_settling | met on the schematic; the extracted array is pending |
+| ota_stability, phase margin (60 deg) | 73.3 deg (ota_refn, maximum array load, ff_hot); DC gain 79.8 dB or more | ota_stability | met |
+| bias_startup (5 us) | 0.42 us (ss_cold) | bias_startup | met |
+| requests_during_calibration (project row; 0 failures) | 0 | controller_tb (Icarus, ideal array) | met |
+| sndr from the model (54 dB) | not measured | model bench not built | pending |
+| model_agreement (+/-1 LSB) | not measured | needs the model | pending |
+| dnl from the model (stretch, +/-0.5 LSB) | not measured | model bench not built | pending |
+| full_calibration (stretch) | not measured | make target not built | pending |
+| controller_bench, controller_reset, controller slack and route | not measured | model, reset test and flow not built | pending |
+
+Other figures of the same run: follower power 94.5 / 90.0 uW at tt and 148 / 139 uW at ff_hot (over
+the 100 uW budget there); comparator 67 uW at tt; bias 6.4 uW at tt; sweep answers and walk end codes
+are in each run's command.log. The controller's Icarus testbench (ideal array) passes 1584 checks,
+including walks over comparator offsets of +/-20 LSB, which end within 0.27 LSB.
 
 ## Use
 
@@ -45,7 +76,8 @@ under $PDK_ROOT, as installed here):
 
 - `make demo`: builds the controller and runs the whole converter at typical on transistors: the trim
   sweep, the calibration walk (its trim codes are printed) and the 16 DC inputs (their codes are printed).
-- `make test`: what CI runs (`.ci/run` installs the Python packages first): the gm/ID and switch tables,
+  It takes about 25 minutes of one core (build/demo/ holds the deck and logs).
+- `make test`: what CI runs (`.ci/run` installs pytest and numpy first): the gm/ID and switch tables,
   every sizing script, the controller build and its Icarus testbench, the measures' tests, then
   `signoff run` on each configuration in signoff/.
 
@@ -63,4 +95,6 @@ signoff/pending, which lists every unmet row with its figure and every part not 
 - benches/: converter.py (the `converter` and `calibration` command benches) and the decks.
 - measure/: code error with one fitted offset, DNL and SNDR, with known-answer tests in tests/.
 - signoff/: the configuration, the locked limits (a copy, unchanged) and the pending list.
-- doc/: design_review.rst (the review table), failures.md (design failures met), runs/ (CPU times).
+- doc/: design_review.rst (the review table) and failures.md (design failures met).
+- runs/: cpu.md, the time of each bench run at each corner and the converter's device count (made by
+  runs/cpu_table.py from a signoff run).

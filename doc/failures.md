@@ -19,6 +19,13 @@ Each entry: what failed, where it was seen, its cause, and the fix now in the so
   transient; ngspice stops it at the end of the sweep (`stop when`), the control script sets the answer
   with `alter`, and the transient resumes.
 
+- **Converter bench timed out at ss_cold (45 minutes) before the end of its trim sweep.** Seen in the
+  first whole signoff run. Cause: the DC operating point of the whole converter (bistable latches, the
+  bias's two states, the controller's outputs read 0 at the operating point so every PMOS tap is on)
+  failed at ss_cold; ngspice's transient fallback for it ran for most of the budget. Fix: the bench
+  powers up: supply, references, VCM and input ramp from 0 in 100 ns, so the operating point at t = 0
+  is all zero, and the bias starts from EN at 150 ns as on silicon (2 us at ss_cold in 18 s).
+
 ## comparator
 
 - **Wrong decisions at +/-1 mV.** A NAND SR latch driven directly by the StrongARM outputs loaded them
