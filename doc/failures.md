@@ -26,6 +26,11 @@ Each entry: what failed, where it was seen, its cause, and the fix now in the so
   powers up: supply, references, VCM and input ramp from 0 in 100 ns, so the operating point at t = 0
   is all zero, and the bias starts from EN at 150 ns as on silicon (2 us at ss_cold in 18 s).
 
+- **ref_settling's operating point converged only by ngspice's transient fallback** (a signoff note in
+  the first whole run: a node may float or be unsettled). Cause: the same DC solve of latches, bias and
+  array as above. Fix: the deck powers up from zero like the converter bench; its figures were unchanged
+  (7.9 / 53.8 uV at tt, 35.4 / 133.7 uV at ss_cold, 7.7 / 6.1 uV at ff_hot) and the note is gone.
+
 ## comparator
 
 - **Wrong decisions at +/-1 mV.** A NAND SR latch driven directly by the StrongARM outputs loaded them
