@@ -35,10 +35,28 @@ VSP26 sp26 0 PWL(0 0 4.2u 0 4.2001u {vdd} 5.5u {vdd} 5.5001u 0)
 VSN16 sn16 0 PWL(0 0 5.5u 0 5.5001u {vdd} 6.5u {vdd} 6.5001u 0)
 VSN26 sn26 0 PWL(0 0 6.5u 0 6.5001u {vdd})
 VRST rst 0 PWL(0 0 100n {vdd} 4u {vdd} 4.0001u 0)
-XDAC vdd 0 vin vrefp1 vrefn1 vrefp2 vrefn2 vcm vh0 vh1 vh2 vh3 top
+XDRV vdd 0
 + 0 sp16 sp26 sn16 sn26 0 vdd 0 0 0 0 vdd 0 0 0
 + 0 vdd 0 0 0 0 vdd 0 0 0 0 vdd 0 0 0
-+ 0 vdd 0 0 0 0 0 rst cdac
++ 0 vdd 0 0 0 0 0 rst
++ in6 inb6 p1b6 p2b6 n16 n26
++ in5 inb5 p1b5 p2b5 n15 n25
++ in4 inb4 p1b4 p2b4 n14 n24
++ in3 inb3 p1b3 p2b3 n13 n23
++ in2 inb2 p1b2 p2b2 n12 n22
++ in1 inb1 p1b1 p2b1 n11 n21
++ in0 inb0 p1b0 p2b0 h0b h1b h2b h3b rstg rstb
++ cdac_drv
+XDAC vdd 0 vin vrefp1 vrefn1 vrefp2 vrefn2 vcm vh0 vh1 vh2 vh3 top
++ in6 inb6 p1b6 p2b6 n16 n26
++ in5 inb5 p1b5 p2b5 n15 n25
++ in4 inb4 p1b4 p2b4 n14 n24
++ in3 inb3 p1b3 p2b3 n13 n23
++ in2 inb2 p1b2 p2b2 n12 n22
++ in1 inb1 p1b1 p2b1 n11 n21
++ in0 inb0 p1b0 p2b0 h0b h1b h2b h3b rstg rstb
++ cdac
+XCPT top 0 cparasitic c=10f
 XCMP vdd 0 top vcm 0 ib_cmp cmpout comparator
 XCPO cmpout 0 cparasitic c=5f
 .control

@@ -1,69 +1,80 @@
-* cdac: the huisarcal capacitor array with its bottom-plate multiplexers, switch drivers and the
-* top-plate reset switch (the input and reset transmission gates are in sample_switches.spice).
-*
-* Array: C6..C1 of 14, 7, 4, 3, 2, 1 units and the termination C0 of 1 unit, 32 units of cap_cmim
-* 5 x 5 um (38.3 fF each, 1.23 pF in all, kT/C 58 uV). Every unit is its own instance so that each
-* draws its own mismatch (the kit: 1 %/sqrt(25) = 0.2 % a unit). Top plates (PLUS, Metal3 side) on TOP.
-* Bottom plate of Ci: VIN (TG), VREFP1 and VREFP2 (PMOS), VREFN1 and VREFN2 (NMOS).
-* Bottom plate of C0: VIN (TG), VREFP1, VREFP2, VH0..VH3 (PMOS; VH levels lie 2 to 17 mV below VREFP1).
-* Selects are active high, one-hot per capacitor, from the controller; each passes a driver here.
-* Sizes: design/size_cdac.py.
-.include circuits/sample_switches.spice
-
-* One capacitor's bottom-plate multiplexer, for a capacitor of k units. Reference switches are
-* 0.5 um per unit (C6: 7 um, about 0.5 kohm at ss_cold: 0.1 LSB of a coarse step in 2.9 ns, < 25 ns).
-* PMOS switches take one inverter (gate low when selected); NMOS switches take two.
-.subckt cdac_slice BOT VIN VP1 VP2 VN1 VN2 SIN SP1 SP2 SN1 SN2 VDD VSS k=1
-XIN VIN BOT SIN VDD VSS sw_tg wn={0.4u*k} wp={0.8u*k}
-XDP1 SP1 GP1 VDD VSS cdac_inv
-XMP1 BOT GP1 VP1 VDD sg13_lv_pmos w={0.5u*k} l=0.13u ng=1 as={0.5u*k*0.34u} ad={0.5u*k*0.34u} ps={2*(0.5u*k+0.34u)} pd={2*(0.5u*k+0.34u)}
-XDP2 SP2 GP2 VDD VSS cdac_inv
-XMP2 BOT GP2 VP2 VDD sg13_lv_pmos w={0.5u*k} l=0.13u ng=1 as={0.5u*k*0.34u} ad={0.5u*k*0.34u} ps={2*(0.5u*k+0.34u)} pd={2*(0.5u*k+0.34u)}
-XDN1A SN1 GN1B VDD VSS cdac_inv
-XDN1B GN1B GN1 VDD VSS cdac_inv
-XMN1 BOT GN1 VN1 VSS sg13_lv_nmos w={0.5u*k} l=0.13u ng=1 as={0.5u*k*0.34u} ad={0.5u*k*0.34u} ps={2*(0.5u*k+0.34u)} pd={2*(0.5u*k+0.34u)}
-XDN2A SN2 GN2B VDD VSS cdac_inv
-XDN2B GN2B GN2 VDD VSS cdac_inv
-XMN2 BOT GN2 VN2 VSS sg13_lv_nmos w={0.5u*k} l=0.13u ng=1 as={0.5u*k*0.34u} ad={0.5u*k*0.34u} ps={2*(0.5u*k+0.34u)} pd={2*(0.5u*k+0.34u)}
-* bottom-plate wiring and the MIM bottom plate to substrate: 1 fF a unit + 2 fF (estimate)
-XCPB BOT VSS cparasitic c={1f*k+2f}
-.ends cdac_slice
-
-* C0's multiplexer: 1 unit; the VH switches pass 0.93 to 0.95 V, so PMOS like VREFP1's.
-.subckt cdac_slice0 BOT VIN VP1 VP2 VH0 VH1 VH2 VH3 SIN SP1 SP2 SH0 SH1 SH2 SH3 VDD VSS
-XIN VIN BOT SIN VDD VSS sw_tg wn=0.4u wp=0.8u
-XDP1 SP1 GP1 VDD VSS cdac_inv
-XMP1 BOT GP1 VP1 VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XDP2 SP2 GP2 VDD VSS cdac_inv
-XMP2 BOT GP2 VP2 VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XDH0 SH0 GH0 VDD VSS cdac_inv
-XMH0 BOT GH0 VH0 VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XDH1 SH1 GH1 VDD VSS cdac_inv
-XMH1 BOT GH1 VH1 VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XDH2 SH2 GH2 VDD VSS cdac_inv
-XMH2 BOT GH2 VH2 VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XDH3 SH3 GH3 VDD VSS cdac_inv
-XMH3 BOT GH3 VH3 VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XCPB BOT VSS cparasitic c=3f
-.ends cdac_slice0
-
 .subckt cdac VDD VSS VIN VREFP1 VREFN1 VREFP2 VREFN2 VCM VH0 VH1 VH2 VH3 TOP
-+ SIN6 SP16 SP26 SN16 SN26 SIN5 SP15 SP25 SN15 SN25 SIN4 SP14 SP24 SN14 SN24
-+ SIN3 SP13 SP23 SN13 SN23 SIN2 SP12 SP22 SN12 SN22 SIN1 SP11 SP21 SN11 SN21
-+ SIN0 SP10 SP20 SH0 SH1 SH2 SH3 RST_TOP
-* bottom-plate multiplexers, one a capacitor, sized by weight
-XS6 B6 VIN VREFP1 VREFP2 VREFN1 VREFN2 SIN6 SP16 SP26 SN16 SN26 VDD VSS cdac_slice k=14
-XS5 B5 VIN VREFP1 VREFP2 VREFN1 VREFN2 SIN5 SP15 SP25 SN15 SN25 VDD VSS cdac_slice k=7
-XS4 B4 VIN VREFP1 VREFP2 VREFN1 VREFN2 SIN4 SP14 SP24 SN14 SN24 VDD VSS cdac_slice k=4
-XS3 B3 VIN VREFP1 VREFP2 VREFN1 VREFN2 SIN3 SP13 SP23 SN13 SN23 VDD VSS cdac_slice k=3
-XS2 B2 VIN VREFP1 VREFP2 VREFN1 VREFN2 SIN2 SP12 SP22 SN12 SN22 VDD VSS cdac_slice k=2
-XS1 B1 VIN VREFP1 VREFP2 VREFN1 VREFN2 SIN1 SP11 SP21 SN11 SN21 VDD VSS cdac_slice k=1
-XS0 B0 VIN VREFP1 VREFP2 VH0 VH1 VH2 VH3 SIN0 SP10 SP20 SH0 SH1 SH2 SH3 VDD VSS cdac_slice0
-* top-plate reset to VCM: its opening is the sampling instant (bottom-plate sampling)
-XRST VCM TOP RST_TOP VDD VSS sw_tg wn=2u wp=4u
-* top-plate wiring to the comparator (estimate)
-XCPT TOP VSS cparasitic c=20f
-* the 32 units: C6 = 14 units
++ IN6 INB6 P1B6 P2B6 N16 N26
++ IN5 INB5 P1B5 P2B5 N15 N25
++ IN4 INB4 P1B4 P2B4 N14 N24
++ IN3 INB3 P1B3 P2B3 N13 N23
++ IN2 INB2 P1B2 P2B2 N12 N22
++ IN1 INB1 P1B1 P2B1 N11 N21
++ IN0 INB0 P1B0 P2B0 H0B H1B H2B H3B RST RSTB
+
+* top-plate reset to vcm, whose opening is the sampling instant
+* 5.4 kohm with the pmos at 0.65 V, ss_cold: tau 6.6 ns on 1.23 pF
+XMRN VCM RST TOP VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMRP VCM RSTB TOP VDD sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+
+* c6 switches, 14 units
+* input gates 0.4 + 0.8 um a unit: 12-bit tracking in 30 ns of the 156 ns track phase at ss_cold
+XMIN6 VIN IN6 B6 VSS sg13_lv_nmos w=5.6u l=0.13u ng=1 as=1.904p ad=1.904p ps=11.88u pd=11.88u
+XMIP6 VIN INB6 B6 VDD sg13_lv_pmos w=11.2u l=0.13u ng=1 as=3.808p ad=3.808p ps=23.08u pd=23.08u
+* reference switches 0.5 um a unit: a coarse step settles to 0.1 LSB in 2.9 ns at ss_cold
+XMP16 B6 P1B6 VREFP1 VDD sg13_lv_pmos w=7u l=0.13u ng=1 as=2.38p ad=2.38p ps=14.68u pd=14.68u
+XMP26 B6 P2B6 VREFP2 VDD sg13_lv_pmos w=7u l=0.13u ng=1 as=2.38p ad=2.38p ps=14.68u pd=14.68u
+XMN16 B6 N16 VREFN1 VSS sg13_lv_nmos w=7u l=0.13u ng=1 as=2.38p ad=2.38p ps=14.68u pd=14.68u
+XMN26 B6 N26 VREFN2 VSS sg13_lv_nmos w=7u l=0.13u ng=1 as=2.38p ad=2.38p ps=14.68u pd=14.68u
+
+* c5 switches, 7 units
+XMIN5 VIN IN5 B5 VSS sg13_lv_nmos w=2.8u l=0.13u ng=1 as=0.952p ad=0.952p ps=6.28u pd=6.28u
+XMIP5 VIN INB5 B5 VDD sg13_lv_pmos w=5.6u l=0.13u ng=1 as=1.904p ad=1.904p ps=11.88u pd=11.88u
+XMP15 B5 P1B5 VREFP1 VDD sg13_lv_pmos w=3.5u l=0.13u ng=1 as=1.19p ad=1.19p ps=7.68u pd=7.68u
+XMP25 B5 P2B5 VREFP2 VDD sg13_lv_pmos w=3.5u l=0.13u ng=1 as=1.19p ad=1.19p ps=7.68u pd=7.68u
+XMN15 B5 N15 VREFN1 VSS sg13_lv_nmos w=3.5u l=0.13u ng=1 as=1.19p ad=1.19p ps=7.68u pd=7.68u
+XMN25 B5 N25 VREFN2 VSS sg13_lv_nmos w=3.5u l=0.13u ng=1 as=1.19p ad=1.19p ps=7.68u pd=7.68u
+
+* c4 switches, 4 units
+XMIN4 VIN IN4 B4 VSS sg13_lv_nmos w=1.6u l=0.13u ng=1 as=0.544p ad=0.544p ps=3.88u pd=3.88u
+XMIP4 VIN INB4 B4 VDD sg13_lv_pmos w=3.2u l=0.13u ng=1 as=1.088p ad=1.088p ps=7.08u pd=7.08u
+XMP14 B4 P1B4 VREFP1 VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMP24 B4 P2B4 VREFP2 VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMN14 B4 N14 VREFN1 VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMN24 B4 N24 VREFN2 VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+* c3 switches, 3 units
+XMIN3 VIN IN3 B3 VSS sg13_lv_nmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
+XMIP3 VIN INB3 B3 VDD sg13_lv_pmos w=2.4u l=0.13u ng=1 as=0.816p ad=0.816p ps=5.48u pd=5.48u
+XMP13 B3 P1B3 VREFP1 VDD sg13_lv_pmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
+XMP23 B3 P2B3 VREFP2 VDD sg13_lv_pmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
+XMN13 B3 N13 VREFN1 VSS sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
+XMN23 B3 N23 VREFN2 VSS sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
+
+* c2 switches, 2 units
+XMIN2 VIN IN2 B2 VSS sg13_lv_nmos w=0.8u l=0.13u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u
+XMIP2 VIN INB2 B2 VDD sg13_lv_pmos w=1.6u l=0.13u ng=1 as=0.544p ad=0.544p ps=3.88u pd=3.88u
+XMP12 B2 P1B2 VREFP1 VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMP22 B2 P2B2 VREFP2 VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMN12 B2 N12 VREFN1 VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMN22 B2 N22 VREFN2 VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* c1 switches, 1 unit
+XMIN1 VIN IN1 B1 VSS sg13_lv_nmos w=0.4u l=0.13u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u
+XMIP1 VIN INB1 B1 VDD sg13_lv_pmos w=0.8u l=0.13u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u
+XMP11 B1 P1B1 VREFP1 VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMP21 B1 P2B1 VREFP2 VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMN11 B1 N11 VREFN1 VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMN21 B1 N21 VREFN2 VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
+* c0 switches, the vh levels lie 2 to 17 mV below vrefp1
+XMIN0 VIN IN0 B0 VSS sg13_lv_nmos w=0.4u l=0.13u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u
+XMIP0 VIN INB0 B0 VDD sg13_lv_pmos w=0.8u l=0.13u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u
+XMP10 B0 P1B0 VREFP1 VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMP20 B0 P2B0 VREFP2 VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* vh switches pass 0.93 to 0.95 V, so pmos like vrefp1's
+XMH0 B0 H0B VH0 VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMH1 B0 H1B VH1 VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMH2 B0 H2B VH2 VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMH3 B0 H3B VH3 VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
+* array, one instance a unit so that each draws its own mismatch
+* 5 x 5 um, 38.3 fF: 1.23 pF in all, kT/C 58 uV; top plate first
 XC6_1 TOP B6 cap_cmim w=5u l=5u
 XC6_2 TOP B6 cap_cmim w=5u l=5u
 XC6_3 TOP B6 cap_cmim w=5u l=5u
@@ -78,7 +89,6 @@ XC6_11 TOP B6 cap_cmim w=5u l=5u
 XC6_12 TOP B6 cap_cmim w=5u l=5u
 XC6_13 TOP B6 cap_cmim w=5u l=5u
 XC6_14 TOP B6 cap_cmim w=5u l=5u
-* C5 = 7 units
 XC5_1 TOP B5 cap_cmim w=5u l=5u
 XC5_2 TOP B5 cap_cmim w=5u l=5u
 XC5_3 TOP B5 cap_cmim w=5u l=5u
@@ -86,19 +96,15 @@ XC5_4 TOP B5 cap_cmim w=5u l=5u
 XC5_5 TOP B5 cap_cmim w=5u l=5u
 XC5_6 TOP B5 cap_cmim w=5u l=5u
 XC5_7 TOP B5 cap_cmim w=5u l=5u
-* C4 = 4 units
 XC4_1 TOP B4 cap_cmim w=5u l=5u
 XC4_2 TOP B4 cap_cmim w=5u l=5u
 XC4_3 TOP B4 cap_cmim w=5u l=5u
 XC4_4 TOP B4 cap_cmim w=5u l=5u
-* C3 = 3 units
 XC3_1 TOP B3 cap_cmim w=5u l=5u
 XC3_2 TOP B3 cap_cmim w=5u l=5u
 XC3_3 TOP B3 cap_cmim w=5u l=5u
-* C2 = 2 units
 XC2_1 TOP B2 cap_cmim w=5u l=5u
 XC2_2 TOP B2 cap_cmim w=5u l=5u
-* C1 = 1 unit, C0 = 1 unit (termination)
 XC1_1 TOP B1 cap_cmim w=5u l=5u
 XC0_1 TOP B0 cap_cmim w=5u l=5u
 .ends cdac

@@ -22,10 +22,29 @@ XOTAN VDD VSS IB_OTAN VTN VREFN2 ota_refn
 * fine-reference routing from the followers to the array (estimate)
 XCPP VREFP2 VSS cparasitic c=20f
 XCPN VREFN2 VSS cparasitic c=20f
-XDAC VDD VSS VIN VREFP1 VREFN1 VREFP2 VREFN2 VCM VH0 VH1 VH2 VH3 TOP
+XDRV VDD VSS
 + SIN6 SP16 SP26 SN16 SN26 SIN5 SP15 SP25 SN15 SN25 SIN4 SP14 SP24 SN14 SN24
 + SIN3 SP13 SP23 SN13 SN23 SIN2 SP12 SP22 SN12 SN22 SIN1 SP11 SP21 SN11 SN21
-+ SIN0 SP10 SP20 SH0 SH1 SH2 SH3 RST_TOP cdac
++ SIN0 SP10 SP20 SH0 SH1 SH2 SH3 RST_TOP
++ IN6 INB6 P1B6 P2B6 N16 N26
++ IN5 INB5 P1B5 P2B5 N15 N25
++ IN4 INB4 P1B4 P2B4 N14 N24
++ IN3 INB3 P1B3 P2B3 N13 N23
++ IN2 INB2 P1B2 P2B2 N12 N22
++ IN1 INB1 P1B1 P2B1 N11 N21
++ IN0 INB0 P1B0 P2B0 H0B H1B H2B H3B RST RSTB
++ cdac_drv
+XDAC VDD VSS VIN VREFP1 VREFN1 VREFP2 VREFN2 VCM VH0 VH1 VH2 VH3 TOP
++ IN6 INB6 P1B6 P2B6 N16 N26
++ IN5 INB5 P1B5 P2B5 N15 N25
++ IN4 INB4 P1B4 P2B4 N14 N24
++ IN3 INB3 P1B3 P2B3 N13 N23
++ IN2 INB2 P1B2 P2B2 N12 N22
++ IN1 INB1 P1B1 P2B1 N11 N21
++ IN0 INB0 P1B0 P2B0 H0B H1B H2B H3B RST RSTB
++ cdac
+* top plate from the core's edge to the comparator (estimate)
+XCPT TOP VSS cparasitic c=10f
 XCMP VDD VSS TOP VCM STROBE IB_CMP COMP comparator
 * controller: 19 inputs, 127 outputs
 AIN [CLK RST_N EN START CAL_REQ CAL_WARM CAL_AVG1 CAL_AVG0 TSP4 TSP3 TSP2 TSP1 TSP0 TSN4 TSN3 TSN2 TSN1 TSN0 COMP]
