@@ -1,19 +1,9 @@
-huisarcal bias_startup: start-up of the bias cell from every node at 0, loaded by its real loads
-* Two bias cells, each on its own supply source (to read its current), each EN driven through 1 kohm
-* with a 100 ps edge; the transient starts with every node at 0 (uic):
-*   case A: EN rises at 10 ns, straight from the all-zero state;
-*   case B: EN stays low until 2 us (the disabled state: the core's zero-current state), then rises.
-* Loads: IB_OTAP and IB_OTAN feed the real cells ota_refp and ota_refn (their IN from the ladder's tap
-* levels through 25 kohm, OUT with 50 fF of wiring); IB_CMP feeds an NMOS diode of the comparator's
-* own bias-diode size (4/1 um, circuits/comparator.spice). Each output current is read by a 0 V source.
-* start_us: from EN at 50 % to the last moment that any of the three output currents is outside 5 %
-* of its value at the end of the run (printed once a case). Also printed: the bias cell's own static
-* power with EN high (its supply current less the three output currents) and its supply current with
-* EN low (case B, just before EN rises).
+huisarcal bias start-up
 VDD vdd 0 {vdd}
 VTP tps 0 0.93125
 VTN tns 0 0.33125
-* --- case A
+
+* case A, enable at 10 ns
 VDDA vdda 0 {vdd}
 VENA ensa 0 PWL(0 0 10n 0 10.1n {vdd})
 RENA ensa ena 1k
@@ -28,7 +18,8 @@ XPA vdd 0 lotpa inpa outpa ota_refp
 XNA vdd 0 lotna inna outna ota_refn
 XWPA outpa 0 cparasitic c=50f
 XWNA outna 0 cparasitic c=50f
-* --- case B
+
+* case B, enable at 2 us
 VDDB vddb 0 {vdd}
 VENB ensb 0 PWL(0 0 2u 0 2.0001u {vdd})
 RENB ensb enb 1k
@@ -43,10 +34,13 @@ XPB vdd 0 lotpb inpb outpb ota_refp
 XNB vdd 0 lotnb innb outnb ota_refn
 XWPB outpb 0 cparasitic c=50f
 XWNB outnb 0 cparasitic c=50f
+
 .control
 save i(vmca) i(vmpa) i(vmna) i(vmcb) i(vmpb) i(vmnb) i(vdda) i(vddb) v(vdd)
+* uic starts every node at 0, the core's zero-current state
 tran 2n 7u uic
-* final values: the last 0.2 us
+
+* final values
 meas tran m_fca avg i(vmca) from=6.8u to=7u
 meas tran m_fpa avg i(vmpa) from=6.8u to=7u
 meas tran m_fna avg i(vmna) from=6.8u to=7u
@@ -56,7 +50,8 @@ meas tran m_fnb avg i(vmnb) from=6.8u to=7u
 meas tran m_idda avg i(vdda) from=6.8u to=7u
 meas tran m_offb avg i(vddb) from=1.8u to=1.95u
 meas tran m_vdd avg v(vdd) from=6.8u to=7u
-* out of band (1) or in band (0), any of the three currents
+
+* outside 5 % of final
 let m_bada = (abs(i(vmca) - m_fca) gt 0.05*abs(m_fca)) + (abs(i(vmpa) - m_fpa) gt 0.05*abs(m_fpa)) + (abs(i(vmna) - m_fna) gt 0.05*abs(m_fna))
 let m_badb = (abs(i(vmcb) - m_fcb) gt 0.05*abs(m_fcb)) + (abs(i(vmpb) - m_fpb) gt 0.05*abs(m_fpb)) + (abs(i(vmnb) - m_fnb) gt 0.05*abs(m_fnb))
 let m_oka = m_bada gt 0

@@ -1,43 +1,23 @@
-huisarcal comparator_delay: decision time at 1 mV overdrive, both polarities, after large overdrives
-* The comparator cell as it sits in the converter: INP is the array's top plate (1.2 pF, fed through
-* 1 kohm from the bench's PWL, which steps in 1 ns on each rising clock edge as the DAC would), INN is
-* VCM = 0.65 V through 50 ohm with 100 pF, IBIAS is 10 uA with 1 Mohm from VDD (the bias cell's PMOS
-* mirror), STROBE is the controller's 0/VDD square with 80 ps edges through 100 ohm and 5 fF of wire:
-* it rises on the falling edge of the 16 MHz clock (31.25 ns into each 62.5 ns cycle) and falls on the
-* next rising edge, when the controller samples OUT. OUT drives the controller's input bridge (5 fF).
-* Cycles (INP, the OUT expected):
-*   0  0.400 V  0  warm-up: the SR latch's state after the operating point is not known
-*   1  1.250 V  1  +0.6 V, the largest first-decision overdrive      decision_large_ns
-*   2  0.649 V  0  -1 mV right after +0.6 V: recovery               decision_ns
-*   3  0.651 V  1  +1 mV                                            decision_ns
-*   4  0.651 V  1  +1 mV again: OUT must not glitch (glitch_mv)
-*   5  0.400 V  0  -0.25 V, the largest overdrive below VCM          decision_large_ns
-*   6  0.651 V  1  +1 mV right after -0.25 V: recovery               decision_ns
-*   7  0.649 V  0  -1 mV                                            decision_ns
-*   8  0.649 V  0  -1 mV again: OUT must not glitch
-* decision_ns: STROBE 50% to OUT 50%, in the expected direction, four values (each is judged).
-* wrong_decisions: OUT against the expected level 1 ns after STROBE falls and again 30 ns later (OUT
-* must hold through the latch's reset), every cycle. recovery_uv: the preamp's differential output at
-* the strobe after a large overdrive against the same input after a small one, referred to the input
-* (cycle 2 against 8, cycle 6 against 4). kickback_mv: the largest excursion of INP from its level
-* while the latch evaluates in cycle 3 (through the bench's 1 kohm feed; on the floating top plate the
-* charge returns as the latch resets). power_uw: VDD (with IBIAS) averaged over cycles 1 to 8.
+huisarcal comparator decision time
 VDD vdd 0 {vdd}
 IB vdd ibias 10u
 RIB vdd ibias 1meg
 VCM vcms 0 0.65
 RCM vcms inn 50
 CCM inn 0 100p
+* steps on rising clock edges
 VIN vins 0 pwl(0n 0.4 62.5n 0.4 63.5n 1.25 125n 1.25 126n 0.649 187.5n 0.649
 + 188.5n 0.651 250n 0.651 251n 0.651 312.5n 0.651 313.5n 0.4 375n 0.4
 + 376n 0.651 437.5n 0.651 438.5n 0.649 500n 0.649 501n 0.649 562.5n 0.649)
 RIN vins inp 1k
 XCTOP inp 0 cparasitic c=1.2p
+* strobe on falling clock edges
 VST stbs 0 pulse(0 {vdd} 31.25n 80p 80p 31.17n 62.5n)
 RST stbs strobe 100
 XCST strobe 0 cparasitic c=5f
 XDUT vdd 0 inp inn strobe ibias out comparator
 XCL out 0 cparasitic c=5f
+
 .control
 save v(vdd) v(strobe) v(out) i(vdd) v(inp) v(xdut.pp) v(xdut.pm)
 tran 10p 564.5n 0 20p
@@ -45,7 +25,8 @@ let vh = v(vdd)[0]/2
 let dpp = v(xdut.pp)-v(xdut.pm)
 let wrong = 0
 let glitch_mv = 0
-* cycle 0: INP 0.4 V, OUT 0 (warm)
+
+* cycle 0, warm-up
 meas tran o0a find v(out) at=63.5n
 if o0a > vh
   let wrong = wrong + 1
@@ -54,7 +35,8 @@ meas tran o0b find v(out) at=93.5n
 if o0b > vh
   let wrong = wrong + 1
 end
-* cycle 1: INP 1.25 V, OUT 1 (large)
+
+* cycle 1, +0.6 V
 meas tran o1a find v(out) at=126n
 if o1a < vh
   let wrong = wrong + 1
@@ -66,7 +48,8 @@ end
 meas tran d1 trig v(strobe) val=$&vh td=82.5n rise=1 targ v(out) val=$&vh td=93.5n rise=1
 let decision_large_ns = d1*1e9
 print decision_large_ns
-* cycle 2: INP 0.649 V, OUT 0 (small)
+
+* cycle 2, recovery to -1 mV
 meas tran o2a find v(out) at=188.5n
 if o2a > vh
   let wrong = wrong + 1
@@ -79,7 +62,8 @@ meas tran d2 trig v(strobe) val=$&vh td=145n rise=1 targ v(out) val=$&vh td=156n
 let decision_ns = d2*1e9
 print decision_ns
 meas tran a2 find dpp at=156.2n
-* cycle 3: INP 0.651 V, OUT 1 (small)
+
+* cycle 3, +1 mV
 meas tran o3a find v(out) at=251n
 if o3a < vh
   let wrong = wrong + 1
@@ -92,7 +76,8 @@ meas tran d3 trig v(strobe) val=$&vh td=207.5n rise=1 targ v(out) val=$&vh td=21
 let decision_ns = d3*1e9
 print decision_ns
 meas tran a3 find dpp at=218.7n
-* cycle 4: INP 0.651 V, OUT 1 (hold)
+
+* cycle 4, +1 mV again
 meas tran o4a find v(out) at=313.5n
 if o4a < vh
   let wrong = wrong + 1
@@ -107,7 +92,8 @@ let gl = (v(vdd)[0]-g4)*1e3
 if gl > glitch_mv
   let glitch_mv = gl
 end
-* cycle 5: INP 0.4 V, OUT 0 (large)
+
+* cycle 5, -0.25 V
 meas tran o5a find v(out) at=376n
 if o5a > vh
   let wrong = wrong + 1
@@ -119,7 +105,8 @@ end
 meas tran d5 trig v(strobe) val=$&vh td=332.5n rise=1 targ v(out) val=$&vh td=343.5n fall=1
 let decision_large_ns = d5*1e9
 print decision_large_ns
-* cycle 6: INP 0.651 V, OUT 1 (small)
+
+* cycle 6, recovery to +1 mV
 meas tran o6a find v(out) at=438.5n
 if o6a < vh
   let wrong = wrong + 1
@@ -132,7 +119,8 @@ meas tran d6 trig v(strobe) val=$&vh td=395n rise=1 targ v(out) val=$&vh td=406n
 let decision_ns = d6*1e9
 print decision_ns
 meas tran a6 find dpp at=406.2n
-* cycle 7: INP 0.649 V, OUT 0 (small)
+
+* cycle 7, -1 mV
 meas tran o7a find v(out) at=501n
 if o7a > vh
   let wrong = wrong + 1
@@ -145,7 +133,8 @@ meas tran d7 trig v(strobe) val=$&vh td=457.5n rise=1 targ v(out) val=$&vh td=46
 let decision_ns = d7*1e9
 print decision_ns
 meas tran a7 find dpp at=468.7n
-* cycle 8: INP 0.649 V, OUT 0 (hold)
+
+* cycle 8, -1 mV again
 meas tran o8a find v(out) at=563.5n
 if o8a > vh
   let wrong = wrong + 1
@@ -156,17 +145,23 @@ let gl = g8*1e3
 if gl > glitch_mv
   let glitch_mv = gl
 end
+
 let wrong_decisions = wrong
 print wrong_decisions
 print glitch_mv
+
+* recovery, against cycles 8, 4
 let recovery_uv = (a2-a8)/abs(a8)*1e3
 print recovery_uv
 let recovery_uv = (a4-a6)/abs(a4)*1e3
 print recovery_uv
+
+* kickback in cycle 3
 meas tran kmin min v(inp) from=218.8n to=249n
 meas tran kmax max v(inp) from=218.8n to=249n
 let kickback_mv = max(0.651-kmin, kmax-0.651)*1e3
 print kickback_mv
+
 meas tran iavg avg i(vdd) from=62.5n to=562.5n
 let power_uw = -iavg*v(vdd)[0]*1e6
 print power_uw

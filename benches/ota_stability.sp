@@ -1,31 +1,21 @@
-huisarcal ota_stability: loop gain of the fine-reference followers at minimum and maximum array load
-* Each follower is the cell's amplifier ota_refp_amp / ota_refn_amp (the cell ota_refp / ota_refn is
-* this amplifier with INN tied to OUT), with the loop broken between OUT and INN: 1 GH from OUT to INN
-* closes it at DC, 1 F from INN to the AC source opens it above a few uHz. Loop gain T = -v(out)/v(inn).
-* Bias: from the bias cell itself (EN at VDD), one bias cell for the two minimum-load cases and one for
-* the two maximum-load cases; IB_CMP into an NMOS diode of the comparator's size (4/1 um, as in
-* circuits/comparator.spice).
-* IN: the trim ladder's tap level through 25 kohm (the ladder's tap impedance); no AC there.
-* Loads on OUT: minimum = switch junctions and wiring only (cparasitic 50 fF); maximum = in addition
-* the whole array, 1.2 pF of cap_cmim to VSS behind the 32 units' reference switches of the array
-* (0.5 um a unit, 16 um in all: PMOS on VREFP2 gate at VSS, NMOS on VREFN2 gate at VDD; about 200 ohm).
-* Prints phase_margin_deg and dc_gain_db (T at 1 Hz) for each of the four cases, in the order
-* refp min, refp max, refn min, refn max.
+huisarcal follower loop gain
 VDD vdd 0 {vdd}
-* --- bias cells
+
+* bias cells
 XB1 vdd 0 vdd ibc1 ibp1 ibn1 bias
 XB2 vdd 0 vdd ibc2 ibp2 ibn2 bias
 XDC1 ibc1 ibc1 0 0 sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XDC2 ibc2 ibc2 0 0 sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-* --- ladder taps
+
+* ladder taps
 VTP tps 0 0.93125
 VTN tns 0 0.33125
 RTP1 tps inp1 25k
 RTP2 tps inp2 25k
 RTN1 tns inn1 25k
 RTN2 tns inn2 25k
-* --- the cells as used (closed loop, minimum array load, own bias cell and own supply source): their
-* DC output levels and power (supply current plus the IBIAS current that the bias cell sources)
+
+* closed loop, levels and power
 XB3 vdd 0 vdd ibc3 ibp3 ibn3 bias
 XDC3 ibc3 ibc3 0 0 sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 RTP3 tps inp3 25k
@@ -38,13 +28,16 @@ XPC vddp 0 ibp3m inp3 vrefp2 ota_refp
 XNC vddn 0 ibn3m inn3 vrefn2 ota_refn
 XLPC vrefp2 0 cparasitic c=50f
 XLNC vrefn2 0 cparasitic c=50f
-* --- ota_refp, minimum load
+
+* ota_refp, minimum load
 XP1 vdd 0 ibp1 inp1 fbp1 outp1 ota_refp_amp
+* 1 GH closes the loop at DC, 1 F opens it to the AC source above a few uHz
 LP1 outp1 fbp1 1G
 CP1 fbp1 acp1 1
 VACP1 acp1 0 dc 0 ac 1
 XLP1 outp1 0 cparasitic c=50f
-* --- ota_refp, maximum load
+
+* ota_refp, full array load
 XP2 vdd 0 ibp2 inp2 fbp2 outp2 ota_refp_amp
 LP2 outp2 fbp2 1G
 CP2 fbp2 acp2 1
@@ -52,13 +45,15 @@ VACP2 acp2 0 dc 0 ac 1
 XLP2 outp2 0 cparasitic c=50f
 XSP2 outp2 0 arrp vdd sg13_lv_pmos w=16u l=0.13u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u
 XCP2 arrp 0 cap_cmim w=28.28u l=28.28u
-* --- ota_refn, minimum load
+
+* ota_refn, minimum load
 XN1 vdd 0 ibn1 inn1 fbn1 outn1 ota_refn_amp
 LN1 outn1 fbn1 1G
 CN1 fbn1 acn1 1
 VACN1 acn1 0 dc 0 ac 1
 XLN1 outn1 0 cparasitic c=50f
-* --- ota_refn, maximum load
+
+* ota_refn, full array load
 XN2 vdd 0 ibn2 inn2 fbn2 outn2 ota_refn_amp
 LN2 outn2 fbn2 1G
 CN2 fbn2 acn2 1
@@ -66,6 +61,7 @@ VACN2 acn2 0 dc 0 ac 1
 XLN2 outn2 0 cparasitic c=50f
 XSN2 outn2 vdd arrn 0 sg13_lv_nmos w=16u l=0.13u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u
 XCN2 arrn 0 cap_cmim w=28.28u l=28.28u
+
 .control
 save v(outp1) v(fbp1) v(outp2) v(fbp2) v(outn1) v(fbn1) v(outn2) v(fbn2) v(vrefp2) v(vrefn2) v(inp3) v(inn3) v(vddp) v(vddn) i(vddp) i(vddn) i(vmp) i(vmn)
 op
@@ -78,6 +74,8 @@ let refp_power_uw = (i(vmp) - i(vddp))*v(vddp)*1e6
 let refn_power_uw = (i(vmn) - i(vddn))*v(vddn)*1e6
 echo "refp_power_uw = $&refp_power_uw"
 echo "refn_power_uw = $&refn_power_uw"
+
+* loop gain, four cases
 ac dec 40 1 1e9
 foreach c p1 p2 n1 n2
   let t = -v(out$c)/v(fb$c)

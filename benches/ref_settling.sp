@@ -1,14 +1,5 @@
-huisarcal ref_settling: fine-reference settling after the largest fine-phase kick into the array
-* The followers ota_refp and ota_refn, biased by the bias cell and fed from the trim ladder (tap 16),
-* drive the cdac's VREFP2 and VREFN2 inputs; the array's top plate drives the comparator (its real
-* load). Bench references VREFP1, VREFN1 and VCM: ideal sources behind 50 ohm with 100 pF at the pin.
-* Power-up: supply, references, VCM and input ramp from 0 in 100 ns (an all-zero operating point).
-* Selects: 0/VDD sources with 100 ps edges into the cdac's own drivers (the controller's bridges in the
-* converter). Sequence: 4 us start-up with C6..C0 on VREFP1 and the top plate on VCM; sampling at 4 us;
-* at 4.2 us C6 (14 units) moves VREFP1 -> VREFP2 (the largest fine kick on VREFP2); at 5.5 us C6 moves to
-* VREFN1 (a coarse move, on the bench reference); at 6.5 us C6 moves VREFN1 -> VREFN2 (the largest kick
-* on VREFN2). error_uv = |V(kick + 25 ns) - V(kick + 1 us)| for each reference (schematic array; the
-* row asks for the extracted array, which follows when cdac is drawn).
+huisarcal fine-reference settling
+* sources ramp from 0 because the DC solve of latches, bias and array fails
 VDD vdd 0 PWL(0 0 100n {vdd})
 VRP1 rp1s 0 PWL(0 0 100n 0.95)
 RRP1 rp1s vrefp1 50
@@ -21,15 +12,18 @@ RVCM vcms vcm 50
 CVCM vcm 0 100p
 VIN vins 0 PWL(0 0 100n 0.65)
 RIN vins vin 1k
+
 VEN ens 0 PWL(0 0 0.15u 0 0.1501u {vdd})
 REN ens en 1k
 XBIAS vdd 0 en ib_cmp ib_otap ib_otan bias
+* ladder at tap 16
 XLAD vdd 0 vrefp1 vrefn1 vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd 0 vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 vdd 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 vtp vtn vh0 vh1 vh2 vh3 trim_ladder
 XOTAP vdd 0 ib_otap vtp vrefp2 ota_refp
 XOTAN vdd 0 ib_otan vtn vrefn2 ota_refn
 XCPP vrefp2 0 cparasitic c=20f
 XCPN vrefn2 0 cparasitic c=20f
-* C6 selects: SP16 on until 4.2 us, SP26 from 4.2 to 5.5 us, SN16 from 5.5 to 6.5 us, SN26 after
+
+* C6 selects, the largest kicks
 VSP16 sp16 0 PWL(0 0 100n {vdd} 4.2u {vdd} 4.2001u 0)
 VSP26 sp26 0 PWL(0 0 4.2u 0 4.2001u {vdd} 5.5u {vdd} 5.5001u 0)
 VSN16 sn16 0 PWL(0 0 5.5u 0 5.5001u {vdd} 6.5u {vdd} 6.5001u 0)
@@ -56,9 +50,11 @@ XDAC vdd 0 vin vrefp1 vrefn1 vrefp2 vrefn2 vcm vh0 vh1 vh2 vh3 top
 + in1 inb1 p1b1 p2b1 n11 n21
 + in0 inb0 p1b0 p2b0 h0b h1b h2b h3b rstg rstb
 + cdac
+
 XCPT top 0 cparasitic c=10f
 XCMP vdd 0 top vcm 0 ib_cmp cmpout comparator
 XCPO cmpout 0 cparasitic c=5f
+
 .control
 save v(vrefp2) v(vrefn2)
 tran 1n 7.6u

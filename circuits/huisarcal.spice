@@ -1,13 +1,4 @@
-* huisarcal: top level of the converter (not a cell: benches include it after the cells).
-* Blocks: bias, trim_ladder, ota_refp, ota_refn, cdac (with the sample switches), comparator, and the
-* controller rtl/huisarcal_ctrl.sv run in ngspice by d_cosim (Verilator) behind rtl/huisarcal_cosim.v.
-* The deck that includes this file defines the controller's model, e.g.
-*   .model huisarcal_ctrl_cosim d_cosim simulation="<root>/build/rtl/huisarcal_cosim.so"
-* Bridges: logic inputs are read at VDD/2; logic outputs are 0/VDD with 50 ps edges. The analog
-* selects then pass the transistor drivers inside cdac; the tap selects gate the ladder's switches
-* directly (static during conversions). Vector nodes are listed MSB first (d_cosim's order): the bit
-* table is rtl/cosim_ports.txt.
-* Pins: supplies, VIN, the bench references VREFP1, VREFN1, VCM; logic pins as analog 0/VDD levels.
+* top level, included after cells
 .subckt huisarcal VDD VSS VIN VREFP1 VREFN1 VCM CLK RST_N EN START CAL_REQ CAL_WARM CAL_AVG1 CAL_AVG0
 + TSP4 TSP3 TSP2 TSP1 TSP0 TSN4 TSN3 TSN2 TSN1 TSN0
 + D9 D8 D7 D6 D5 D4 D3 D2 D1 D0 DVALID CAL_DONE CAL_FAIL BUSY
@@ -19,7 +10,7 @@ XLAD VDD VSS VREFP1 VREFN1
 + VTP VTN VH0 VH1 VH2 VH3 trim_ladder
 XOTAP VDD VSS IB_OTAP VTP VREFP2 ota_refp
 XOTAN VDD VSS IB_OTAN VTN VREFN2 ota_refn
-* fine-reference routing from the followers to the array (estimate)
+* fine-reference wire estimates
 XCPP VREFP2 VSS cparasitic c=20f
 XCPN VREFN2 VSS cparasitic c=20f
 XDRV VDD VSS
@@ -43,10 +34,12 @@ XDAC VDD VSS VIN VREFP1 VREFN1 VREFP2 VREFN2 VCM VH0 VH1 VH2 VH3 TOP
 + IN1 INB1 P1B1 P2B1 N11 N21
 + IN0 INB0 P1B0 P2B0 H0B H1B H2B H3B RST RSTB
 + cdac
-* top plate from the core's edge to the comparator (estimate)
+* top-plate wire estimate
 XCPT TOP VSS cparasitic c=10f
 XCMP VDD VSS TOP VCM STROBE IB_CMP COMP comparator
-* controller: 19 inputs, 127 outputs
+
+* controller, its d_cosim model huisarcal_ctrl_cosim is defined by the including deck
+* vectors are MSB first as d_cosim maps them (rtl/cosim_ports.txt)
 AIN [CLK RST_N EN START CAL_REQ CAL_WARM CAL_AVG1 CAL_AVG0 TSP4 TSP3 TSP2 TSP1 TSP0 TSN4 TSN3 TSN2 TSN1 TSN0 COMP]
 + [d_clk d_rst_n d_en d_start d_cal_req d_cal_warm d_avg1 d_avg0 d_tsp4 d_tsp3 d_tsp2 d_tsp1 d_tsp0
 + d_tsn4 d_tsn3 d_tsn2 d_tsn1 d_tsn0 d_comp] huisarcal_adcb

@@ -1,25 +1,16 @@
-* trim_ladder: the rppd reference ladder of huisarcal and its two 32-tap windows.
-* String 1, VREFP1 to VREFN1, and string 2, VREFN1 to VSS, run at one current (0.69 uA) through one
-* unit resistor (rppd w=4u l=3u, 212 ohm typical: VF/4096 = 0.25 LSB a unit). Only the windows and the
-* VH taps are split into units; the rest is lumped at 1 um width (lengths from design/size_trim_ladder.py,
-* fitted to the rppd table at typical, 27 C; the window's systematic shift over resistor corners and
-* temperature is within +/-0.1 LSB, removed by the calibration walk). Power from the references 0.9 uW.
-* Taps: code T selects tap T; tap T of string 1 lies 111+T units below VREFP1 (T = 16: VREFP1 - VF/32
-* raised 1 unit for the follower's gain error; T = 31 lowest, largest fine step), likewise string 2
-* below VREFN1. VH0..VH3 lie 16, 48, 80 and 112 units below VREFP1 (VH3 is tap 1).
-* Tap switches: one device a tap, gated directly by the controller's one-cold (PMOS, TAPPB) and
-* one-hot (NMOS, TAPN) outputs, static during conversions; 0.5/0.13 um: about 2 kohm on, against a
-* tap impedance of about 25 kohm; the follower input draws no DC current.
 .subckt trim_ladder VDD VSS VREFP1 VREFN1
 + TAPPB0 TAPPB1 TAPPB2 TAPPB3 TAPPB4 TAPPB5 TAPPB6 TAPPB7 TAPPB8 TAPPB9 TAPPB10 TAPPB11 TAPPB12 TAPPB13 TAPPB14 TAPPB15 TAPPB16 TAPPB17 TAPPB18 TAPPB19 TAPPB20 TAPPB21 TAPPB22 TAPPB23 TAPPB24 TAPPB25 TAPPB26 TAPPB27 TAPPB28 TAPPB29 TAPPB30 TAPPB31
 + TAPN0 TAPN1 TAPN2 TAPN3 TAPN4 TAPN5 TAPN6 TAPN7 TAPN8 TAPN9 TAPN10 TAPN11 TAPN12 TAPN13 TAPN14 TAPN15 TAPN16 TAPN17 TAPN18 TAPN19 TAPN20 TAPN21 TAPN22 TAPN23 TAPN24 TAPN25 TAPN26 TAPN27 TAPN28 TAPN29 TAPN30 TAPN31
 + VTP VTN VH0 VH1 VH2 VH3
-* string 1, lumped head: 16 + 32 + 32 + 31 units
+
+* string 1 head
 XRP_H0 VREFP1 VH0 VSS rppd w=1u l=12.93u
 XRP_H1 VH0 VH1 VSS rppd w=1u l=26.12u
 XRP_H2 VH1 VH2 VSS rppd w=1u l=26.12u
+* 31 units, not 32, raise the window one unit for the follower's gain error
 XRP_T0 VH2 P0 VSS rppd w=1u l=25.30u
-* string 1 window: 31 unit resistors between taps 0 and 31 (P1 is VH3)
+
+* string 1 window
 XRP_U1 P0 VH3 VSS rppd w=4u l=3u
 XRP_U2 VH3 P2 VSS rppd w=4u l=3u
 XRP_U3 P2 P3 VSS rppd w=4u l=3u
@@ -51,12 +42,14 @@ XRP_U28 P27 P28 VSS rppd w=4u l=3u
 XRP_U29 P28 P29 VSS rppd w=4u l=3u
 XRP_U30 P29 P30 VSS rppd w=4u l=3u
 XRP_U31 P30 P31 VSS rppd w=4u l=3u
-* string 1, lumped tail: 3954 units in four equal parts
+
+* string 1 tail, 3954 units
 XRP_L1 P31 PL1 VSS rppd w=1u l=815.37u
 XRP_L2 PL1 PL2 VSS rppd w=1u l=815.37u
 XRP_L3 PL2 PL3 VSS rppd w=1u l=815.37u
 XRP_L4 PL3 VREFN1 VSS rppd w=1u l=815.37u
-* string 2: 111 units lumped, the window, then 2247.3 units to VSS in two equal parts
+
+* string 2
 XRN_T0 VREFN1 N0 VSS rppd w=1u l=91.29u
 XRN_U1 N0 N1 VSS rppd w=4u l=3u
 XRN_U2 N1 N2 VSS rppd w=4u l=3u
@@ -91,10 +84,12 @@ XRN_U30 N29 N30 VSS rppd w=4u l=3u
 XRN_U31 N30 N31 VSS rppd w=4u l=3u
 XRN_L1 N31 NL1 VSS rppd w=1u l=926.80u
 XRN_L2 NL1 VSS VSS rppd w=1u l=926.80u
-* window wiring to the follower inputs (estimate)
+
+* wire load estimates
 XCPP VTP VSS cparasitic c=10f
 XCPN VTN VSS cparasitic c=10f
-* tap switches: PMOS for the VREFP2 window (about 0.93 V), NMOS for the VREFN2 window (about 0.33 V)
+
+* tap switches, 2 kohm on
 XMP0 P0 TAPPB0 VTP VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMP1 VH3 TAPPB1 VTP VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMP2 P2 TAPPB2 VTP VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u

@@ -1,4 +1,3 @@
-"""Shared reading of the swept tables in build/tables/ (made by design/tables.py)."""
 import csv, math, pathlib, sys
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent

@@ -1,12 +1,4 @@
 #!/usr/bin/env python3
-"""Size the bias cell (circuits/bias.spice) from the gm/ID tables in build/tables/.
-
-Beta multiplier in weak inversion: MN2 = K x MN1 with R in its source; the loop settles where
-I = n.UT.ln(K)/R, so gm = I/(n.UT) = ln(K)/R tracks the resistor (constant gm). The slope factor n is
-read from the table (gm/ID = 1/(n.UT) at the chosen current density). Prints one line a device and the
-branch current at each corner (table estimate; the bench figures are quoted where they differ).
-Exits non-zero if a table is missing.
-"""
 import math
 import sys
 from common import table, point
@@ -16,15 +8,12 @@ from common import line as _line
 def line(name, size, why):
     _line(name, size, why, 26)
 
+
 K = 4
 I_BRANCH = 2.5e-6
-RSH = {"tt": 260.0, "ss_cold": 286.0, "ff_hot": 234.0}   # rppd ohm/square by corner (res typ/wcs/bcs)
+RSH = {"tt": 260.0, "ss_cold": 286.0, "ff_hot": 234.0}   # rppd ohm/square
 TEMP = {"tt": 27.0, "ss_cold": 0.0, "ff_hot": 85.0}
 VDD = {"tt": 1.2, "ss_cold": 1.08, "ff_hot": 1.32}
-
-
-
-
 
 
 def main():

@@ -1,11 +1,4 @@
 #!/usr/bin/env python3
-"""Size the comparator: NMOS-input preamplifier with rppd loads, StrongARM latch, NOR SR latch.
-
-Reads the gm/ID tables of build/tables/ (design/tables.py), prints each size with its reason, then
-checks that the hand-written circuits/comparator.spice carries these sizes (exit 1 where it does not).
-Figures that the tables cannot give (noise with the latch's integration window, decision time,
-recovery) come from benches/comparator_noise.sp and benches/comparator_delay.sp.
-"""
 import math
 import re
 import sys
@@ -15,12 +8,12 @@ from common import ROOT, table
 K = 1.380649e-23
 TEMP = {"tt": 300.15, "ss_cold": 273.15, "ff_hot": 358.15}
 VDD = {"tt": 1.2, "ss_cold": 1.08, "ff_hot": 1.32}
-RSH = {"tt": 260.0, "ss_cold": 286.0, "ff_hot": 234.0}     # rppd sheet resistance: typ, wcs, bcs
-CAP = {"tt": 1.0, "ss_cold": 1.1, "ff_hot": 0.9}          # cap_cmim area factor: typ, wcs, bcs
+RSH = {"tt": 260.0, "ss_cold": 286.0, "ff_hot": 234.0}     # rppd sheet resistance
+CAP = {"tt": 1.0, "ss_cold": 1.1, "ff_hot": 0.9}          # cap_cmim area factor
 VCM = 0.65
-IBIAS = 10e-6            # from the bias cell, into the IBIAS pin
-AVT = 3.9e-3 * 1e-6      # kit NMOS: delvto sigma of ONE device = 3.9 mV / sqrt(W L / um2), V.m
-PAIR = math.sqrt(2)      # the difference of a pair's two draws
+IBIAS = 10e-6
+AVT = 3.9e-3 * 1e-6      # one device, V.m
+PAIR = math.sqrt(2)
 CMIM = 1.5e-15           # F/um2
 
 
@@ -43,19 +36,14 @@ def rppd_ohm(l_um, w_um, corner):
 
 print("comparator sizing (tables: build/tables/gmid_*)")
 
-# 1. Tail current. The preamp must recover from a 0.6 V overdrive within the 31 ns reset half-cycle;
-#    the time constant (set by C for noise, R for gain) scales as 1/I: 4 x IBIAS = 40 uA.
+# tail current
 MIRROR = 4
 ITAIL = MIRROR * IBIAS
 ID = ITAIL / 2
 print(f"tail: {MIRROR} x IBIAS = {ITAIL*1e6:.0f} uA (recovery from a 0.6 V overdrive within 31 ns, checked"
       f" below); static power {(ITAIL+IBIAS)*1.2*1e6:.0f} uW at 1.2 V with the bias diode (budget 80 uW)")
 
-# 2. Input pair: offset first. The kit draws delvto for each device with sigma 3.9 mV/sqrt(WL)
-#    (sg13g2_moslv_mod_mismatch.lib), so a pair differs by sqrt(2) of that. Budget: the pair 0.9 mV
-#    of the 1.5 mV sigma (the rest: latch pair 0.65 mV, loads and the latch's other devices; an
-#    offset run of 40 mismatch seeds gave 0.66 mV without the pair). L = 1 um for gm/gds at a
-#    drain-source voltage of only 0.25 to 0.5 V, W for gm/ID about 20 at tt.
+# input pair, offset first
 L_IN = 1.0
 SIG_PAIR = 0.9e-3
 area_min = (PAIR * AVT / SIG_PAIR) ** 2 * 1e12
@@ -68,8 +56,7 @@ print(f"input pair M1/M2: W {W_IN:g} um ({NG_IN} fingers) L {L_IN:g} um = {W_IN*
       + "; VGS " + ", ".join(f"{c} {pair[c]['vgs']:.2f} V" for c in TEMP))
 check(W_IN * L_IN >= max(14, area_min), "input pair area below the offset budget")
 
-# 3. Loads: the latch input pair (L 0.3 um, the lowest VTH of the short lengths at ss_cold) needs the
-#    preamp output common mode >= VTH + 0.2 V at ss_cold, which caps the drop on the load there.
+# loads, latch headroom at ss_cold
 L_LAT = 0.3
 vth_lat_ss = nearest("nmos", "ss_cold", L_LAT, 0.6, "vgs", 0.7)["vth"]
 vr_ss = VDD["ss_cold"] - (vth_lat_ss + 0.2)
@@ -91,14 +78,14 @@ print("preamp gain (gm (R || ro), tables at VDS 0.3 V): " + ", ".join(f"{c} {gai
       + "; output common mode " + ", ".join(f"{c} {cm[c]:.2f} V" for c in TEMP))
 tail_vds_ss = VCM - pair["ss_cold"]["vgs"]
 
-# 4. Bias mirror: diode MB0 at 2.5 uA/um, L 1 um like the tail MB1 (4 fingers of the same width).
+# bias mirror
 W_B, L_B = 4.0, 1.0
 diode = {c: nearest("nmos", c, L_B, 0.3, "id_per_um", IBIAS / W_B) for c in TEMP}
 print(f"mirror MB0 W {W_B:g} L {L_B:g} um (diode, VGS {diode['tt']['vgs']:.2f} V tt), MB1 {MIRROR} x W {W_B:g} um:"
       f" tail node at ss_cold {tail_vds_ss:.2f} V against VDSAT {diode['ss_cold']['vdsat']:.2f} V")
 check(tail_vds_ss > diode["ss_cold"]["vdsat"] + 0.05, "tail source out of saturation at ss_cold")
 
-# 5. Latch input pair: its offset over the preamp gain (worst: ff_hot) <= 0.65 mV.
+# latch input pair
 SIG_LAT = 0.65e-3
 lat_area = (PAIR * AVT / (SIG_LAT * gain["ff_hot"])) ** 2 * 1e12
 W_LAT = 8.0
@@ -107,18 +94,12 @@ print(f"latch pair: W {W_LAT:g} um L {L_LAT:g} um = {W_LAT*L_LAT:.1f} um2 >= {la
       f" at the input at ff_hot)")
 check(W_LAT * L_LAT >= lat_area, "latch pair area below its offset share")
 
-# 6. Noise: the preamp's output noise is 2kT (1 + gamma A) / C per unit of differential capacitance
-#    (resistor kT/C plus the pair's channel noise); referred to the input, / A^2. Worst at ff_hot
-#    (hot, lowest gain, cap bcs). Target 110 uV for the preamp, leaving the latch's share of 150 uV.
-#    A cap from each output to VSS holds the outputs' common mode when the strobe pulls the latch
-#    pair's sources down (less kickback through M1 onto the top plate, more latch overdrive): about
-#    3 x the latch pair's gate. A cap across the outputs (twice its value for the difference) makes
-#    up the rest. The caps also set the recovery time constant, so they are no larger than that.
+# output caps for noise
 GAMMA = 0.7
 V_PRE = 110e-6
 c_need = 2 * K * TEMP["ff_hot"] * (1 + GAMMA * gain["ff_hot"]) / (gain["ff_hot"] ** 2 * V_PRE ** 2)
 cgg_lat = nearest("nmos", "ff_hot", L_LAT, 0.6, "vgs", 0.7)["cgg_per_um"]
-c_par = W_LAT * cgg_lat + 2e-15 + 4e-15   # latch gate, wire estimate, drain junction and overlap of M1
+c_par = W_LAT * cgg_lat + 2e-15 + 4e-15   # latch gate, wire, M1 drain
 side_g = math.ceil(math.sqrt(3 * W_LAT * cgg_lat / CMIM) * 2) / 2
 CG = side_g * side_g * CMIM
 side = math.ceil(math.sqrt((c_need - c_par - CG * CAP["ff_hot"]) / (2 * CAP["ff_hot"]) / CMIM) * 2) / 2
@@ -134,7 +115,7 @@ for c in TEMP:
     print(f"  {c}: preamp noise {v*1e6:.0f} uV; tau {tau*1e9:.2f} ns; residual of a full swing after 29 ns"
           f" (31 ns less the input step), at the input: {resid*1e6:.0f} uV (the delay bench measures it)")
 
-# 7. Latch and SR latch: switches and regeneration, not matching.
+# latch and sr latch
 print("latch tail MT: W 4 L 0.13 um, half the pair's width, a switch in triode while evaluating")
 print("cross-coupled MN3/MN4 and MP5/MP6: W 2 L 0.13 um (regeneration, small load on the outputs)")
 print("reset PMOS: X nodes W 0.5 um, outputs W 1 um (precharge in far less than the 31 ns reset)")
@@ -142,7 +123,7 @@ print("inverters: PMOS W 0.5, NMOS W 1 um: threshold below VDD/2, so the outputs
       " overdrive sets neither S nor R; the SR latch sees a state-independent load")
 print("NOR SR latch: NMOS W 0.5, series PMOS W 2 um: OUT (5 fF bridge + wire) rises in about 0.1 ns")
 
-# The sizes that circuits/comparator.spice must carry (um; cap_cmim and rppd by w and l).
+# sizes the netlist must carry
 sizes = {
     ("comparator_preamp", "XMB0"): (W_B, L_B), ("comparator_preamp", "XMB1"): (MIRROR * W_B, L_B),
     ("comparator_preamp", "XM1"): (W_IN, L_IN), ("comparator_preamp", "XM2"): (W_IN, L_IN),

@@ -1,12 +1,4 @@
 #!/usr/bin/env python3
-"""Size ota_refn (circuits/ota_refn.spice), the VREFN2 follower, from the gm/ID tables in build/tables/.
-
-Prints one line a device: its size and the reason, with the table figures behind it. The tables stop at
-L = 2 um; a longer device is read at L = 2 um with its current per square scaled by 2/L. Compensation
-values come from the recorded sweeps (kick error 25 ns after a 10 fC kick through 50 kohm at the input,
-phase margin with the full array), run on this netlist with the bias cell. Exits non-zero if a table
-is missing.
-"""
 import math
 import sys
 from common import table, point, line
@@ -14,9 +6,10 @@ from common import table, point, line
 VIN = 0.33125                      # VREFN2
 VDD = {"tt": 1.2, "ss_cold": 1.08, "ff_hot": 1.32}
 ISCALE = {"tt": 1.0, "ss_cold": 0.76, "ff_hot": 1.44}   # bias-cell current against tt (bias_startup)
-AVT_N, AVT_P = 3.9, 2.2            # mV.um, drawn per device by the kit's mismatch model
+AVT_N, AVT_P = 3.9, 2.2            # mV.um, a device
 IUNIT = 2.5e-6
 
+# recorded kick sweeps
 SWEEPS = [
     ("XRZ", "rppd w=1u l=34u", "8.8 kohm: l 26/30/34 um gave 76/42/21 uV at tt and 136/91/66 uV at ss_cold (ff_hot 4 uV at 34 um)"),
     ("XCC", "cap_cmim 34 x 34 um", "1.7 pF: 30/32/34 um swept in the first harness; 34 um for 65 deg at ff_hot with the full array"),
@@ -25,16 +18,12 @@ SWEEPS = [
 ]
 
 
-
-
-
-
 def main():
     for c in VDD:
         for d in ("nmos", "pmos"):
             table(f"gmid_{d}_{c}")
     print("ota_refn sizes (I at tt with IBIAS = 2.5 uA; corners scale with the bias cell's current)")
-    print("second stage: PMOS (the plan had NMOS): NMOS gm/gds at the 0.33 V output and L 2 um is only",
+    print("second stage: PMOS, as NMOS gm/gds at the 0.33 V output and L 2 um is only",
           f"{point('nmos', 'tt', 2.0, 0.3, 1e-6)['gm_gds']:.0f}; an NMOS stage would also pin N1 at its VGS,",
           f"{point('nmos', 'ff_hot', 0.5, 0.3, 45e-6 * 1.44 / 90)['vgs']:.2f} V at ff_hot, leaving the NMOS fold sinks no room")
 

@@ -1,13 +1,4 @@
 #!/usr/bin/env python3
-"""Size ota_refp (circuits/ota_refp.spice), the VREFP2 follower, from the gm/ID tables in build/tables/.
-
-Prints one line a device: its size and the reason, with the table figures behind it. The tables stop at
-L = 2 um; a longer device is read at L = 2 um with its current per square scaled by 2/L (weak and
-moderate inversion: the current goes as W/L at a given VGS). Compensation values come from the
-recorded sweeps (kick error 25 ns after a 10 fC kick through 50 kohm at the input, and phase margin
-with the full array), run on this netlist with the bias cell; their results are printed as recorded.
-Exits non-zero if a table is missing.
-"""
 import math
 import sys
 from common import table, point, line
@@ -15,14 +6,11 @@ from common import table, point, line
 VIN = 0.93125                      # VREFP2
 VDD = {"tt": 1.2, "ss_cold": 1.08, "ff_hot": 1.32}
 ISCALE = {"tt": 1.0, "ss_cold": 0.76, "ff_hot": 1.44}   # bias-cell current against tt (bias_startup)
-AVT_N, AVT_P = 3.9, 2.2            # mV.um, drawn per device by the kit's mismatch model
-IUNIT = 2.5e-6                     # IBIAS from the bias cell and one NMOS unit
+AVT_N, AVT_P = 3.9, 2.2            # mV.um, a device
+IUNIT = 2.5e-6                     # IBIAS and one nmos unit
 SIGMA_TARGET = 0.5                 # mV, follower offset
 
-
-
-
-# Compensation sweeps on this netlist (kick error 25 ns after the kick, tt / ss_cold, uV), recorded.
+# recorded kick sweeps
 SWEEPS = [
     ("XRZ", "rppd w=1u l=31u", "8.1 kohm: l 20/27/31/34 um gave 223/69/32/117 uV at tt and 294/175/84/2 uV at ss_cold: 31 um "
      "balances the corners (ff_hot 47 uV)"),
@@ -33,15 +21,13 @@ SWEEPS = [
 ]
 
 
-
-
 def main():
-    for c in VDD:            # every table must be there before anything is printed
+    for c in VDD:            # check tables first
         for d in ("nmos", "pmos"):
             table(f"gmid_{d}_{c}")
     print("ota_refp sizes (I at tt with IBIAS = 2.5 uA; corners scale with the bias cell's current)")
 
-    # bias unit: W 2 / L 6 at 2.5 uA
+    # bias unit
     u = point("nmos", "tt", 6.0, 0.6, IUNIT / 2.0)
     line("XMB", "w=2u l=6u", f"NMOS unit, 2.5 uA: gm/ID {u['gm_id']:.1f}, VGS {u['vgs']:.2f} V at tt; "
          "L 6 so that the tail and sink mirrors stay within a few % over VDS 0.3..0.9 V (gm/gds grows with L)")

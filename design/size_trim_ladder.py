@@ -1,18 +1,11 @@
 #!/usr/bin/env python3
-"""Size the rppd trim ladder (trim_ladder) from the rppd table of build/tables/rppd.csv.
-
-String 1 runs from VREFP1 to VREFN1 in 4096 units of VF/4096 (a quarter LSB); string 2 from VREFN1 to
-VSS with the same unit and current. Only the 32-tap windows and the VH0..VH3 taps are split into
-units; the rest is lumped. Prints each resistor's length and the reason, and the ratio shift of the
-windows over the resistor corners and temperature (systematic, removed by the calibration walk).
-"""
 import csv, sys
 from common import TABLES, LSB
 
 VF, VREFP1, VREFN1 = 0.6, 0.95, 0.35
-UNIT_W, UNIT_L = 4.0, 3.0      # unit: 4 um wide so that its heads are 8 % of it; 3 um long
-LUMP_W = 1.0                   # lumped parts: 1 um wide, area R*w^2/rsh stays small
-RAISE = 1                      # window centre raised 1 unit (0.25 LSB): follower gain error 0.93 V/A0 at A0 ~ 70-76 dB
+UNIT_W, UNIT_L = 4.0, 3.0      # heads 8 % of the unit
+LUMP_W = 1.0                   # lumped parts
+RAISE = 1                      # follower gain error
 
 path = TABLES / "rppd.csv"
 if not path.exists():
@@ -53,7 +46,7 @@ print(f"string 2: {n2:.1f} units from VREFN1 to VSS at the same current; VREFN1 
       f" -> l={lump(128 - 16 - RAISE):.2f}u; tap 31 to VSS: {n2 - 142:.1f} units -> l={lump(n2 - 142):.2f}u"
       f" (split into parts of equal length)")
 
-# Systematic ratio shift of the window against the whole string, over corners and temperature.
+# window shift over corners
 for corner in ("res_typ", "res_bcs", "res_wcs"):
     for temp in (0, 27, 85):
         A4, B4 = fit(corner, temp, UNIT_W)

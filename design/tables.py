@@ -1,13 +1,4 @@
 #!/usr/bin/env python3
-"""Sweep the kit's sg13_lv MOS devices in ngspice and write gm/ID and switch tables.
-
-Written by `make tables` into build/tables/ (generated, not committed):
-  gmid_<dev>_<corner>.csv : L, VDS, VGS, id_per_um, gm_id, gm_gds, ft_ghz, vth, vdsat, cgg_per_um
-  ron_<dev>_<corner>.csv  : VDD, VS, ron_ohm_um (on-resistance times width, small signal at VDS=0)
-  inv_delay_<corner>.csv  : inverter (Wn 0.5 um, Wp 1 um) delay into a load, the switch drivers' table
-  rppd.csv                : rppd resistance against length at widths 1 and 4 um, resistor corners, 0/27/85 C
-Each sweep is one ngspice run on one thread; runs go to build/tables/work/.
-"""
 import csv, os, subprocess, sys, pathlib
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
@@ -19,7 +10,7 @@ OSDI = PDK + "/libs.tech/ngspice/osdi"
 CORNERS = {"tt": ("mos_tt", 27), "ss_cold": ("mos_ss", 0), "ff_hot": ("mos_ff", 85)}
 LENGTHS = [0.13, 0.2, 0.3, 0.5, 1.0, 2.0]
 VDS = [0.15, 0.3, 0.6]
-W = 5.0  # um, one finger: wide enough that narrow-width effects are small
+W = 5.0  # um, avoids narrow-width effects
 
 SPICEINIT = "".join(f"osdi {OSDI}/{f}\n" for f in ("psp103.osdi", "r3_cmc.osdi")) + "set num_threads=1\nset ngbehavior=hsa\n"
 
