@@ -1,7 +1,7 @@
 # huisarcal: build, size, test and sign off.
 #   make demo   the converter at typical: sweep, calibration walk and 16 conversions on transistors
-#   make test   everything CI runs: tables, sizing, controller build and testbench, the measures'
-#               tests, then `signoff run` on each configuration in signoff/
+#   make test   everything CI runs: tables, sizing, controller build, the drawn core, the controller
+#               testbench, the measures' tests, then `signoff run` on each configuration in signoff/
 SHELL := /bin/bash
 PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
@@ -29,10 +29,26 @@ measure-test:
 demo: build
 	$(PYTHON) benches/converter.py converter --demo
 
-signoff: build
+signoff: build layout
 	@set -e; for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c; done
 
-test: size build rtl-test measure-test signoff
+test: size build layout rtl-test measure-test signoff
+
+# crossed corners, outside CI
+.PHONY: crossed
+crossed:
+	$(PYTHON) benches/crossed.py
 
 clean:
 	rm -rf build
+
+.PHONY: layout layout-png
+KLAYOUT_KIT := KLAYOUT_PATH=$$PDK_ROOT/ihp-sg13g2/libs.tech/klayout
+
+layout:
+	rm -f build/layout/cdac.gds build/layout/pcells.gds
+	$(KLAYOUT_KIT) klayout -zz -r layout/pcells.py
+	$(PYTHON) layout/cdac.py
+
+layout-png: layout
+	$(KLAYOUT_KIT) klayout -zz -r layout/png.py

@@ -10,29 +10,29 @@
 * top-plate reset to vcm, whose opening is the sampling instant
 * 5.4 kohm with the pmos at 0.65 V, ss_cold: tau 6.6 ns on 1.23 pF
 XMRN VCM RST TOP VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMRP VCM RSTB TOP VDD sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMRP VCM RSTB TOP VDD sg13_lv_pmos w=4u l=0.13u ng=2 as=0.76p ad=1.36p ps=4.76u pd=9.36u
 
 * c6 switches, 14 units
 * input gates 0.4 + 0.8 um a unit: 12-bit tracking in 30 ns of the 156 ns track phase at ss_cold
-XMIN6 VIN IN6 B6 VSS sg13_lv_nmos w=5.6u l=0.13u ng=1 as=1.904p ad=1.904p ps=11.88u pd=11.88u
-XMIP6 VIN INB6 B6 VDD sg13_lv_pmos w=11.2u l=0.13u ng=1 as=3.808p ad=3.808p ps=23.08u pd=23.08u
+XMIN6 VIN IN6 B6 VSS sg13_lv_nmos w=5.6u l=0.13u ng=4 as=1.064p ad=1.484p ps=7.12u pd=10.52u
+XMIP6 VIN INB6 B6 VDD sg13_lv_pmos w=11.2u l=0.13u ng=7 as=2.368p ad=2.368p ps=15.76u pd=15.76u
 * reference switches 0.5 um a unit: a coarse step settles to 0.1 LSB in 2.9 ns at ss_cold
-XMP16 B6 P1B6 VREFP1 VDD sg13_lv_pmos w=7u l=0.13u ng=1 as=2.38p ad=2.38p ps=14.68u pd=14.68u
-XMP26 B6 P2B6 VREFP2 VDD sg13_lv_pmos w=7u l=0.13u ng=1 as=2.38p ad=2.38p ps=14.68u pd=14.68u
-XMN16 B6 N16 VREFN1 VSS sg13_lv_nmos w=7u l=0.13u ng=1 as=2.38p ad=2.38p ps=14.68u pd=14.68u
-XMN26 B6 N26 VREFN2 VSS sg13_lv_nmos w=7u l=0.13u ng=1 as=2.38p ad=2.38p ps=14.68u pd=14.68u
+XMP16 B6 P1B6 VREFP1 VDD sg13_lv_pmos w=7u l=0.13u ng=4 as=1.855p ad=1.33p ps=12.62u pd=8.52u
+XMP26 B6 P2B6 VREFP2 VDD sg13_lv_pmos w=7u l=0.13u ng=4 as=1.855p ad=1.33p ps=12.62u pd=8.52u
+XMN16 B6 N16 VREFN1 VSS sg13_lv_nmos w=7u l=0.13u ng=4 as=1.855p ad=1.33p ps=12.62u pd=8.52u
+XMN26 B6 N26 VREFN2 VSS sg13_lv_nmos w=7u l=0.13u ng=4 as=1.855p ad=1.33p ps=12.62u pd=8.52u
 
 * c5 switches, 7 units
-XMIN5 VIN IN5 B5 VSS sg13_lv_nmos w=2.8u l=0.13u ng=1 as=0.952p ad=0.952p ps=6.28u pd=6.28u
-XMIP5 VIN INB5 B5 VDD sg13_lv_pmos w=5.6u l=0.13u ng=1 as=1.904p ad=1.904p ps=11.88u pd=11.88u
-XMP15 B5 P1B5 VREFP1 VDD sg13_lv_pmos w=3.5u l=0.13u ng=1 as=1.19p ad=1.19p ps=7.68u pd=7.68u
-XMP25 B5 P2B5 VREFP2 VDD sg13_lv_pmos w=3.5u l=0.13u ng=1 as=1.19p ad=1.19p ps=7.68u pd=7.68u
-XMN15 B5 N15 VREFN1 VSS sg13_lv_nmos w=3.5u l=0.13u ng=1 as=1.19p ad=1.19p ps=7.68u pd=7.68u
-XMN25 B5 N25 VREFN2 VSS sg13_lv_nmos w=3.5u l=0.13u ng=1 as=1.19p ad=1.19p ps=7.68u pd=7.68u
+XMIN5 VIN IN5 B5 VSS sg13_lv_nmos w=2.8u l=0.13u ng=2 as=0.532p ad=0.952p ps=3.56u pd=6.96u
+XMIP5 VIN INB5 B5 VDD sg13_lv_pmos w=5.6u l=0.13u ng=4 as=1.064p ad=1.484p ps=7.12u pd=10.52u
+XMP15 B5 P1B5 VREFP1 VDD sg13_lv_pmos w=3.5u l=0.13u ng=2 as=1.19p ad=0.665p ps=8.36u pd=4.26u
+XMP25 B5 P2B5 VREFP2 VDD sg13_lv_pmos w=3.5u l=0.13u ng=2 as=1.19p ad=0.665p ps=8.36u pd=4.26u
+XMN15 B5 N15 VREFN1 VSS sg13_lv_nmos w=3.5u l=0.13u ng=2 as=1.19p ad=0.665p ps=8.36u pd=4.26u
+XMN25 B5 N25 VREFN2 VSS sg13_lv_nmos w=3.5u l=0.13u ng=2 as=1.19p ad=0.665p ps=8.36u pd=4.26u
 
 * c4 switches, 4 units
 XMIN4 VIN IN4 B4 VSS sg13_lv_nmos w=1.6u l=0.13u ng=1 as=0.544p ad=0.544p ps=3.88u pd=3.88u
-XMIP4 VIN INB4 B4 VDD sg13_lv_pmos w=3.2u l=0.13u ng=1 as=1.088p ad=1.088p ps=7.08u pd=7.08u
+XMIP4 VIN INB4 B4 VDD sg13_lv_pmos w=3.2u l=0.13u ng=2 as=0.608p ad=1.088p ps=3.96u pd=7.76u
 XMP14 B4 P1B4 VREFP1 VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMP24 B4 P2B4 VREFP2 VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMN14 B4 N14 VREFN1 VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
@@ -40,7 +40,7 @@ XMN24 B4 N24 VREFN2 VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68
 
 * c3 switches, 3 units
 XMIN3 VIN IN3 B3 VSS sg13_lv_nmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
-XMIP3 VIN INB3 B3 VDD sg13_lv_pmos w=2.4u l=0.13u ng=1 as=0.816p ad=0.816p ps=5.48u pd=5.48u
+XMIP3 VIN INB3 B3 VDD sg13_lv_pmos w=2.4u l=0.13u ng=2 as=0.456p ad=0.816p ps=3.16u pd=6.16u
 XMP13 B3 P1B3 VREFP1 VDD sg13_lv_pmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
 XMP23 B3 P2B3 VREFP2 VDD sg13_lv_pmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
 XMN13 B3 N13 VREFN1 VSS sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u

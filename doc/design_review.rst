@@ -85,3 +85,30 @@ covers it is not built yet and stands in signoff/pending.
      - converter.power_uw adds the controller's 50 uW budget to the transistors' VDD and reference
        power until the flow gives the controller's own figure (benches/converter.py says so in its log).
      - power row (converter bench at tt); the flow figure is pending (step 3).
+   * - 9
+     - The model has no term for the front end's systematic offset: with no mismatch the transistor
+       converter's fitted offsets are -1.9, -1.0 and -2.0 LSB (tt, ss_cold, ff_hot), mostly the charge
+       that the top-plate reset gate leaves on TOP when it opens. A model whose only offset is the
+       comparator's trip point returns the ideal codes, so model_error_lsb would be +2 at every input at
+       ff_hot. The model's top-plate capacitance also left out the comparator's input pair (0.2 pF).
+     - misses a limit
+     - The model's offset is to be the front end's, the TOP step when rst_top opens plus the comparator's
+       trip point, and its top-plate capacitance is to include the comparator's input, both from a short
+       transient of cdac, cdac_drv and comparator at each corner.
+     - Pending: the model and model_agreement (signoff/pending, rows model and
+       huisarcal:spec:model_agreement).
+   * - 10
+     - CI's CPU does not fit 120 minutes on a 2-core machine: the first landing measured about 9,900
+       core-seconds (calibration seeds 5,606, converters 3,754), and the drawn core, the model, the
+       faults and the flow add 2,500 to 3,000.
+     - risk
+     - The trim sweep of the converter and calibration benches is a bisection of five probes in the same
+       transient, 0.5 us a probe (about four time constants of the follower input), in place of 32
+       codes held 0.4 us each; the calibration bench stops 1.6 us after cal_done.
+     - runs/cpu.md (core-seconds of every bench at every corner and of the whole run).
+   * - 11
+     - The model-moving circuit fault was aimed at sndr or dnl, but dnl is a stretch row and gates
+       nothing, so a fault aimed at it cannot turn a passing item into a failing one.
+     - blocks a check
+     - The fault is to fail spec:sndr (for example a trim-ladder window moved beyond the trim range).
+     - Pending: the model bench and its fault (signoff/pending, rows model and faults).
