@@ -1,13 +1,9 @@
-# huisarcal: build, size, test and sign off.
-#   make demo   the converter at typical: sweep, calibration walk and 16 conversions on transistors
-#   make test   everything CI runs: tables, sizing, controller build, the drawn core, the controller
-#               testbench, the measures' tests, then `signoff run` on each configuration in signoff/
 SHELL := /bin/bash
 PYTHON ?= python3
-CONFIGS := $(wildcard signoff/*.toml)
-CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+KLAYOUT_KIT := KLAYOUT_PATH=$$PDK_ROOT/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: all tables size build rtl-test measure-test demo signoff test clean
+.PHONY: all tables size build layout layout-png rtl-test measure-test demo signoff test crossed clean
 
 all: build
 
@@ -19,6 +15,15 @@ size: tables
 
 build:
 	bash rtl/build.sh so
+
+# the drawn core: kit pcells, then the gdstk script
+layout:
+	rm -f build/layout/cdac.gds build/layout/pcells.gds
+	$(KLAYOUT_KIT) klayout -zz -r layout/pcells.py
+	$(PYTHON) layout/cdac.py
+
+layout-png: layout
+	$(KLAYOUT_KIT) klayout -zz -r layout/png.py
 
 rtl-test:
 	bash rtl/build.sh tb
@@ -34,21 +39,9 @@ signoff: build layout
 
 test: size build layout rtl-test measure-test signoff
 
-# crossed corners, outside CI
-.PHONY: crossed
-crossed:
+# outside CI
+crossed: layout
 	$(PYTHON) benches/crossed.py
 
 clean:
 	rm -rf build
-
-.PHONY: layout layout-png
-KLAYOUT_KIT := KLAYOUT_PATH=$$PDK_ROOT/ihp-sg13g2/libs.tech/klayout
-
-layout:
-	rm -f build/layout/cdac.gds build/layout/pcells.gds
-	$(KLAYOUT_KIT) klayout -zz -r layout/pcells.py
-	$(PYTHON) layout/cdac.py
-
-layout-png: layout
-	$(KLAYOUT_KIT) klayout -zz -r layout/png.py

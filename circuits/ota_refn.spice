@@ -27,7 +27,8 @@ XM4C N1 IBIAS F2 VSS sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8
 
 * wide-swing cascode mirror
 * sets M9/M10 vsd
-XRN NA PM VSS rppd w=0.5u l=120u
+* 42 kohm, not 62: at 1.08 V and 85 C the larger drop put xm3c in triode; 36 kohm missed the kick limit at ss, 1.32 V
+XRN NA PM VSS rppd w=0.5u l=80u
 XM9C PM NA S9 VDD sg13_lv_pmos w=6u l=0.5u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
 XM10C N1 NA S10 VDD sg13_lv_pmos w=6u l=0.5u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
 * low gm against the pair

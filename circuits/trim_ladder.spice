@@ -7,12 +7,13 @@
 XRP_H0 VREFP1 VH0 VSS rppd w=1u l=12.93u
 XRP_H1 VH0 VH1 VSS rppd w=1u l=26.12u
 XRP_H2 VH1 VH2 VSS rppd w=1u l=26.12u
-* 31 units, not 32, raise the window one unit for the follower's gain error
-XRP_T0 VH2 P0 VSS rppd w=1u l=25.30u
+XRP_H3 VH2 VH3 VSS rppd w=1u l=26.12u
+* one unit below vh3: the followers sit 0.1 to 0.4 mV above their inputs
+XRP_U0 VH3 P0 VSS rppd w=4u l=3u
 
 * string 1 window
-XRP_U1 P0 VH3 VSS rppd w=4u l=3u
-XRP_U2 VH3 P2 VSS rppd w=4u l=3u
+XRP_U1 P0 P1 VSS rppd w=4u l=3u
+XRP_U2 P1 P2 VSS rppd w=4u l=3u
 XRP_U3 P2 P3 VSS rppd w=4u l=3u
 XRP_U4 P3 P4 VSS rppd w=4u l=3u
 XRP_U5 P4 P5 VSS rppd w=4u l=3u
@@ -43,14 +44,14 @@ XRP_U29 P28 P29 VSS rppd w=4u l=3u
 XRP_U30 P29 P30 VSS rppd w=4u l=3u
 XRP_U31 P30 P31 VSS rppd w=4u l=3u
 
-* string 1 tail, 3954 units
-XRP_L1 P31 PL1 VSS rppd w=1u l=815.37u
-XRP_L2 PL1 PL2 VSS rppd w=1u l=815.37u
-XRP_L3 PL2 PL3 VSS rppd w=1u l=815.37u
-XRP_L4 PL3 VREFN1 VSS rppd w=1u l=815.37u
+* string 1 tail, 3952 units
+XRP_L1 P31 PL1 VSS rppd w=1u l=814.96u
+XRP_L2 PL1 PL2 VSS rppd w=1u l=814.96u
+XRP_L3 PL2 PL3 VSS rppd w=1u l=814.96u
+XRP_L4 PL3 VREFN1 VSS rppd w=1u l=814.96u
 
 * string 2
-XRN_T0 VREFN1 N0 VSS rppd w=1u l=91.29u
+XRN_T0 VREFN1 N0 VSS rppd w=1u l=92.94u
 XRN_U1 N0 N1 VSS rppd w=4u l=3u
 XRN_U2 N1 N2 VSS rppd w=4u l=3u
 XRN_U3 N2 N3 VSS rppd w=4u l=3u
@@ -82,8 +83,8 @@ XRN_U28 N27 N28 VSS rppd w=4u l=3u
 XRN_U29 N28 N29 VSS rppd w=4u l=3u
 XRN_U30 N29 N30 VSS rppd w=4u l=3u
 XRN_U31 N30 N31 VSS rppd w=4u l=3u
-XRN_L1 N31 NL1 VSS rppd w=1u l=926.80u
-XRN_L2 NL1 VSS VSS rppd w=1u l=926.80u
+XRN_L1 N31 NL1 VSS rppd w=1u l=925.98u
+XRN_L2 NL1 VSS VSS rppd w=1u l=925.98u
 
 * wire load estimates
 XCPP VTP VSS cparasitic c=10f
@@ -91,7 +92,7 @@ XCPN VTN VSS cparasitic c=10f
 
 * tap switches, 2 kohm on
 XMP0 P0 TAPPB0 VTP VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMP1 VH3 TAPPB1 VTP VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMP1 P1 TAPPB1 VTP VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMP2 P2 TAPPB2 VTP VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMP3 P3 TAPPB3 VTP VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMP4 P4 TAPPB4 VTP VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u

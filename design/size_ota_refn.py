@@ -62,7 +62,7 @@ def main():
     line("XM9/XM10", "w=6u l=2u", f"PMOS mirror, {im * 1e6:.1f} uA: gm/ID {p9['gm_id']:.1f}, gm {p9['gm_id'] * im / gm1:.2f} of the pair's, "
          f"offset share {s9:.2f} mV; vdsat {p9['vdsat']:.3f} V")
     line("XM9C/XM10C", "w=6u l=0.5u", "PMOS cascodes in weak inversion")
-    line("XRN", "rppd w=0.5u l=120u", "62 kohm: x 2.4 uA = 0.15 V, M9/M10 at VSD 0.16..0.24 V")
+    line("XRN", "rppd w=0.5u l=80u", "42 kohm: x 2.4 uA = 0.10 V, M9/M10 near the edge of saturation; 62 kohm left XM3C in triode at 1.08 V, 85 C")
 
     i6 = 45e-6
     for c in VDD:

@@ -55,14 +55,24 @@ Each entry: what failed, where it was seen, its cause, and the fix now in the so
   a 32 um square): the second stage's current is capped by the power budget. Fix: 0.86 pF on OUT and the
   Miller loop sized for the kick.
 - **The kick coupled back into the 25 to 50 kohm ladder tap.** Fix: 2.4 pF on IN; a trim step now settles
-  with a 60 to 120 ns time constant, inside the 0.4 us that the benches hold each sweep code.
+  with a 60 to 120 ns time constant, inside the 0.5 us that the benches hold each probe of the
+  trim search.
 - **Follower power is over its 100 uW budget at ff_hot** (148 uW refp, 139 uW refn; 94.5 and 90.0 uW
   at tt): the constant-gm bias gives 1.44 times the typical current there. Open: the power row is
   judged at typical only, where the converter is within its limit.
 - **The bias core leaked 55 nA (tt) to 0.8 uA (ff_hot) with EN low.** Fix: a footer device on the
   resistor branch.
-- **Systematic follower error of +0.12 to +0.42 mV** (gain error included) against the one unit
-  (0.15 mV) by which the ladder raises each window centre; the ff_hot shift uses part of the trim window.
+- **Systematic follower error of +0.08 to +0.42 mV**, while the ladder raised each window centre by one
+  unit (0.15 mV) for a gain error that proved under 0.03 mV. At the crossed corner ff with wcs resistors
+  (1.32 V, 85 C) the VREFP2 window left 2.72 LSB below the ideal level against the 2.8 LSB that a
+  3 sigma follower offset and tap error need (runs/crossed.md). Fix: both windows lowered two units,
+  taps 113 + T below the coarse reference (design/size_trim_ladder.py), so at least 3.2 LSB remain on
+  each side at every corner and crossing.
+- **ota_refn's fold cascode went into triode at 1.08 V and 85 C.** The 62 kohm drop of RN held node NA
+  so low that XM3C ran at 52 mV of VDS, which raised the follower's offset to +0.55 mV (ss) and
+  +0.67 mV (ff) and left 353 uV of VREFN2 error 25 ns after the kick at ss, 1.08 V, 85 C. Fix: RN
+  42 kohm (188 uV there). 36 kohm gave 212 uV at ss, 1.32 V, 0 C, because the 25 ns point falls on a
+  recovery that rings with a period of about 15 ns, so each value was swept at every corner.
 
 ## controller
 
@@ -73,3 +83,23 @@ Each entry: what failed, where it was seen, its cause, and the fix now in the so
 - **ngspice's d_cosim shim cannot take a port wider than 32 bits:** a single 127-bit output vector failed
   to compile. Fix: the wrapper's outputs are four ports that together form dout[126:0]; rtl/build.sh
   checks their order in the generated header.
+
+## cdac layout
+
+- **LVS found TOP open at the reset switches.** The Metal4 piece of TOP's via stack stopped 0.3 um short
+  of its Via4. Fix: the Metal4 piece now covers the via.
+- **DRC Cnt.g, 31 errors on single-finger switches.** The gate contact stood 15 nm outside the poly.
+  Fix: layout/cdac.py draws a poly pad of +/-0.15 um around each gate contact.
+- **TOP had 57 fF to ground in the first array.** TopMetal1 arms ran over a grounded Metal5 shield in the
+  gaps between units, and plate and arm fringe landed on it. Without the shield TOP fell to 36 fF, but the
+  top plates then fringed onto their neighbours' bottom plates and the group weights spread to 0.16 %.
+  Fix: every active bottom plate is grown under one continuous TopMetal1 sheet and the dummies' Metal5 is
+  cut back to plates and bridges: 27.3 fF to ground and weights within 0.062 % (runs/cdac_extraction.md),
+  at the cost of 2.2 fF a unit between TOP and its own bottom plate, common to every unit.
+
+## CPU
+
+- **The calibration bench took 57 % of CI's CPU** (620 to 800 s a seed in the first landing). Its trim
+  sweep held each of the 32 codes for 0.4 us, and the run went on to the end of the walk's budget. Fix:
+  a bisection of five probes held 0.5 us each in the same transient, and the calibration run stops
+  1.6 us after cal_done (about 350 s a seed of ngspice CPU at tt).
