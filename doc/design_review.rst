@@ -30,7 +30,7 @@ covers it is not built yet and stands in signoff/pending.
        cold start 3.75 LSB high, A and B both end at the top of their coarse step, the walk stops at
        once, both references stay 3.75 LSB off, and the model gives 49.5 dB.
      - blocks the design
-     - Trim code 31 is the largest fine step (lowest VREFP2, VREFN2, trim_ladder taps 111+T units below
+     - Trim code 31 is the largest fine step (lowest VREFP2, VREFN2, trim_ladder taps 113+T units below
        the coarse reference); the walk goes down from it and stops at the first code with
        dout(B) >= dout(A); restart 4 codes higher when the first code agrees; cal_fail at 31 agreeing at
        once or past 0.
@@ -42,10 +42,11 @@ covers it is not built yet and stands in signoff/pending.
        tap error and follower offset at 3 sigma a seed needs a tap beyond the window.
      - misses a limit
      - Followers sized for DC gain >= 70 dB at every corner and input pairs for offset sigma <= 0.5 mV
-       (design/size_ota_refp.py, size_ota_refn.py); window centres raised 1 unit (0.25 LSB) for the
-       gain error (design/size_trim_ladder.py).
+       (design/size_ota_refp.py, size_ota_refn.py); window centres lowered 1 unit (0.25 LSB) below the
+       ideal levels, because the followers sit 0.08 to 0.42 mV above their inputs (design/size_trim_ladder.py).
      - ota_stability prints dc_gain_db at each corner; refp2_error_mismatch and refn2_error_mismatch
-       (calibration bench, 8 seeds at tt).
+       (calibration bench, 8 seeds at tt); the window margins of benches/ladder_window.sp at every corner
+       and crossing (runs/crossed.md, `make crossed`).
    * - 4
      - The converter bench overruns its CPU budget: a driver on each of 64 tap selects brings the
        netlist to about 385 MOS and the run past signoff's 30-minute limit.
