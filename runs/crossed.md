@@ -114,52 +114,52 @@ A bench that prints a figure more than once (both polarities, both references, t
 
 | corner | error_uv | status |
 |---|---|---|
-| tt | 16.1/128.6 | met |
-| ss_cold | 96.4/104.7 | met |
-| ff_hot | 36.9/16.9 | met |
-| ss_1v08_85c | 142.6/187.5 | met |
-| ff_1v08_0c | 11.4/71.2 | met |
-| ff_1v08_85c | 50.4/83 | met |
-| ss_1v32_0c | 67.7/181.8 | met |
-| ss_res_bcs | 74.6/107.1 | met |
-| ff_res_wcs | 73.6/80.5 | met |
-| sf_1v08_0c | 30.8/133.4 | met |
-| sf_1v32_85c | 44.8/34.6 | met |
-| fs_1v08_0c | 54.4/124.5 | met |
-| fs_1v32_85c | 31.2/39.3 | met |
+| tt | 16.6/130 | met |
+| ss_cold | 98.3/105.9 | met |
+| ff_hot | 37.9/17 | met |
+| ss_1v08_85c | 145.5/189.6 | met |
+| ff_1v08_0c | 11.6/72 | met |
+| ff_1v08_85c | 51.3/84 | met |
+| ss_1v32_0c | 69.2/183.8 | met |
+| ss_res_bcs | 76.1/108.4 | met |
+| ff_res_wcs | 75.7/80.7 | met |
+| sf_1v08_0c | 31.4/135 | met |
+| sf_1v32_85c | 46/34.5 | met |
+| fs_1v08_0c | 55.4/125.9 | met |
+| fs_1v32_85c | 32/39.1 | met |
 
 ## ladder_window (trim_ladder)
 
 | corner | refp2_margin_high_lsb | refp2_margin_low_lsb | refn2_margin_high_lsb | refn2_margin_low_lsb | refp2_code | refn2_code | follower_p_mv | follower_n_mv | status |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 4.49 | 3.26 | 4.44 | 3.3 | 18 | 18 | 0.171 | 0.109 | met |
-| ss_cold | 4.44 | 3.27 | 4.44 | 3.27 | 18 | 18 | 0.124 | 0.106 | met |
-| ff_hot | 4.89 | 2.88 | 4.75 | 2.99 | 20 | 19 | 0.418 | 0.298 | met |
-| ss_1v08_85c | 4.51 | 3.14 | 4.7 | 2.96 | 18 | 19 | 0.154 | 0.255 | met |
-| ff_1v08_0c | 4.42 | 3.42 | 4.42 | 3.41 | 17 | 17 | 0.157 | 0.0993 | met |
-| ff_1v08_85c | 4.7 | 3.07 | 4.83 | 2.93 | 19 | 19 | 0.309 | 0.335 | met |
-| ss_1v32_0c | 4.49 | 3.22 | 4.39 | 3.32 | 18 | 18 | 0.155 | 0.0771 | met |
-| ss_res_bcs | 4.34 | 3.5 | 4.46 | 3.38 | 17 | 18 | 0.109 | 0.124 | met |
-| ff_res_wcs | 4.94 | **2.72** | 4.62 | 3.02 | 20 | 19 | 0.404 | 0.209 | missed |
-| sf_1v08_0c | 4.44 | 3.33 | 4.43 | 3.34 | 18 | 18 | 0.146 | 0.0993 | met |
-| sf_1v32_85c | 4.75 | 2.96 | 4.58 | 3.12 | 19 | 18 | 0.307 | 0.189 | met |
-| fs_1v08_0c | 4.41 | 3.36 | 4.42 | 3.34 | 18 | 18 | 0.127 | 0.099 | met |
-| fs_1v32_85c | 4.64 | 3.07 | 4.54 | 3.16 | 19 | 18 | 0.244 | 0.166 | met |
+| tt | 3.99 | 3.75 | 3.94 | 3.8 | 16 | 16 | 0.171 | 0.109 | met |
+| ss_cold | 3.94 | 3.77 | 3.94 | 3.77 | 16 | 16 | 0.124 | 0.106 | met |
+| ff_hot | 4.39 | 3.38 | 4.26 | 3.48 | 18 | 17 | 0.418 | 0.298 | met |
+| ss_1v08_85c | 4.02 | 3.63 | 4.2 | 3.46 | 16 | 17 | 0.154 | 0.255 | met |
+| ff_1v08_0c | 3.91 | 3.92 | 3.92 | 3.91 | 15 | 16 | 0.157 | 0.0993 | met |
+| ff_1v08_85c | 4.2 | 3.57 | 4.33 | 3.43 | 17 | 17 | 0.309 | 0.335 | met |
+| ss_1v32_0c | 3.99 | 3.71 | 3.89 | 3.82 | 16 | 16 | 0.155 | 0.0771 | met |
+| ss_res_bcs | 3.84 | 4 | 3.96 | 3.88 | 15 | 16 | 0.109 | 0.124 | met |
+| ff_res_wcs | 4.44 | 3.21 | 4.12 | 3.52 | 18 | 17 | 0.404 | 0.209 | met |
+| sf_1v08_0c | 3.94 | 3.83 | 3.93 | 3.84 | 16 | 16 | 0.146 | 0.0993 | met |
+| sf_1v32_85c | 4.25 | 3.46 | 4.08 | 3.62 | 17 | 16 | 0.307 | 0.189 | met |
+| fs_1v08_0c | 3.91 | 3.86 | 3.92 | 3.84 | 16 | 16 | 0.127 | 0.099 | met |
+| fs_1v32_85c | 4.14 | 3.57 | 4.04 | 3.66 | 17 | 16 | 0.244 | 0.166 | met |
 
 ## Missed and crashed
 
-| bench | corner | figure | worst | status | reason |
-|---|---|---|---|---|---|
-| ladder_window | ff_res_wcs | refp2_margin_low_lsb | 2.72 | missed | 2.72 LSB against >= 2.8 LSB: ota_refp sits +0.40 mV above its input (xm4c and xm9c below saturation: VSD(M4) plus the cascode's saturation voltage exceeds VSG(M6) with fast PMOS), and the window leaves only 3.5 LSB below the ideal; not mended (see Notes) |
+Every run printed its figures and every figure met its limit.
 
 ## Notes
 
-Both followers sit above their inputs at every corner (follower_p_mv and follower_n_mv, systematic, no mismatch sample), while the trim windows were centred for an output that lies low by the gain error (0.931 V / A0, 0.02 mV at the 95 dB of tt). With taps 111 to 142 units below VREFP1 and the ideal at 128, the window leaves 4.25 LSB above the ideal and 3.5 LSB below it, less the systematic offset. The refp2 miss at ff_res_wcs (2.72 LSB) and the 2.88 LSB at ff_hot come from that. Lowering both windows by two units (taps 113 + T) would leave an estimated 3.2 LSB or more on each side at every corner here (from these figures, not simulated), but it moves the trim codes of the converter and its calibration rows, so it was not made here.
+Both followers sit above their inputs at every corner (follower_p_mv and follower_n_mv, systematic, no mismatch sample). The windows lie at taps 113 to 144 units below the coarse reference with the ideal level at 128, so 3.75 LSB above the ideal and 4 LSB below it before the followers' offset.
 
 ## Mends
 
 ota_refn: XRN (circuits/ota_refn.spice) was shortened from 120 to 80 um (62 to 42 kohm). At 1.08 V and 85 C the 62 kohm drop held the fold node NA so low that XM3C ran in triode (VDS 52 mV against 0.16 V of saturation voltage at ss), which raised the follower's systematic offset to +0.55 mV (ss) and +0.67 mV (ff) and lengthened the recovery from the kick. With the old value, the same decks (extracted cdac) gave a VREFN2 error of 353 uV at ss_1v08_85c, 187 uV at ff_1v08_85c, 124 uV at ss_1v32_0c, 70 uV at tt, 124 uV at ss_cold and 3 uV at ff_hot, and ladder_window left 2.45 LSB (ss_1v08_85c) and 2.36 LSB (ff_1v08_85c) below the ideal VREFN2. At 36 kohm the schematic array gave 212 uV at ss_1v32_0c, so 42 kohm was kept. M9 and M10 now run at the edge of saturation, which the cascodes above them absorb.
 
+trim_ladder: both windows were lowered two units, from taps 111 + T to 113 + T below the coarse reference (design/size_trim_ladder.py). The windows had been raised one unit for a follower gain error under 0.03 mV, while the followers sit 0.08 to 0.42 mV above their inputs. Before, ladder_window left 2.72 LSB below the ideal VREFP2 at ff_res_wcs and 2.88 LSB at ff_hot, against the 2.8 LSB that a 3 sigma follower offset and tap error need.
+
 ## Run time
 
-78 runs took 1012 s of CPU (signoff and ngspice, user plus system) and 338 s of wall time, three at once.
+78 runs took 1040 s of CPU (signoff and ngspice, user plus system) and 348 s of wall time, three at once.
