@@ -1,5 +1,4 @@
 #!/usr/bin/env python3
-"""Each block's shortest bench at the crossed corners (make crossed, outside CI); writes runs/crossed.md."""
 import argparse
 import concurrent.futures
 import datetime

@@ -23,11 +23,15 @@ fine step until the two codes agree.
      +----+----+      +----+----+                   |        |
           | VREFP2         | VREFN2                 |        |
    +------v----------------v------------------------v--------v---+
-   | cdac: 14,7,4,3,2,1 + C0 units of cap_cmim, bottom-plate      |
-   | multiplexers to VIN/VREFP1/VREFP2/VREFN1/VREFN2 (C0: VH0..3),|
-   | switch drivers, top-plate reset to VCM                       |---- TOP
+   | cdac (drawn): 14,7,4,3,2,1 + C0 units of cap_cmim, bottom-   |
+   | plate switches to VIN/VREFP1/VREFP2/VREFN1/VREFN2 (C0:       |
+   | VH0..3), top-plate reset to VCM                              |---- TOP
    +------^-------------------------------------------------------+     |
-          | selects, rst_top                               +-----------v----+
+          | switch gates                                           |
+   +------+-----------------------------------------+              |
+   | cdac_drv: select inverters                     |              |
+   +------^-----------------------------------------+              |
+          | selects, rst_top                               +-------v--------+
    +------+-----------------------------------------+      | comparator:    |
    | controller rtl/huisarcal_ctrl.sv (d_cosim)     |<-----| preamp +       |
    | conversions, calibration walk, trim decoders   |----->| StrongARM + SR |
@@ -71,15 +75,20 @@ including walks over comparator offsets of +/-20 LSB, which end within 0.27 LSB.
 
 ## Use
 
-Two commands on a fresh machine of this kind (ngspice 45, Verilator, Icarus and the ihp-sg13g2 kit
-under $PDK_ROOT, as installed here):
+Two commands on a fresh machine of this kind (ngspice 45, Verilator, Icarus, KLayout, Magic, Netgen and
+the ihp-sg13g2 kit under $PDK_ROOT, as installed here):
 
-- `make demo`: builds the controller and runs the whole converter at typical on transistors: the trim
-  sweep, the calibration walk (its trim codes are printed) and the 16 DC inputs (their codes are printed).
-  It takes about 25 minutes of one core (build/demo/ holds the deck and logs).
-- `make test`: what CI runs (`.ci/run` installs pytest and numpy first): the gm/ID and switch tables,
-  every sizing script, the controller build and its Icarus testbench, the measures' tests, then
-  `signoff run` on each configuration in signoff/.
+- `make demo`: builds the controller and runs the whole converter at typical on transistors, with every
+  block from its schematic: the trim search, the calibration walk (its trim codes are printed) and the
+  16 DC inputs (their codes are printed). It takes about 12 minutes of one core (build/demo/ holds the
+  deck and logs).
+- `make test`: what CI runs (`.ci/run` installs pytest, numpy and gdstk first): the gm/ID and switch
+  tables, every sizing script, the controller build, the drawn core (`make layout`), the controller's
+  Icarus testbench, the measures' tests, then `signoff run` on each configuration in signoff/.
+
+Other targets: `make layout` draws build/layout/cdac.gds, `make layout-png` redraws doc/cdac_layout.png,
+and `make crossed` runs each block's shortest bench at the crossed corners (runs/crossed.md, outside CI,
+about 1,000 core-seconds).
 
 The project needs the sign-off command `signoff` (installed on this machine kind). Its last line is the
 verdict; only SIGNOFF PASS is signed off. SIGNOFF OPEN means that all that failed stands in
@@ -87,14 +96,19 @@ signoff/pending, which lists every unmet row with its figure and every part not 
 
 ## Layout of the repository
 
-- circuits/: one block a file (cdac with sample_switches, comparator, trim_ladder, ota_refp, ota_refn,
-  bias) and the top level huisarcal.spice.
+- circuits/: one block a file (cdac, the drawn core; cdac_drv, its select inverters; comparator,
+  trim_ladder, ota_refp, ota_refn, bias) and the top level huisarcal.spice.
+- layout/: cdac.py draws the core with gdstk on devices that pcells.py makes from the kit's KLayout
+  PCells; weights.py reads the extraction (runs/cdac_extraction.md); png.py draws the picture.
 - rtl/: the controller, its d_cosim wrapper and bit table, its testbench and build script.
 - design/: tables.py sweeps the kit's devices in ngspice (build/tables/); size_*.py print each size and
   its reason.
-- benches/: converter.py (the `converter` and `calibration` command benches) and the decks.
+- benches/: converter.py (the `converter` and `calibration` command benches), crossed.py (`make
+  crossed`) and the decks.
 - measure/: code error with one fitted offset, DNL and SNDR, with known-answer tests in tests/.
-- signoff/: the configuration, the locked limits (a copy, unchanged) and the pending list.
-- doc/: design_review.rst (the review table) and failures.md (design failures met).
-- runs/: cpu.md, the time of each bench run at each corner and the converter's device count (made by
-  runs/cpu_table.py from a signoff run).
+- signoff/: huisarcal.toml (the whole converter, kind models) and cdac.toml (the drawn core, kind
+  analog), the locked limits of each (copies, unchanged) and the pending list.
+- tests/faults/: the planted faults, each a patch that signoff applies to a copy.
+- doc/: design_review.rst (the review table), failures.md (design failures met) and cdac_layout.png.
+- runs/: cpu.md (run times, made by runs/cpu_table.py from signoff runs), crossed.md (made by
+  benches/crossed.py) and cdac_extraction.md (made by layout/weights.py).
