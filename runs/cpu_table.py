@@ -86,7 +86,7 @@ def main() -> int:
     if not rows:
         sys.exit("no bench runs found")
     n = device_count()
-    times = ROOT / "build" / "make_test_times.txt"
+    times = runs[0].parent.parent / "make_test_times.txt"
     whole = None
     if times.exists():
         parts = re.findall(r"(\d+)m([\d.]+)s", times.read_text())
@@ -100,6 +100,10 @@ def main() -> int:
     if whole is not None:
         out += [f"Whole of .ci/run (user plus system, every process it ran): {whole:.0f} core-seconds,"
                 f" {whole / 3600:.2f} core-hours.", ""]
+    else:
+        out += ["No record of the whole .ci/run's core-seconds was found beside these runs.", ""]
+    listed = sum(int(s) for *_, s, _ in rows if s.isdigit())
+    out += [f"Bench runs listed below: {listed} seconds in all.", ""]
     out += [f"Converter netlist (circuits/huisarcal.spice, flattened): {n['mos']} MOS, {n['rppd']} rppd,"
             f" {n['cap_cmim']} cap_cmim, plus the d_cosim controller and its bridges.", "",
             "| configuration | check | wall seconds |", "|---|---|---|"]
