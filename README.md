@@ -111,7 +111,7 @@ the ihp-sg13g2 kit under $PDK_ROOT, as installed here):
 
 - `make demo`: builds the controller and runs the whole converter at typical on transistors, with every
   block from its schematic: the trim search, the calibration walk (its trim codes are printed) and the
-  16 DC inputs (their codes are printed). It takes about 12 minutes of one core (build/demo/ holds the
+  16 DC inputs (their codes are printed). It takes about 10 minutes of one core (build/demo/ holds the
   deck and logs).
 - `make test`: what CI runs (`.ci/run` installs pytest, numpy and gdstk first): the gm/ID and switch
   tables, every sizing script, the controller build, the drawn core (`make layout`), the controller's

@@ -31,6 +31,10 @@ Each entry: what failed, where it was seen, its cause, and the fix now in the so
   array as above. Fix: the deck powers up from zero like the converter bench; its figures were unchanged
   (7.9 / 53.8 uV at tt, 35.4 / 133.7 uV at ss_cold, 7.7 / 6.1 uV at ff_hot) and the note is gone.
 
+- **.ci/run recorded 0 core-seconds for the whole run.** `times | tail -n 1` ran `times` in the
+  pipeline's subshell, which has no children of its own. Fix: `times` writes a file from the script's
+  own shell.
+
 ## comparator
 
 - **Wrong decisions at +/-1 mV.** A NAND SR latch driven directly by the StrongARM outputs loaded them
