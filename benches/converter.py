@@ -22,7 +22,7 @@ START_HOLD = 6e-6            # start-up of bias and followers before the first p
 PROBE_HOLD = 0.5e-6          # four follower-input time constants of 120 ns
 PROBES = 5                   # bisection of the 32 trim codes
 WALK_CODES_MAX = 4           # codes a walk may take per reference before the conversions (ans+2 .. ans-1)
-CONTROLLER_UW = 50.0         # controller power, the plan's budget until the flow gives it
+CONTROLLER_UW = 50.0         # controller's power budget until the flow gives its own figure
 PDK = os.environ.get("PDK_ROOT", "/opt/pdk") + "/ihp-sg13g2"
 
 
