@@ -1,24 +1,24 @@
 * amplifier, INN brought out for the loop-gain bench
 .subckt ota_refn_amp VDD VSS IBIAS INP INN OUT
 * bias, IBIAS enters at the cascode gate
-* sets sink vds
+* 62 kohm sets the sinks' vds, about 0.16 V
 XRB IBIAS NG VSS rppd w=0.5u l=120u
 * cascode replica of the sinks
 XMBC NG IBIAS Y VSS sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMB Y NG VSS VSS sg13_lv_nmos w=2u l=12u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-* one unit into MPB
+* one 2.5 uA unit into MPB
 XMNBC PG IBIAS YN VSS sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMNB YN NG VSS VSS sg13_lv_nmos w=2u l=12u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-* tail mirror diode
+* tail mirror diode, gm/id about 14
 XMPB PG PG VDD VDD sg13_lv_pmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
 
 * folded-cascode input stage
-* tail, 20 uA
+* tail, 8 units, 20 uA
 XM5 TAIL PG VDD VDD sg13_lv_pmos w=64u l=2u ng=8 as=13.36p ad=13.36p ps=75.34u pd=75.34u
 * 200 um2 for offset, bulk on TAIL for tail headroom at ss_cold
 XM1 F1 INN TAIL TAIL sg13_lv_pmos w=100u l=2u ng=10 as=20.5p ad=20.5p ps=114.1u pd=114.1u
 XM2 F2 INP TAIL TAIL sg13_lv_pmos w=100u l=2u ng=10 as=20.5p ad=20.5p ps=114.1u pd=114.1u
-* strong inversion for offset
+* fold sinks, 12.5 uA in strong inversion: 0.41 of the pair's gm
 XM3 F1 NG VSS VSS sg13_lv_nmos w=10u l=12u ng=5 as=2.2p ad=2.2p ps=14.2u pd=14.2u
 XM4 F2 NG VSS VSS sg13_lv_nmos w=10u l=12u ng=5 as=2.2p ad=2.2p ps=14.2u pd=14.2u
 * cascodes
@@ -27,25 +27,25 @@ XM4C N1 IBIAS F2 VSS sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8
 
 * wide-swing cascode mirror
 * sets M9/M10 vsd
-* 42 kohm, not 62: at 1.08 V and 85 C the larger drop put xm3c in triode; 36 kohm missed the kick limit at ss, 1.32 V
+* 42 kohm: 62 put xm3c in triode at 1.08 V 85 C
 XRN NA PM VSS rppd w=0.5u l=80u
 XM9C PM NA S9 VDD sg13_lv_pmos w=6u l=0.5u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
 XM10C N1 NA S10 VDD sg13_lv_pmos w=6u l=0.5u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
-* low gm against the pair
+* 12 um2, gm 0.15 of the pair's
 XM9 S9 PM VDD VDD sg13_lv_pmos w=6u l=2u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
 XM10 S10 PM VDD VDD sg13_lv_pmos w=6u l=2u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
 
-* pmos second stage
+* pmos second stage, 45 uA: gm/gds above 100 at vsd 0.75 to 1 V
 XM6 OUT N1 VDD VDD sg13_lv_pmos w=90u l=0.3u ng=9 as=18.6p ad=18.6p ps=103.7u pd=103.7u
 * sink, 18 units
 XM7 OUT NG VSS VSS sg13_lv_nmos w=36u l=12u ng=18 as=7.14p ad=7.14p ps=45.14u pd=45.14u
 
-* miller compensation
+* 8.8 kohm and 1.7 pF: loop unity gain 16 to 19 MHz
 XRZ N1 NZ VSS rppd w=1u l=34u
 XCC NZ OUT cap_cmim w=34u l=34u
-* decoupling, as in ota_refp
+* 0.86 pF, as in ota_refp
 XCD OUT VSS cap_cmim w=24u l=24u
-* holds IN against the kick
+* 2.4 pF holds IN against the kick through the pair
 XCIN INP VSS cap_cmim w=40u l=40u
 
 * wire load estimates

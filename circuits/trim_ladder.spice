@@ -3,7 +3,7 @@
 + TAPN0 TAPN1 TAPN2 TAPN3 TAPN4 TAPN5 TAPN6 TAPN7 TAPN8 TAPN9 TAPN10 TAPN11 TAPN12 TAPN13 TAPN14 TAPN15 TAPN16 TAPN17 TAPN18 TAPN19 TAPN20 TAPN21 TAPN22 TAPN23 TAPN24 TAPN25 TAPN26 TAPN27 TAPN28 TAPN29 TAPN30 TAPN31
 + VTP VTN VH0 VH1 VH2 VH3
 
-* string 1 head
+* string 1 head, 1 um lumped parts of 16, 32, 32 and 32 units
 XRP_H0 VREFP1 VH0 VSS rppd w=1u l=12.93u
 XRP_H1 VH0 VH1 VSS rppd w=1u l=26.12u
 XRP_H2 VH1 VH2 VSS rppd w=1u l=26.12u
@@ -11,7 +11,7 @@ XRP_H3 VH2 VH3 VSS rppd w=1u l=26.12u
 * one unit below vh3: the followers sit 0.1 to 0.4 mV above their inputs
 XRP_U0 VH3 P0 VSS rppd w=4u l=3u
 
-* string 1 window
+* string 1 window, units of 4 x 3 um: 212 ohm, 0.25 LSB
 XRP_U1 P0 P1 VSS rppd w=4u l=3u
 XRP_U2 P1 P2 VSS rppd w=4u l=3u
 XRP_U3 P2 P3 VSS rppd w=4u l=3u
@@ -44,13 +44,13 @@ XRP_U29 P28 P29 VSS rppd w=4u l=3u
 XRP_U30 P29 P30 VSS rppd w=4u l=3u
 XRP_U31 P30 P31 VSS rppd w=4u l=3u
 
-* string 1 tail, 3952 units
+* string 1 tail, 3952 units in four parts
 XRP_L1 P31 PL1 VSS rppd w=1u l=814.96u
 XRP_L2 PL1 PL2 VSS rppd w=1u l=814.96u
 XRP_L3 PL2 PL3 VSS rppd w=1u l=814.96u
 XRP_L4 PL3 VREFN1 VSS rppd w=1u l=814.96u
 
-* string 2
+* string 2, 113 units to tap 0, then 2245.3 to VSS
 XRN_T0 VREFN1 N0 VSS rppd w=1u l=92.94u
 XRN_U1 N0 N1 VSS rppd w=4u l=3u
 XRN_U2 N1 N2 VSS rppd w=4u l=3u
@@ -90,7 +90,7 @@ XRN_L2 NL1 VSS VSS rppd w=1u l=925.98u
 XCPP VTP VSS cparasitic c=10f
 XCPN VTN VSS cparasitic c=10f
 
-* tap switches, 2 kohm on
+* tap switches, 2 kohm on against a 25 kohm tap
 XMP0 P0 TAPPB0 VTP VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMP1 P1 TAPPB1 VTP VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMP2 P2 TAPPB2 VTP VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
