@@ -126,7 +126,7 @@ def deck(bench: str, header, netlist, vdd: float, codes: list[int]) -> tuple[str
          "let lop = 0", "let hip = 32", "let lon = 0", "let hin = 32",
          "let vlop = 0", "let vhip = 0", "let vlon = 0", "let vhin = 0",
          "let cp = 16", "let cn = 16", "let k = 0",
-         "echo probes > sweep.txt",
+         "echo probes > search.txt",
          f"repeat {PROBES}",
          f"  let ta = {probe_times[0]:.4e} + k * {PROBE_HOLD:.4e} - 100n",
          f"  let tb = {probe_times[0]:.4e} + k * {PROBE_HOLD:.4e} - 5n",
@@ -135,7 +135,7 @@ def deck(bench: str, header, netlist, vdd: float, codes: list[int]) -> tuple[str
          "  meas tran m_vp1 avg v(vrefp1) from=$&ta to=$&tb",
          "  meas tran m_vn1 avg v(vrefn1) from=$&ta to=$&tb",
          "  let idp = m_vp1 - (m_vp1 - m_vn1) / 32", "  let idn = m_vn1 - (m_vp1 - m_vn1) / 32",
-         "  echo $&cp $&m_vp2 $&idp $&cn $&m_vn2 $&idn >> sweep.txt",
+         "  echo $&cp $&m_vp2 $&idp $&cn $&m_vn2 $&idn >> search.txt",
          "  if m_vp2 < idp", "    let hip = cp", "    let vhip = m_vp2 - idp",
          "  else", "    let lop = cp", "    let vlop = m_vp2 - idp", "  end",
          "  if m_vn2 < idn", "    let hin = cn", "    let vhin = m_vn2 - idn",
@@ -154,7 +154,7 @@ def deck(bench: str, header, netlist, vdd: float, codes: list[int]) -> tuple[str
          "  else", "    if abs(vhip) < abs(vlop)", "      let ansp = hip", "    end", "  end", "end",
          "let ansn = lon", "if hin < 32", "  if lon = 0 & vlon = 0", "    let ansn = hin",
          "  else", "    if abs(vhin) < abs(vlon)", "      let ansn = hin", "    end", "  end", "end",
-         "echo answer $&ansp $&ansn >> sweep.txt"] + set_codes("ansp", "ansn") + ["delete all"]
+         "echo answer $&ansp $&ansn >> search.txt"] + set_codes("ansp", "ansn") + ["delete all"]
     if bench == "calibration":
         c += [f"stop when v(cal_done) > {vdd / 2}", "resume",
               "let tdone = time[length(time) - 1]", "delete all",
@@ -223,7 +223,7 @@ def main() -> int:
     spiceinit(workdir)
     body, plan = deck(a.bench, header, netlist, vdd, codes)
     (workdir / f"{a.bench}.sp").write_text(body)
-    for f in ("result.txt", "sweep.txt", "phase2.txt"):
+    for f in ("result.txt", "search.txt", "phase2.txt"):
         (workdir / f).unlink(missing_ok=True)
     t0 = time.time()
     with open(workdir / f"{a.bench}.ngspice.log", "w") as log:
@@ -235,8 +235,8 @@ def main() -> int:
     if r.returncode != 0 or not result.exists() or "done" not in result.read_text():
         sys.exit(f"ngspice failed (exit {r.returncode}); see {workdir / (a.bench + '.ngspice.log')}")
     res = {l.split()[0]: [float(x) for x in l.split()[1:]] for l in result.read_text().split("\n") if l.strip()}
-    sweep = (workdir / "sweep.txt").read_text().split("\n")
-    ans = [l for l in sweep if l.startswith("answer")][0].split()[1:]
+    search = (workdir / "search.txt").read_text().split("\n")
+    ans = [l for l in search if l.startswith("answer")][0].split()[1:]
     rows = read_phase2(workdir / "phase2.txt", plan["vdd"])
     last = rows[-1]
     names = "d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 dvalid cal_done cal_fail busy trp4 trp3 trp2 trp1 trp0 trn4 trn3 trn2 trn1 trn0".split()
@@ -247,7 +247,7 @@ def main() -> int:
     vp2, vn2, vp1, vn1 = res["refs"]
     ideal_p = vp1 - (vp1 - vn1) / 32
     ideal_n = vn1 - (vp1 - vn1) / 32
-    print(f"walk: sweep answer VREFP2 code {int(float(ans[0]))}, VREFN2 code {int(float(ans[1]))};"
+    print(f"walk: search answer VREFP2 code {int(float(ans[0]))}, VREFN2 code {int(float(ans[1]))};"
           f" walk ended at trim_p {trp}, trim_n {trn}; cal_done {cal_done}, cal_fail {cal_fail}")
     ok = True
     if not cal_done:

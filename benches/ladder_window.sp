@@ -118,9 +118,9 @@ let tp = v(vtp)
 let tn = v(vtn)
 let fp = (vp[refp2_code] - tp[refp2_code])*1e3
 let fn = (vn[refn2_code] - tn[refn2_code])*1e3
-let lp = (tp[17] - 0.93125)/lsb
-let ln = (tn[17] - 0.33125)/lsb
-echo "note: tap 17 lies $&lp LSB (VTP) and $&ln LSB (VTN) from the ideal levels"
+let lp = (tp[15] - 0.93125)/lsb
+let ln = (tn[15] - 0.33125)/lsb
+echo "note: tap 15 lies $&lp LSB (VTP) and $&ln LSB (VTN) from the ideal levels"
 echo "note: follower output minus input at the chosen code $&fp mV (VREFP2), $&fn mV (VREFN2)"
 echo "note: mean trim step $&step_p LSB (VREFP2), $&step_n LSB (VREFN2)"
 print refp2_code refp2_error_lsb refp2_margin_high_lsb refp2_margin_low_lsb

@@ -44,6 +44,6 @@ print(f"reset TG: Wp {wp_r} um, Wn {wn_r} um: {r_rst:.0f} ohm at 0.65 V ss_cold,
 # drivers
 cg = 1.0e-15 * (wp_u * WEIGHTS[6] + wn_u * WEIGHTS[6]) * 1.1   # about 1 fF/um with overlap
 d = inv_delay("ss_cold", cg * 1e15 * 2)
-print(f"drivers: minimum inverters (Wn 0.3 um, Wp 0.6 um, L 0.13 um); largest gate {cg*1e15:.0f} fF;"
-      f" delay about {d:.0f} ps at ss_cold, small against 31 ns")
-print("parasitics: bottom plate 1 fF a unit + 2 fF wire (cparasitic); top plate 20 fF wire (cparasitic)")
+print(f"drivers (cdac_drv): minimum inverters (Wn 0.3 um, Wp 0.6 um, L 0.13 um); largest gate {cg*1e15:.0f} fF"
+      f" + 6 fF of gate line; delay about {d:.0f} ps at ss_cold, small against 31 ns")
+print("parasitics of the core: from its extraction (runs/cdac_extraction.md)")

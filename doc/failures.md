@@ -10,14 +10,14 @@ Each entry: what failed, where it was seen, its cause, and the fix now in the so
   vector, and rtl/cosim_ports.txt lists each bit with its position; circuits/huisarcal.spice follows it.
 - **Trim sweep flat, every trim_start bit read as 1.** Seen in the first converter-bench trial. Cause:
   parameters in braces inside a B-source expression (`{1 - sw}`) evaluated to wrong values (1.0 V added
-  to every bit). Fix: the sweep no longer uses B-sources; the trim_start pins are a PWL sweep in series
-  with a DC source that the control script alters.
+  to every bit). Fix: the trim search uses no B-sources; the trim_start pins are DC sources that the
+  control script alters at each probe.
 - **Calibration walk agreed at the first code and later stopped with 'timestep too small'.** Seen when
   the bench ran the sweep, then `alterparam` and `reset`, then a second transient. Cause: after `reset`
   the d_cosim controller does not start afresh with the circuit (a standalone second transient from the
   same deck gave a different, consistent walk and no time-step failure). Fix: the bench runs one
-  transient; ngspice stops it at the end of the sweep (`stop when`), the control script sets the answer
-  with `alter`, and the transient resumes.
+  transient; ngspice stops it at each probe of the trim search (`stop when`), the control script sets
+  the next code and then the answer with `alter`, and the transient resumes.
 
 - **Converter bench timed out at ss_cold (45 minutes) before the end of its trim sweep.** Seen in the
   first whole signoff run. Cause: the DC operating point of the whole converter (bistable latches, the
