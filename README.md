@@ -44,8 +44,8 @@ The core (cdac: the 32 units, their bottom-plate switches and the top-plate rese
 layout/cdac.py and extracted (capacitance only); every other block is a hand-written transistor netlist
 with estimated wire loads (schematic). Every figure below was printed by `signoff run` on
 signoff/huisarcal.toml and signoff/cdac.toml in a clean clone by `.ci/run` on 2026-12-20, at commit
-b03be05: 21.5 minutes on 8 cores and 5,523 core-seconds in all (run times in runs/cpu.md). In the converter, calibration and ref_settling benches the core is
-the extracted one. No figure comes from a model: the real-number model is not built yet. Worst value
+94b5944: 19.5 minutes on 8 cores and 5,532 core-seconds in all (run times in runs/cpu.md). In the
+converter, calibration and ref_settling benches the core is the extracted one. No figure comes from a model: the real-number model is not built yet. Worst value
 over the corners tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, 0 C, resistors and capacitors wcs) and ff_hot
 (ff, 1.32 V, 85 C, bcs) unless the row names fewer.
 
