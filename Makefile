@@ -3,7 +3,8 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 KLAYOUT_KIT := KLAYOUT_PATH=$$PDK_ROOT/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: all tables size build layout layout-png rtl-test measure-test demo signoff test crossed clean
+.PHONY: all tables size build layout layout-png extract rtl-test measure-test demo demo-model model-params signoff test \
+	crossed full-calibration model-mc plots clean
 
 all: build
 
@@ -31,17 +32,38 @@ rtl-test:
 measure-test:
 	$(PYTHON) -m pytest -q tests
 
+# the extracted core, for runs outside signoff
+extract: layout
+	signoff extract signoff/cdac.toml cdac
+
 demo: build
 	$(PYTHON) benches/converter.py converter --demo
+
+demo-model:
+	$(PYTHON) benches/model.py --demo --params model/typical.txt --sine
+
+# the controller bench's parameters
+model-params: extract
+	$(PYTHON) model/params.py model/typical.txt --demo --extracted build/extracted/cdac.spice
 
 signoff: build layout
 	@set -e; for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c; done
 
-test: size build layout rtl-test measure-test signoff
+test: size build layout measure-test signoff
 
 # outside CI
 crossed: layout
 	$(PYTHON) benches/crossed.py
+
+full-calibration: build extract
+	set -o pipefail; $(PYTHON) benches/converter.py full --demo --extracted build/extracted/cdac.spice \
+	  | $(PYTHON) runs/record.py full_calibration "make full-calibration" > runs/full_calibration.md
+
+model-mc:
+	$(PYTHON) model/mc.py --jobs 6 > runs/model_mc.md
+
+plots:
+	$(PYTHON) doc/plots.py
 
 clean:
 	rm -rf build

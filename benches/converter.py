@@ -1,6 +1,5 @@
 #!/usr/bin/env python3
 import argparse
-import os
 import pathlib
 import re
 import resource
@@ -11,6 +10,8 @@ import time
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 from measure import adc  # noqa: E402
+from model.run import simulate  # noqa: E402
+from model import params as blocks  # noqa: E402
 
 VREFP1, VREFN1, VCM = 0.95, 0.35, 0.65
 VF = VREFP1 - VREFN1
@@ -19,11 +20,12 @@ T = 62.5e-9                  # 16 MHz clock
 CELLS = ["bias", "trim_ladder", "ota_refp", "ota_refn", "cdac_drv", "cdac", "comparator"]
 CAL_WAIT = 96                # the controller's wait before the walk, cycles
 START_HOLD = 6e-6            # start-up of bias and followers before the first probe
+ANSWER_HOLD = 2e-6           # start-up before cal_req when the model gives the answer
 PROBE_HOLD = 0.5e-6          # four follower-input time constants of 120 ns
 PROBES = 5                   # bisection of the 32 trim codes
 WALK_CODES_MAX = 4           # codes a walk may take per reference before the conversions (ans+2 .. ans-1)
-CONTROLLER_UW = 50.0         # controller's power budget until the flow gives its own figure
-PDK = os.environ.get("PDK_ROOT", "/opt/pdk") + "/ihp-sg13g2"
+CONTROLLER_UW = 50.0         # controller's power budget, held by the row controller_power
+OUTS = "d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 dvalid cal_done cal_fail busy trp4 trp3 trp2 trp1 trp0 trn4 trn3 trn2 trn1 trn0"
 
 
 def read_inputs():
@@ -34,34 +36,16 @@ def read_inputs():
     return codes
 
 
-def demo_header(workdir: pathlib.Path) -> tuple[pathlib.Path, pathlib.Path]:
-    m = PDK + "/libs.tech/ngspice/models"
-    header = workdir / "header.spice"
-    header.write_text(f"* tt (demo)\n.lib {m}/cornerMOSlv.lib mos_tt\n.lib {m}/cornerRES.lib res_typ\n"
-                      f".lib {m}/cornerCAP.lib cap_typ\n.temp 27\n.param vdd=1.2\n")
-    netlist = workdir / "cells.spice"
-    netlist.write_text("".join((ROOT / "circuits" / f"{c}.spice").read_text() for c in CELLS))
-    return header, netlist
-
-
-def spiceinit(workdir: pathlib.Path) -> None:
-    osdi = PDK + "/libs.tech/ngspice/osdi"
-    (workdir / ".spiceinit").write_text(
-        "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\n"
-        + "".join(f"osdi {osdi}/{f}\n" for f in ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"))
-        + f"setcs sourcepath = ( $sourcepath '{ROOT}' )\n")
-
-
 def pwl(points):
     return "PWL(" + " ".join(f"{t:.6e} {v:.6e}" for t, v in points) + ")"
 
 
-def deck(bench: str, header, netlist, vdd: float, codes: list[int]) -> tuple[str, dict]:
+def deck(bench: str, header, netlist, vdd: float, codes: list[int], answer=None) -> tuple[str, dict]:
     so = ROOT / "build" / "rtl" / "huisarcal_cosim.so"
     if not so.exists():
         sys.exit(f"{so} missing: run `make build`")
     probe_times = [START_HOLD + k * PROBE_HOLD for k in range(PROBES)]
-    t_cal = probe_times[-1] + 0.1e-6
+    t_cal = probe_times[-1] + 0.1e-6 if answer is None else ANSWER_HOLD
     walk_cycles = CAL_WAIT + 2 * WALK_CODES_MAX * 2 * 18 + 8
     e_start = int((t_cal + walk_cycles * T) / T) + 1          # clock edge index at which start is seen
     t_start = e_start * T - 10e-9                              # start rises 10 ns before that edge
@@ -71,6 +55,9 @@ def deck(bench: str, header, netlist, vdd: float, codes: list[int]) -> tuple[str
     t_stop_start = (e0 + 16 * 15 + 8) * T                      # start low once the 16th conversion runs
     if bench == "converter":
         t_end = t_conv_end + 1.6e-6
+    elif bench == "full":
+        # two cold walks from code 31 with room for restarts; the run stops 1.6 us after cal_done
+        t_end = t_cal + (CAL_WAIT + 2 * 40 * 2 * 18) * T
     else:
         # room for a restart; the run stops 1.6 us after cal_done
         t_end = t_cal + (CAL_WAIT + 2 * 2 * WALK_CODES_MAX * 2 * 18) * T + 1.6e-6
@@ -94,16 +81,17 @@ def deck(bench: str, header, netlist, vdd: float, codes: list[int]) -> tuple[str
              f"VRST rst_n 0 PULSE(0 {vdd} 0.2u 100p 100p 1 2)",
              f"VEN ens 0 PULSE(0 {vdd} 0.15u 100p 100p 1 2)", "REN ens en 1k",
              f"VREQ cal_req 0 PULSE(0 {vdd} {t_cal:.4e} 100p 100p 1 2)",
-             f"VWARM cal_warm 0 {vdd}", "VAVG1 cal_avg1 0 0", "VAVG0 cal_avg0 0 0"]
+             f"VWARM cal_warm 0 {0 if bench == 'full' else vdd}", "VAVG1 cal_avg1 0 0", "VAVG0 cal_avg0 0 0"]
     if bench == "converter":
         lines.append(f"VSTART start 0 PULSE(0 {vdd} {t_start:.4e} 100p 100p {t_stop_start - t_start:.4e} 1)")
     else:
         lines.append("VSTART start 0 0")
-    # trim_start pins, code 16 to begin with; each probe alters them
+    # trim_start pins: the model's answer, or code 16 to begin with and each probe alters them
+    start_p, start_n = answer if answer else (16, 16)
     for b in range(5):
-        level = vdd if b == 4 else 0
-        lines += [f"VTSP{b} tsp{b} 0 {level}", f"VTSN{b} tsn{b} 0 {level}"]
-    outs = "d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 dvalid cal_done cal_fail busy trp4 trp3 trp2 trp1 trp0 trn4 trn3 trn2 trn1 trn0"
+        lines += [f"VTSP{b} tsp{b} 0 {vdd if start_p >> b & 1 else 0}",
+                  f"VTSN{b} tsn{b} 0 {vdd if start_n >> b & 1 else 0}"]
+    outs = OUTS
     lines += ["XDUT vdd 0 vin vrefp1 vrefn1 vcm clk rst_n en start cal_req cal_warm cal_avg1 cal_avg0",
               "+ tsp4 tsp3 tsp2 tsp1 tsp0 tsn4 tsn3 tsn2 tsn1 tsn0 " + outs + " huisarcal"]
     lines += [f"R{o} {o} 0 1meg" for o in outs.split()]
@@ -116,12 +104,22 @@ def deck(bench: str, header, netlist, vdd: float, codes: list[int]) -> tuple[str
                     f"alter VTSP{b} dc = $&bp{b}", f"alter VTSN{b} dc = $&bn{b}"]
         return out
 
-    # bisection of the trim codes in the same transient: both references fall as the code rises, so
-    # each probe keeps the half that holds the ideal level; lo and hi end one code apart
     c = [".control", "set noaskquit", "set wr_singlescale", "option method=gear reltol=1e-4 xtrtol=7",
          f"save v(xdut.vrefp2) v(xdut.vrefn2) v(vrefp1) v(vrefn1) v(vcm) i(VDD) i(VRP1) i(VRN1) i(VVCM) "
-         + " ".join(f"v({o})" for o in outs.split()),
-         f"stop when time > {probe_times[0]:.4e}",
+         + " ".join(f"v({o})" for o in outs.split())]
+    if answer and bench == "full":
+        c += [f"stop when v(cal_done) > {vdd / 2}", f"tran 5n {t_end:.4e}",
+              "let tdone = time[length(time) - 1]", "echo tdone $&tdone > tdone.txt", "delete all",
+              "let tstop = tdone + 1.6u", "stop when time > $&tstop", "resume"] + tail(bench, outs, e0, t_conv_end)
+    if answer and bench == "converter":
+        c += [f"tran 5n {t_end:.4e}", f"let tstop = {t_end:.4e}"] + tail(bench, outs, e0, t_conv_end)
+    if answer:
+        plan = {"samples": samples, "vin": vin, "t_end": t_end, "vdd": vdd, "t_start": t_start}
+        return "\n".join(lines + c) + "\n", plan
+
+    # bisection of the trim codes in the same transient: both references fall as the code rises, so
+    # each probe keeps the half that holds the ideal level; lo and hi end one code apart
+    c += [f"stop when time > {probe_times[0]:.4e}",
          f"tran 5n {t_end:.4e}",
          "let lop = 0", "let hip = 32", "let lon = 0", "let hin = 32",
          "let vlop = 0", "let vhip = 0", "let vlon = 0", "let vhin = 0",
@@ -161,14 +159,19 @@ def deck(bench: str, header, netlist, vdd: float, codes: list[int]) -> tuple[str
               "let tstop = tdone + 1.6u", "stop when time > $&tstop"]
     else:
         c += ["let tstop = " + f"{t_end:.4e}"]
-    c += ["resume",
-          "wrdata phase2.txt " + " ".join(f"v({o})" for o in outs.split()),
-          "let ma = tstop - 0.5u", "let mb = tstop - 0.01u",
-          "meas tran m_p2 avg v(xdut.vrefp2) from=$&ma to=$&mb",
-          "meas tran m_n2 avg v(xdut.vrefn2) from=$&ma to=$&mb",
-          "meas tran m_p1 avg v(vrefp1) from=$&ma to=$&mb",
-          "meas tran m_n1 avg v(vrefn1) from=$&ma to=$&mb",
-          "echo refs $&m_p2 $&m_n2 $&m_p1 $&m_n1 > result.txt"]
+    c += ["resume"] + tail(bench, outs, e0, t_conv_end)
+    plan = {"samples": samples, "vin": vin, "t_end": t_end, "vdd": vdd, "t_start": t_start}
+    return "\n".join(lines + c) + "\n", plan
+
+
+def tail(bench, outs, e0, t_conv_end):
+    c = ["wrdata phase2.txt " + " ".join(f"v({o})" for o in outs.split()),
+         "let ma = tstop - 0.5u", "let mb = tstop - 0.01u",
+         "meas tran m_p2 avg v(xdut.vrefp2) from=$&ma to=$&mb",
+         "meas tran m_n2 avg v(xdut.vrefn2) from=$&ma to=$&mb",
+         "meas tran m_p1 avg v(vrefp1) from=$&ma to=$&mb",
+         "meas tran m_n1 avg v(vrefn1) from=$&ma to=$&mb",
+         "echo refs $&m_p2 $&m_n2 $&m_p1 $&m_n1 > result.txt"]
     if bench == "converter":
         t0, t1 = e0 * T, t_conv_end
         c += [f"meas tran m_ivdd avg i(VDD) from={t0:.4e} to={t1:.4e}",
@@ -176,9 +179,7 @@ def deck(bench: str, header, netlist, vdd: float, codes: list[int]) -> tuple[str
               f"meas tran m_irn1 avg i(VRN1) from={t0:.4e} to={t1:.4e}",
               f"meas tran m_ivcm avg i(VVCM) from={t0:.4e} to={t1:.4e}",
               "echo power $&m_ivdd $&m_irp1 $&m_irn1 $&m_ivcm >> result.txt"]
-    c += ["echo done >> result.txt", "quit 0", ".endc", ".end"]
-    plan = {"samples": samples, "vin": vin, "t_end": t_end, "vdd": vdd, "t_start": t_start}
-    return "\n".join(lines + c) + "\n", plan
+    return c + ["echo done >> result.txt", "quit 0", ".endc", ".end"]
 
 
 def read_phase2(path: pathlib.Path, vdd: float):
@@ -194,52 +195,70 @@ def read_phase2(path: pathlib.Path, vdd: float):
     return rows
 
 
+def model_answer(corner, vin):
+    """Block simulations at the corner, then the model's cold walk (its answer), the same warm walk the
+    transistors make from answer + 2, and the 16 inputs (noise off, no unit mismatch)."""
+    p, front = blocks.measure(corner)
+    params_file = corner["dir"] / "model_params.txt"
+    blocks.write(p, params_file, "generated by model/params.py for the converter bench")
+    print(blocks.summary(p, front))
+    walks, codes = simulate(corner["dir"], params_file, vin, "+cal_avg=0", "+rewalk")
+    return walks, codes
+
+
 def main() -> int:
     ap = argparse.ArgumentParser()
-    ap.add_argument("bench", choices=["converter", "calibration"])
+    ap.add_argument("bench", choices=["converter", "calibration", "full"])
     ap.add_argument("--demo", action="store_true", help="typical corner outside signoff, in build/demo/")
+    ap.add_argument("--extracted", help="with --demo: the cdac netlist to use in place of its schematic")
     a = ap.parse_args()
     if a.demo:
-        workdir = ROOT / "build" / "demo"
+        workdir = ROOT / "build" / ("demo" if a.bench != "full" else "full_calibration")
         workdir.mkdir(parents=True, exist_ok=True)
-        header, netlist = demo_header(workdir)
-        vdd = 1.2
+        corner = blocks.demo_corner(workdir, CELLS, {"cdac": a.extracted} if a.extracted else {})
     else:
         try:
-            workdir = pathlib.Path(os.environ["SIGNOFF_DIR"])
-            header = pathlib.Path(os.environ["SIGNOFF_HEADER"])
-            netlist = pathlib.Path(os.environ["SIGNOFF_NETLIST"])
-            vdd = float(os.environ["SIGNOFF_VDD"])
-        except KeyError as e:
-            sys.exit(f"not run by signoff ({e} unset): use --demo")
-    for f in (header, netlist):
-        if not f.exists():
-            sys.exit(f"missing {f}")
+            corner = blocks.signoff_corner()
+        except blocks.SimulationError as e:
+            sys.exit(f"{e}: use --demo")
+    workdir, header, netlist, vdd = corner["dir"], corner["header"], corner["netlist"], corner["vdd"]
     text = netlist.read_text()
     missing = [c for c in CELLS if not re.search(rf"^\.subckt\s+{c}\b", text, re.M | re.I)]
     if missing:
         sys.exit(f"netlist lacks cells {missing}")
     codes = read_inputs()
-    spiceinit(workdir)
-    body, plan = deck(a.bench, header, netlist, vdd, codes)
+    vin = [VREFN1 + (c + 0.5) * LSB for c in codes]
+
+    answer = model_codes = None
+    if a.bench != "calibration":
+        try:
+            walks, model_codes = model_answer(corner, vin)
+        except (blocks.SimulationError, RuntimeError) as e:
+            sys.exit(f"model: {e}")
+        answer = (walks[0]["trim_p"], walks[0]["trim_n"])
+        print(f"model: cold walk ends at trim_p {answer[0]}, trim_n {answer[1]}"
+              f" (VREFP2 {walks[0]['refp2']:+.3f}, VREFN2 {walks[0]['refn2']:+.3f} LSB);"
+              f" warm walk from answer + 2 ends at {walks[1]['trim_p']}, {walks[1]['trim_n']}")
+
+    blocks.spiceinit(workdir)
+    body, plan = deck(a.bench, header, netlist, vdd, codes, answer)
     (workdir / f"{a.bench}.sp").write_text(body)
     for f in ("result.txt", "search.txt", "phase2.txt"):
         (workdir / f).unlink(missing_ok=True)
     t0 = time.time()
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
     with open(workdir / f"{a.bench}.ngspice.log", "w") as log:
         r = subprocess.run(["ngspice", "-b", f"{a.bench}.sp"], cwd=workdir, stdout=log, stderr=subprocess.STDOUT)
     wall = time.time() - t0
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    cpu = usage.ru_utime + usage.ru_stime
+    cpu = usage.ru_utime + usage.ru_stime - before.ru_utime - before.ru_stime
     result = workdir / "result.txt"
     if r.returncode != 0 or not result.exists() or "done" not in result.read_text():
         sys.exit(f"ngspice failed (exit {r.returncode}); see {workdir / (a.bench + '.ngspice.log')}")
     res = {l.split()[0]: [float(x) for x in l.split()[1:]] for l in result.read_text().split("\n") if l.strip()}
-    search = (workdir / "search.txt").read_text().split("\n")
-    ans = [l for l in search if l.startswith("answer")][0].split()[1:]
     rows = read_phase2(workdir / "phase2.txt", plan["vdd"])
     last = rows[-1]
-    names = "d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 dvalid cal_done cal_fail busy trp4 trp3 trp2 trp1 trp0 trn4 trn3 trn2 trn1 trn0".split()
+    names = OUTS.split()
     idx = {n: i + 1 for i, n in enumerate(names)}
     trp = sum(last[idx[f"trp{b}"]] << b for b in range(5))
     trn = sum(last[idx[f"trn{b}"]] << b for b in range(5))
@@ -247,14 +266,26 @@ def main() -> int:
     vp2, vn2, vp1, vn1 = res["refs"]
     ideal_p = vp1 - (vp1 - vn1) / 32
     ideal_n = vn1 - (vp1 - vn1) / 32
-    print(f"walk: search answer VREFP2 code {int(float(ans[0]))}, VREFN2 code {int(float(ans[1]))};"
-          f" walk ended at trim_p {trp}, trim_n {trn}; cal_done {cal_done}, cal_fail {cal_fail}")
+    if a.bench == "calibration":
+        search = (workdir / "search.txt").read_text().split("\n")
+        ans = [l for l in search if l.startswith("answer")][0].split()[1:]
+        start = f"search answer VREFP2 code {int(float(ans[0]))}, VREFN2 code {int(float(ans[1]))}"
+    elif a.bench == "converter":
+        start = f"walk from the model's answer + 2 ({answer[0]}, {answer[1]})"
+    else:
+        start = "cold walk from code 31 with cal_avg 1"
+    print(f"walk: {start}; ended at trim_p {trp}, trim_n {trn}; cal_done {cal_done}, cal_fail {cal_fail}")
     ok = True
     if not cal_done:
         print("walk: calibration did not finish", file=sys.stderr)
         ok = False
     refp2 = (vp2 - ideal_p) / LSB
     refn2 = (vn2 - ideal_n) / LSB
+    if a.bench == "full":
+        t_done = float((workdir / "tdone.txt").read_text().split()[1])
+        print(f"walk: cal_done at {t_done * 1e6:.1f} us, {t_done * 1e6 - ANSWER_HOLD * 1e6:.1f} us after cal_req")
+        print(f"trim_step_error = {trp - answer[0]}")
+        print(f"trim_step_error = {trn - answer[1]}")
     if a.bench == "converter":
         # codes at each rising edge of dvalid, matched to the sample instant 12.5 cycles before it
         got = []
@@ -272,6 +303,7 @@ def main() -> int:
             match = [c for (ts, c) in got if abs(ts - s) < T / 2]
             codes_out.append(match[0] if match else None)
         print("codes: " + " ".join(f"{c}->{o}" for c, o in zip(codes, codes_out)))
+        print("model: " + " ".join(f"{c}->{m}" for c, m in zip(codes, model_codes)))
         n_bad, worst_err = adc.bad_codes(codes_out, plan["vin"])
         if cal_fail or not cal_done:
             n_bad = 16
@@ -284,15 +316,19 @@ def main() -> int:
                 print(f"static_error_lsb = {e:.4f}")
         else:
             ok = False
+        # a transistor code that never came is as far off as a code can be
+        for m, o in zip(model_codes, codes_out):
+            print(f"model_error_lsb = {m - o if o is not None else 1023}")
         ivdd, irp1, irn1, ivcm = res["power"]
         # ngspice source currents flow into the + node: delivered power is -V*I
         p_uw = (-vdd * ivdd - VREFP1 * irp1 - VREFN1 * irn1 - VCM * ivcm) * 1e6
         print(f"walk: power of the transistors {p_uw:.1f} uW (VDD and the bench references);"
-              f" plus the controller's {CONTROLLER_UW:.0f} uW budget (no flow figure yet)")
+              f" plus the controller's {CONTROLLER_UW:.0f} uW budget")
         print(f"power_uw = {p_uw + CONTROLLER_UW:.2f}")
     print(f"refp2_error_lsb = {refp2:.4f}")
     print(f"refn2_error_lsb = {refn2:.4f}")
-    print(f"walk: ngspice cpu {cpu:.0f} s, wall {wall:.0f} s")
+    total = usage.ru_utime + usage.ru_stime
+    print(f"walk: cpu {total:.0f} s of ngspice and Icarus, of which the transient {cpu:.0f} s (wall {wall:.0f} s)")
     return 0 if ok else 1
 
 

@@ -58,6 +58,8 @@ XCPO cmpout 0 cparasitic c=5f
 .control
 save v(vrefp2) v(vrefn2)
 tran 1n 7.6u
+* waveform for the datasheet's plot
+wrdata ref_settling.txt v(vrefp2) v(vrefn2)
 meas tran m_p25 find v(vrefp2) at=4.2251u
 meas tran m_pfin avg v(vrefp2) from=5.15u to=5.2u
 meas tran m_n25 find v(vrefn2) at=6.5251u

@@ -3,9 +3,9 @@ huisarcal design review
 
 The plan (a 10-bit two-step SAR with calibrated fine references) was reviewed by reading and
 arithmetic before design work: ordinary operation; limits, errors and mode changes; the budgets. A
-second reading of the plan and the specification added cases 7 and 8. Each finding below has its
-failing case, severity, the fix built, and the run or test that covers it. "Pending" means the part that
-covers it is not built yet and stands in signoff/pending.
+second reading of the plan and the specification added cases 7 and 8, and a review of the plan for the
+drawn core, the model and the controller's views added cases 9 to 11. Each finding below has its
+failing case, severity, the fix built, and the run or test that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -24,7 +24,8 @@ covers it is not built yet and stands in signoff/pending.
      - rtl/huisarcal_ctrl.sv keeps a move while the comparator says the top plate is above VCM;
        dout = 1023 - n (n the kept weights, 32 x coarse + fine); calibration compares dout values.
      - converter bench (function_tt, function, static_error: 16 inputs from code 24 to 999);
-       rtl/tb_huisarcal_ctrl.sv (conversions over the whole range with an ideal array, `make rtl-test`).
+       controller_bench (rtl/tb_huisarcal_ctrl.sv around the model: every code centre, each code checked
+       against the model's equations and within 1 code of the ideal transfer).
    * - 2
      - The walk from the small-step side agrees falsely: with the comparator offset within 1/8 LSB and a
        cold start 3.75 LSB high, A and B both end at the top of their coarse step, the walk stops at
@@ -35,8 +36,9 @@ covers it is not built yet and stands in signoff/pending.
        dout(B) >= dout(A); restart 4 codes higher when the first code agrees; cal_fail at 31 agreeing at
        once or past 0.
      - refp2_error and refn2_error at every corner (converter bench; the nominal comparator's offset is
-       the failing case); rtl/tb_huisarcal_ctrl.sv walks with offsets of +/-20 LSB, zero offset and
-       pre-trim errors of +/-3 LSB; the model's walk is pending (step 3).
+       the failing case); controller_bench replays the rule on every walk, with offsets of +/-20 LSB,
+       zero offset and pre-trim errors of +/-3 LSB (the fault walk_agrees_on_greater.patch fails it);
+       the model bench's cold walk at every corner; full_calibration (runs/full_calibration.md).
    * - 3
      - Follower gain and offset use up the trim window: at A0 = 60 dB VREFP2 sits 1.6 LSB low, and with
        tap error and follower offset at 3 sigma a seed needs a tap beyond the window.
@@ -60,15 +62,17 @@ covers it is not built yet and stands in signoff/pending.
      - misses a limit on silicon
      - Comparator input pair >= 14 um^2 each for offset sigma <= 1.5 mV (design/size_comparator.py);
        the 16 DC inputs lie from code 24 to 999 (tests/cases/dc_inputs.csv).
-     - static_error at every corner; the comparator's offset spread for the datasheet is pending (step 3).
+     - static_error at every corner; the comparator's offset spread from 30 mismatch seeds
+       (runs/model_mc.md) and the span it leaves (doc/datasheet.md).
    * - 6
      - Comparator noise (0.26 LSB rms a decision) decides the quarter-LSB calibration bits: 8 % of
        single-pair walks end beyond 0.5 LSB on silicon; transistor transients cannot show it.
      - misses a limit on silicon
      - cal_avg (1, 2, 4, 8 pairs summed before each comparison) in the controller; transistor benches
        run 1 pair and say so (devices are silent in a transient).
-     - rtl/tb_huisarcal_ctrl.sv runs cal_avg settings; the model bench with the .noise estimate and the
-       recorded 8-pair make target are pending (step 3).
+     - controller_bench at cal_avg 1 and 8, with noise; the model bench walks with 8 pairs and the
+       .noise estimate at every corner; `make model-mc` gives the final-error spread for 1, 2, 4 and 8
+       pairs (runs/model_mc.md). The recorded transistor walk (`make full-calibration`) runs 1 pair.
    * - 7
      - A conversion requested during calibration had no port and, as written, would be served mid-walk
        with VREFP2 up to 3.75 LSB off while dvalid flags it valid.
@@ -76,16 +80,16 @@ covers it is not built yet and stands in signoff/pending.
      - Input `start` (level) with a defined sampling instant (start seen at edge X: sampling at the
        falling edge 3.5 cycles later); requests during calibration are held until cal_done; dvalid
        stays low throughout calibration.
-     - The project's row requests_during_calibration (controller_tb bench: the Icarus testbench's
-       checks of a start request held through the walk and served after cal_done, dvalid low during
-       calibration); the converter bench raises start only after the walk's budget.
+     - The project's row requests_during_calibration (controller_bench: the testbench's checks of a
+       start request held through the walk and served after cal_done, dvalid low during calibration);
+       the converter bench raises start only after the walk's budget.
    * - 8
      - The power row summed only the ngspice sources, leaving out the controller's budgeted 50 uW, so
        it could pass while the converter draws more than 500 uW.
      - misses a limit
      - converter.power_uw adds the controller's 50 uW budget to the transistors' VDD and reference
-       power until the flow gives the controller's own figure (benches/converter.py says so in its log).
-     - power row (converter bench at tt); the flow figure is pending (step 3).
+       power, and the routed controller's own power is held to that budget.
+     - power row (converter bench at tt); the project row controller_power (controller_flow).
    * - 9
      - The model has no term for the front end's systematic offset: with no mismatch the transistor
        converter's fitted offsets are -1.9, -1.0 and -2.0 LSB (tt, ss_cold, ff_hot), mostly the charge
@@ -93,11 +97,11 @@ covers it is not built yet and stands in signoff/pending.
        comparator's trip point returns the ideal codes, so model_error_lsb would be +2 at every input at
        ff_hot. The model's top-plate capacitance also left out the comparator's input pair (0.2 pF).
      - misses a limit
-     - The model's offset is to be the front end's, the TOP step when rst_top opens plus the comparator's
-       trip point, and its top-plate capacitance is to include the comparator's input, both from a short
-       transient of cdac, cdac_drv and comparator at each corner.
-     - Pending: the model and model_agreement (signoff/pending, rows model and
-       huisarcal:spec:model_agreement).
+     - The model's offset is the front end's, the TOP step when rst_top opens plus the comparator's
+       trip point, and its top-plate capacitance includes the comparator's input, both from short
+       transients of cdac, cdac_drv and comparator at each corner (model/params.py).
+     - model_agreement at every corner (converter bench: the model's code minus the transistors' at the
+       16 inputs).
    * - 10
      - CI's CPU does not fit 120 minutes on a 2-core machine: the first landing measured about 9,900
        core-seconds (calibration seeds 5,606, converters 3,754), and the drawn core, the model, the
@@ -105,11 +109,13 @@ covers it is not built yet and stands in signoff/pending.
      - risk
      - The trim sweep of the converter and calibration benches is a bisection of five probes in the same
        transient, 0.5 us a probe (about four time constants of the follower input), in place of 32
-       codes held 0.4 us each; the calibration bench stops 1.6 us after cal_done.
+       codes held 0.4 us each; the calibration bench stops 1.6 us after cal_done. The converter bench
+       now takes its answer from the model's walk, so its transient holds no probe at all.
      - runs/cpu.md (core-seconds of every bench at every corner and of the whole run).
    * - 11
      - The model-moving circuit fault was aimed at sndr or dnl, but dnl is a stretch row and gates
        nothing, so a fault aimed at it cannot turn a passing item into a failing one.
      - blocks a check
-     - The fault is to fail spec:sndr (for example a trim-ladder window moved beyond the trim range).
-     - Pending: the model bench and its fault (signoff/pending, rows model and faults).
+     - The fault fails spec:sndr: the head of the VREFN2 string at half its length moves the window
+       14 LSB up, beyond the trim range.
+     - The [[fault]] entry tests/faults/vrefn2_window_head_halved.patch (model bench at every corner).

@@ -1,7 +1,4 @@
 #!/usr/bin/env bash
-# Builds build/rtl/huisarcal_cosim.so (ngspice d_cosim model, Verilator through vlnggen) and runs the
-# Icarus testbench rtl/tb_huisarcal_ctrl.sv. Works from any directory; exits non-zero on any failure.
-# Usage: rtl/build.sh [so|tb]   (default: both)
 set -euo pipefail
 
 ROOT="$(cd "$(dirname "${BASH_SOURCE[0]}")/.." && pwd)"
@@ -41,10 +38,10 @@ run_tb() {
   cd "$OUT"
   rm -f tb_huisarcal_ctrl.vvp tb_status.txt
   iverilog -g2012 -Wall -o tb_huisarcal_ctrl.vvp -s tb_huisarcal_ctrl \
-    "$RTL/tb_huisarcal_ctrl.sv" "$RTL/huisarcal_ctrl.sv" "$RTL/huisarcal_cosim.v"
-  # the testbench reads the port table and writes its verdict to tb_status.txt
+    "$RTL/tb_huisarcal_ctrl.sv" "$RTL/huisarcal_ctrl.sv" "$RTL/huisarcal_cosim.v" \
+    "$ROOT/model/huisarcal_analog.sv"
   vvp -n tb_huisarcal_ctrl.vvp +ports="$RTL/cosim_ports.txt" +status="$OUT/tb_status.txt" \
-    >"$OUT/tb_huisarcal_ctrl.log" 2>&1 || true
+    +params="$ROOT/model/typical.txt" >"$OUT/tb_huisarcal_ctrl.log" 2>&1 || true
   local verdict
   verdict="$(grep -E '^[0-9]+ passed, [0-9]+ failed$' "$OUT/tb_huisarcal_ctrl.log" | tail -n 1 || true)"
   if [ -z "$verdict" ]; then

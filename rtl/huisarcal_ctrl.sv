@@ -1,80 +1,4 @@
 `timescale 1ns/1ps
-// huisarcal_ctrl: controller of the huisarcal two-step SAR ADC (10 bits, 1 MS/s at a 16 MHz clock).
-//
-// Timing as built (clk edges: E_k is the rising edge that starts cycle k of a conversion).
-//
-// Clocking: every register is on the rising edge of clk except one falling-edge register (rst_low_n)
-// used for the sampling instant; strobe = ~clk & strobe_en (strobe_en a rising-edge register, so it
-// changes only while clk is high and strobe cannot glitch). rst_n is an asynchronous active-low reset.
-//
-// Idle: every bottom plate on VREFP1 (sel_p1 = 6'b111111, c0_p1 = 1), rst_top = 1, strobe = 0.
-//
-// Request handling:
-//  - start is a level, sampled at each rising edge at which the plates are idle (idle, or the last cycle
-//    of a conversion). If it is seen high at edge X, the conversion's E0 is X+1. Held high, conversions
-//    follow every 16 cycles (start is seen at E15, the next E0 is E16).
-//    Latency: start seen at edge X -> E0 = X+1 -> sampling instant (falling edge in cycle 2) at X + 3.5
-//    clock periods (218.75 ns at 16 MHz); dout and dvalid at X+16 (E15 of that conversion).
-//  - cal_req: a rising level (low->high, seen at a rising edge; high out of reset counts) requests one
-//    calibration; the request is remembered until it is taken. It is taken when the plates are idle, so
-//    a request during a conversion waits for its end. It has priority over start. Held high it
-//    calibrates once.
-//  - en = 0: no conversion and no calibration starts; a conversion or calibration in progress is
-//    abandoned at the next rising edge (plates idle, no dvalid). An abandoned calibration leaves
-//    cal_done = 0 and stays requested: it runs again from the start (wait included) once en = 1.
-//    start (level) and cal_req (remembered) wait for en.
-//
-// Normal conversion (16 cycles):
-//  - E0..E2: track, every bottom plate on VIN (sel_in, c0_in), rst_top = 1.
-//  - falling edge in cycle 2: rst_top falls (the sampling instant).
-//  - E3: bottom plates leave VIN: all on VREFP1 (C0 on VREFP1 to the end) and the trial of decision 0.
-//  - Decision j (0..11) occupies cycle 3+j: its trial is applied at E(3+j) together with the result
-//    of decision j-1 (comp read at that same edge); strobe is high in the second half of the cycle;
-//    the decision is read at E(4+j).
-//    Coarse j = 0..5 on C6..C1: trial VREFP1 -> VREFN1; kept if comp = 1, else back to VREFP1.
-//    Fine j = 6..11 on C6..C1: trial one level down (VREFP1 -> VREFP2, VREFN1 -> VREFN2); kept if
-//    comp = 1, else back.
-//  - E15: decision 11 read; n = 32*K + F (K, F the kept coarse and fine weights, clamped at 1023);
-//    dout = 1023 - n registered at E15; dvalid = 1 during cycle 15 only; plates idle and rst_top = 1
-//    from E15 (rst_top = ~(conv_q & rst_low_n): conv_q is a rising-edge register, high E0..E15,
-//    rst_low_n a falling-edge register, high from the falling edge in cycle 2 to the falling edge in
-//    the last cycle; the two never change at the same time).
-//
-// Calibration conversion (18 cycles), types A, B (VREFP2 walk) and C, D (VREFN2 walk):
-//  - cycles 0..2 track with these bottom-plate sources (rst_top as above):
-//      A: C6..C2 and C0 on VREFP1, C1 on VREFN1 (all three cycles).
-//      B: cycle 0 all on VREFP1; cycles 1-2 all on VREFP2 (C0 too).
-//      C: C6..C1 on VREFN1, C0 on VREFP1.
-//      D: cycle 0 C6..C2 on VREFN1, C1 and C0 on VREFP1; cycles 1-2 C6..C2 on VREFN2, C1, C0 on VREFP2.
-//  - E3: as a normal conversion but C0 goes to VH0 and stays there through decisions 0..11.
-//  - decision 12 in cycle 15: trial C0 -> VH2 at E15, read at E16 (b12).
-//  - decision 13 in cycle 16: C0 -> VH3 if b12 else VH1 at E16, read at E17 (b13).
-//  - E17: m = 4*(1023-n) + 3 - (2*b12 + b13) (12 bits; larger m = higher input, like dout); plates
-//    idle; the walk is updated and the trim codes may change at E17 (cycle 17 is idle); the next
-//    calibration conversion starts at E18.
-//
-// Calibration walk (busy = 1, cal_done = 0, cal_fail cleared when the calibration is taken and at a
-// new cal_req rising level):
-//  - CAL_WAIT idle cycles (plates idle) with trim_p already at its start code, then back-to-back
-//    calibration conversions.
-//  - VREFP2: T = 31 (cal_warm = 0) or min(trim_start_p + 2, 31) (cal_warm = 1). At each code
-//    P = 1, 2, 4, 8 pairs (cal_avg = 0..3) of A then B; SA, SB the sums of m. Agree when SB >= SA
-//    (dout(B) >= dout(A)). First code of a run agrees: T = 31 -> cal_fail, keep 31; else restart at
-//    min(T+4, 31) as a new first code. A later code agrees: keep T. T = 0 without agreement:
-//    cal_fail, keep 0. Else T = T - 1.
-//  - VREFN2 the same with C and D, trim_n, trim_start_n (trim_n takes its start code, 31 or
-//    min(trim_start_n + 2, 31), at the end of the VREFP2 walk; during the VREFP2 walk it keeps its
-//    previous value: trim_start_n if cal_done was 0, else the last calibrated code).
-//  - then cal_done = 1, busy = 0 (at E17 of the last conversion). cal_warm and cal_avg are read when
-//    the calibration is taken. dvalid stays low during calibration; start requests seen during
-//    calibration are remembered (one) and served after cal_done rises.
-//  - While idle with cal_done = 0 and no calibration running, trim_p/trim_n follow trim_start_p/n.
-//  - tap_p_n (one-cold, bit T low) and tap_n (one-hot) are registered together with trim_p/trim_n, so
-//    they change only in idle cycles, never during a conversion.
-//
-// Reset values: idle plates, rst_top = 1, strobe = 0, dout = 0, dvalid = cal_done = cal_fail = busy = 0,
-// trim_p = trim_n = 16 (taps decoded from 16); from the first rising edge after reset, with cal_done = 0,
-// the trims follow trim_start_p/n.
 
 module huisarcal_ctrl #(
     parameter int CAL_WAIT = 96
@@ -118,13 +42,12 @@ module huisarcal_ctrl #(
 
   typedef enum logic [1:0] {M_IDLE = 2'd0, M_WAIT = 2'd1, M_CONV = 2'd2} mode_t;
 
-  // ---------------------------------------------------------------- state
+  // state
   mode_t       mode;
-  logic [4:0]  cyc;          // cycle within a conversion
+  logic [4:0]  gray;         // cycle within a conversion, Gray coded
+  logic [4:0]  cyc;          // the same in binary, for testbenches
   logic        is_cal;       // current conversion is a calibration conversion
   logic [WW-1:0] wcnt;       // CAL_WAIT counter
-  logic [6:1]  kc, kf;       // coarse / fine level of C6..C1 (1 = moved down)
-  logic        b12;
   logic        start_q;      // start seen at the previous rising edge
   logic        start_held;   // start seen during calibration
   logic        cal_req_q;
@@ -140,9 +63,10 @@ module huisarcal_ctrl #(
   logic        strobe_en;
   logic        rst_low_n;    // falling-edge register
 
-  // ---------------------------------------------------------------- next state
+  // next state
   mode_t       mode_d;
-  logic [4:0]  cyc_d;
+  logic [4:0]  gray_d;
+  logic        advance;      // cyc counts on at this edge; else it returns to 0
   logic        is_cal_d;
   logic [WW-1:0] wcnt_d;
   logic [6:1]  kc_d, kf_d;
@@ -154,13 +78,14 @@ module huisarcal_ctrl #(
   logic        warm_q_d;
   logic [14:0] sum_a_d, sum_b_d;
   logic [9:0]  dout_d;
+  logic        walk_load, low_d;
   logic        dvalid_d, cal_done_d, cal_fail_d, busy_d;
   logic [4:0]  trim_p_d, trim_n_d;
   logic [6:1]  sel_in_d, sel_p1_d, sel_p2_d, sel_n1_d, sel_n2_d;
   logic        c0_in_d, c0_p1_d, c0_p2_d, c0_h0_d, c0_h1_d, c0_h2_d, c0_h3_d;
   logic        conv_d, strobe_en_d;
 
-  // ---------------------------------------------------------------- helpers
+  // helpers
   function automatic logic [4:0] sum_w(input logic [6:1] k);
     // 14, 7, 4, 3, 2, 1 weighted sum of the kept moves (max 31)
     sum_w = (k[6] ? 5'd14 : 5'd0) + (k[5] ? 5'd7 : 5'd0) + (k[4] ? 5'd4 : 5'd0)
@@ -182,28 +107,57 @@ module huisarcal_ctrl #(
     plus4_sat = (t >= 5'd27) ? 5'd31 : t + 5'd4;
   endfunction
 
-  logic [4:0] last_cyc, last_dec;
-  assign last_cyc = is_cal ? 5'd17 : 5'd15;
-  assign last_dec = is_cal ? 5'd16 : 5'd14;
+  // cycle decode
+  // at[k] is high in cycle k of a conversion, and at[0] whenever no conversion runs
+  logic [17:0] at;
+  logic [4:0]  gray_step;
+  logic        at_last, at_last_dec;
+
+  for (genvar k = 0; k < 18; k++) begin : decode
+    assign at[k] = (gray == 5'(k ^ (k >> 1)));
+  end
+
+  assign cyc         = gray ^ (gray >> 1) ^ (gray >> 2) ^ (gray >> 3) ^ (gray >> 4);
+  assign at_last     = is_cal ? at[17] : at[15];
+  assign at_last_dec = is_cal ? at[16] : at[14];
+
+  always @* begin
+    gray_step = '0;
+    for (int k = 0; k < 17; k++) begin
+      if (at[k]) gray_step |= 5'((k + 1) ^ ((k + 1) >> 1));
+    end
+  end
 
   logic cal_rise;
   assign cal_rise = cal_req & ~cal_req_q;
 
+  // levels from the selects
+  // The selects hold the coarse and fine levels of C6..C1 (1 = moved down) in every decision cycle, and
+  // c0_h3 holds b12 in the last one, so neither needs a register. The walk's copy of the levels is
+  // zero outside its update to keep the adders still.
+  logic [6:1] kc_sel, kf_sel, kc, kf;
+  logic       b12;
+
+  assign kc_sel = strobe_en ? (sel_n1 | sel_n2) : '0;
+  assign kf_sel = strobe_en ? (sel_p2 | sel_n2) : '0;
+  assign kc     = (is_cal && at[16]) ? kc_sel : '0;
+  assign kf     = (is_cal && at[16]) ? kf_sel : '0;
+  assign b12    = c0_h3;
+
   always @* begin
-    logic [4:0] nc, tcur, tnew;
+    logic [4:0] tcur, tnew;
     logic       idle_next, ph_done, fail_now, go_cal, go_conv;
-    logic [4:0] last_cyc_d, last_dec_d;
     logic [11:0] m_code;      // calibration code of the conversion ending at this edge
     logic [14:0] sum_b_new;
     logic        agree;
 
     // hold by default
     mode_d       = mode;
-    cyc_d        = cyc;
+    advance      = 1'b0;
     is_cal_d     = is_cal;
     wcnt_d       = wcnt;
-    kc_d         = kc;
-    kf_d         = kf;
+    kc_d         = kc_sel;
+    kf_d         = kf_sel;
     b12_d        = b12;
     start_held_d = start_held;
     cal_pend_d   = cal_pend | cal_rise;
@@ -215,16 +169,15 @@ module huisarcal_ctrl #(
     warm_q_d     = warm_q;
     sum_a_d      = sum_a;
     sum_b_d      = sum_b;
-    dout_d       = dout;
     dvalid_d     = 1'b0;
     cal_done_d   = cal_done;
     cal_fail_d   = cal_fail & ~cal_rise;
     busy_d       = busy;
     trim_p_d     = trim_p;
     trim_n_d     = trim_n;
+    walk_load    = 1'b0;
     go_cal       = 1'b0;
     go_conv      = 1'b0;
-    nc           = cyc + 5'd1;
     tcur         = ph_n ? trim_n : trim_p;
     tnew         = tcur;
     ph_done      = 1'b0;
@@ -238,7 +191,6 @@ module huisarcal_ctrl #(
     if (!en) begin
       // abandon whatever runs; requests wait
       mode_d   = M_IDLE;
-      cyc_d    = 5'd0;
       is_cal_d = 1'b0;
       if (busy) begin
         busy_d     = 1'b0;
@@ -249,7 +201,6 @@ module huisarcal_ctrl #(
         M_WAIT: begin
           if (wcnt == WW'(CAL_WAIT - 1)) begin
             mode_d   = M_CONV;
-            cyc_d    = 5'd0;
             is_cal_d = 1'b1;
             kc_d     = '0;
             kf_d     = '0;
@@ -260,48 +211,26 @@ module huisarcal_ctrl #(
         end
 
         M_CONV: begin
-          if (cyc != last_cyc) begin
-            cyc_d = nc;
+          if (!at_last) begin
+            advance = 1'b1;
             // result of the decision read at this edge
             // (decision j is read at the end of cycle 3+j: coarse C6..C1, then fine C6..C1)
-            case (cyc)
-              5'd3:    kc_d[6] = comp;
-              5'd4:    kc_d[5] = comp;
-              5'd5:    kc_d[4] = comp;
-              5'd6:    kc_d[3] = comp;
-              5'd7:    kc_d[2] = comp;
-              5'd8:    kc_d[1] = comp;
-              5'd9:    kf_d[6] = comp;
-              5'd10:   kf_d[5] = comp;
-              5'd11:   kf_d[4] = comp;
-              5'd12:   kf_d[3] = comp;
-              5'd13:   kf_d[2] = comp;
-              5'd14:   kf_d[1] = comp;
-              5'd15:   b12_d   = comp;
-              default: ;
-            endcase
+            for (int j = 0; j < 6; j++) begin
+              if (at[3 + j]) kc_d[6 - j] = comp;
+              if (at[9 + j]) kf_d[6 - j] = comp;
+            end
+            if (at[15]) b12_d = comp;
             // trial of the decision that starts at this edge
-            case (nc)
-              5'd3:    kc_d[6] = 1'b1;
-              5'd4:    kc_d[5] = 1'b1;
-              5'd5:    kc_d[4] = 1'b1;
-              5'd6:    kc_d[3] = 1'b1;
-              5'd7:    kc_d[2] = 1'b1;
-              5'd8:    kc_d[1] = 1'b1;
-              5'd9:    kf_d[6] = 1'b1;
-              5'd10:   kf_d[5] = 1'b1;
-              5'd11:   kf_d[4] = 1'b1;
-              5'd12:   kf_d[3] = 1'b1;
-              5'd13:   kf_d[2] = 1'b1;
-              5'd14:   kf_d[1] = 1'b1;
-              default: ;
-            endcase
+            for (int j = 0; j < 6; j++) begin
+              if (at[2 + j]) kc_d[6 - j] = 1'b1;
+              if (at[8 + j]) kf_d[6 - j] = 1'b1;
+            end
             // end of the decisions
-            if (!is_cal && cyc == 5'd14) begin
-              dout_d   = code_of(kc_d, kf_d);
+            if (!is_cal && at[14]) begin
               dvalid_d = 1'b1;
             end
-            if (is_cal && cyc == 5'd16) begin
+            if (is_cal && at[16]) begin
+              walk_load = 1'b1;
               // calibration code (b13 = comp): m = 4*(1023 - n) + 3 - (2*b12 + b13); walk update
               m_code    = {code_of(kc, kf), 2'b11} - {10'd0, b12, comp};
               sum_b_new = sum_b + {3'd0, m_code};
@@ -362,7 +291,6 @@ module huisarcal_ctrl #(
       if (go_cal) begin
         // next calibration conversion of the walk in progress
         mode_d   = M_CONV;
-        cyc_d    = 5'd0;
         is_cal_d = 1'b1;
         kc_d     = '0;
         kf_d     = '0;
@@ -370,9 +298,9 @@ module huisarcal_ctrl #(
       end else if (go_conv) begin
         if (cal_pend) begin
           // take the calibration
+          walk_load    = 1'b1;
           mode_d       = M_WAIT;
           wcnt_d       = '0;
-          cyc_d        = 5'd0;
           is_cal_d     = 1'b0;
           cal_pend_d   = cal_rise;
           busy_d       = 1'b1;
@@ -390,7 +318,6 @@ module huisarcal_ctrl #(
           trim_p_d     = cal_warm ? plus2_sat(trim_start_p) : 5'd31;
         end else if (start_q || start_held) begin
           mode_d       = M_CONV;
-          cyc_d        = 5'd0;
           is_cal_d     = 1'b0;
           start_held_d = 1'b0;
           kc_d         = '0;
@@ -398,15 +325,15 @@ module huisarcal_ctrl #(
           b12_d        = 1'b0;
         end else begin
           mode_d   = M_IDLE;
-          cyc_d    = 5'd0;
           is_cal_d = 1'b0;
         end
       end
     end
 
-    last_cyc_d = is_cal_d ? 5'd17 : 5'd15;
-    last_dec_d = is_cal_d ? 5'd16 : 5'd14;
-    idle_next  = (mode_d != M_CONV) || (cyc_d == last_cyc_d);
+    // The next cycle is cyc + 1 when counting on, else 0. Counting on keeps is_cal, so the current
+    // last decision cycle marks the last cycle next.
+    idle_next  = (mode_d != M_CONV) || (advance && at_last_dec);
+    low_d      = advance && !at[0] && !at_last_dec;
 
     // stored trim codes apply until a calibration runs
     if (idle_next && !busy_d && !cal_done_d) begin
@@ -414,14 +341,14 @@ module huisarcal_ctrl #(
       trim_n_d = trim_start_n;
     end
 
-    // ------------------------------------------------------------ selects for the next cycle
+    // selects for the next cycle
     sel_in_d = '0; sel_p1_d = '0; sel_p2_d = '0; sel_n1_d = '0; sel_n2_d = '0;
     c0_in_d = 1'b0; c0_p1_d = 1'b0; c0_p2_d = 1'b0;
     c0_h0_d = 1'b0; c0_h1_d = 1'b0; c0_h2_d = 1'b0; c0_h3_d = 1'b0;
-    conv_d      = (mode_d == M_CONV) && (cyc_d <= last_dec_d);
-    strobe_en_d = (mode_d == M_CONV) && (cyc_d >= 5'd3) && (cyc_d <= last_dec_d);
+    conv_d      = (mode_d == M_CONV) && !(advance && at_last_dec);
+    strobe_en_d = advance && !at[0] && !at[1] && !at_last_dec;
 
-    if (mode_d == M_CONV && cyc_d <= 5'd2) begin
+    if (mode_d == M_CONV && (!advance || at[0] || at[1])) begin
       // track
       if (!is_cal_d) begin
         sel_in_d = 6'b111111;
@@ -431,7 +358,7 @@ module huisarcal_ctrl #(
         sel_n1_d = 6'b000001;
         c0_p1_d  = 1'b1;
       end else if (!ph_n_d) begin                        // B
-        if (cyc_d == 5'd0) begin
+        if (!advance) begin
           sel_p1_d = 6'b111111;
           c0_p1_d  = 1'b1;
         end else begin
@@ -442,7 +369,7 @@ module huisarcal_ctrl #(
         sel_n1_d = 6'b111111;
         c0_p1_d  = 1'b1;
       end else begin                                     // D
-        if (cyc_d == 5'd0) begin
+        if (!advance) begin
           sel_n1_d = 6'b111110;
           sel_p1_d = 6'b000001;
           c0_p1_d  = 1'b1;
@@ -459,8 +386,8 @@ module huisarcal_ctrl #(
       sel_n1_d =  kc_d & ~kf_d;
       sel_n2_d =  kc_d &  kf_d;
       if (!is_cal_d)               c0_p1_d = 1'b1;
-      else if (cyc_d <= 5'd14)     c0_h0_d = 1'b1;
-      else if (cyc_d == 5'd15)     c0_h2_d = 1'b1;
+      else if (!at[14] && !at[15]) c0_h0_d = 1'b1;
+      else if (at[14])             c0_h2_d = 1'b1;
       else if (b12_d)              c0_h3_d = 1'b1;
       else                         c0_h1_d = 1'b1;
     end else begin
@@ -470,104 +397,234 @@ module huisarcal_ctrl #(
     end
   end
 
-  // ---------------------------------------------------------------- registers
-  always_ff @(posedge clk or negedge rst_n) begin
+  // dout's adder sees the levels only at the edge that loads it
+  assign dout_d = code_of(kc_d & {6{dvalid_d}}, kf_d & {6{dvalid_d}});
+  assign gray_d = advance ? gray_step : '0;
+
+  // clock gating
+  // A gate is open only at the edges where one of its registers changes (the walk registers and dout
+  // at the edges that can change them). Three gates on clk feed the others: sequence and plates open
+  // while a conversion runs or starts, control whenever one of its own gates opens. dvalid and dout
+  // sit under sequence, so that control stays shut through back-to-back conversions. Every gate is
+  // also open while rst_n is low, so a reset held from power-up without a falling edge still takes
+  // effect at the first clock edge, as it does without the gates.
+  // Every register sits behind exactly two gates. The gate model relies on it in Verilator, which then
+  // clocks all registers in one step, after every gate has taken its enable.
+  logic enable_sequence, enable_plates, enable_control;
+  logic enable_mode, enable_request, enable_status, enable_trim, enable_wait, enable_walk, enable_dout;
+  logic enable_track, enable_c0, enable_phase, enable_low;
+  logic clk_sequence, clk_plates, clk_control;
+  logic clk_mode, clk_request, clk_status, clk_trim, clk_wait, clk_walk, clk_dout;
+  logic clk_track, clk_c0, clk_phase, clk_low;
+
+  assign enable_mode     = (mode_d != mode) || (is_cal_d != is_cal) || !rst_n;
+  assign enable_request  = (start != start_q) || (cal_req != cal_req_q)
+                         || (start_held_d != start_held) || (cal_pend_d != cal_pend) || !rst_n;
+  assign enable_status   = ({cal_done_d, cal_fail_d, busy_d} != {cal_done, cal_fail, busy}) || !rst_n;
+  assign enable_trim     = ({trim_p_d, trim_n_d} != {trim_p, trim_n}) || !rst_n;
+  assign enable_wait     = (mode == M_WAIT) || (mode_d == M_WAIT) || !rst_n;
+  assign enable_walk     = walk_load || !rst_n;
+  assign enable_dout     = dvalid_d || !rst_n;
+  assign enable_track    = ({sel_in_d, c0_in_d, c0_p1_d} != {sel_in, c0_in, c0_p1}) || !rst_n;
+  assign enable_c0       = ({c0_p2_d, c0_h0_d, c0_h1_d, c0_h2_d, c0_h3_d} != {c0_p2, c0_h0, c0_h1, c0_h2, c0_h3})
+                         || !rst_n;
+  assign enable_phase    = ({conv_d, strobe_en_d, dvalid_d} != {conv_q, strobe_en, dvalid}) || !rst_n;
+  assign enable_low      = (low_d != rst_low_n) || !rst_n;
+
+  // cyc and the plates change only in a conversion or as one starts
+  assign enable_sequence = (mode == M_CONV) || (mode_d == M_CONV) || !rst_n;
+  assign enable_plates   = enable_sequence;
+  assign enable_control  = enable_mode || enable_request || enable_status || enable_trim || enable_wait
+                         || enable_walk;
+
+  huisarcal_clock_gate gate_sequence (.clk(clk),          .enable(enable_sequence), .gated(clk_sequence));
+  huisarcal_clock_gate gate_plates   (.clk(clk),          .enable(enable_plates),   .gated(clk_plates));
+  huisarcal_clock_gate gate_control  (.clk(clk),          .enable(enable_control),  .gated(clk_control));
+  huisarcal_clock_gate gate_mode     (.clk(clk_control),  .enable(enable_mode),     .gated(clk_mode));
+  huisarcal_clock_gate gate_request  (.clk(clk_control),  .enable(enable_request),  .gated(clk_request));
+  huisarcal_clock_gate gate_status   (.clk(clk_control),  .enable(enable_status),   .gated(clk_status));
+  huisarcal_clock_gate gate_trim     (.clk(clk_control),  .enable(enable_trim),     .gated(clk_trim));
+  huisarcal_clock_gate gate_wait     (.clk(clk_control),  .enable(enable_wait),     .gated(clk_wait));
+  huisarcal_clock_gate gate_walk     (.clk(clk_control),  .enable(enable_walk),     .gated(clk_walk));
+  huisarcal_clock_gate gate_dout     (.clk(clk_sequence), .enable(enable_dout),     .gated(clk_dout));
+  huisarcal_clock_gate gate_track    (.clk(clk_plates),   .enable(enable_track),    .gated(clk_track));
+  huisarcal_clock_gate gate_c0       (.clk(clk_plates),   .enable(enable_c0),       .gated(clk_c0));
+  huisarcal_clock_gate gate_phase    (.clk(clk_sequence), .enable(enable_phase),    .gated(clk_phase));
+  huisarcal_clock_gate gate_low      (.clk(clk_sequence), .enable(enable_low),      .gated(clk_low));
+
+  // cycle count
+  // It is kept in Gray code, one gate a bit, so that a single register is clocked at each edge.
+  for (genvar b = 0; b < 5; b++) begin : count
+    logic state, enable, gated;
+
+    assign enable = (gray_d[b] != state) || !rst_n;
+
+    huisarcal_clock_gate gate (.clk(clk_sequence), .enable(enable), .gated(gated));
+
+    always_ff @(posedge gated or negedge rst_n) begin
+      if (!rst_n) state <= 1'b0;
+      else        state <= gray_d[b];
+    end
+
+    assign gray[b] = state;
+  end
+
+  // registers
+  always_ff @(posedge clk_mode or negedge rst_n) begin
     if (!rst_n) begin
-      mode       <= M_IDLE;
-      cyc        <= 5'd0;
-      is_cal     <= 1'b0;
-      wcnt       <= '0;
-      kc         <= '0;
-      kf         <= '0;
-      b12        <= 1'b0;
+      mode   <= M_IDLE;
+      is_cal <= 1'b0;
+    end else begin
+      mode   <= mode_d;
+      is_cal <= is_cal_d;
+    end
+  end
+
+  always_ff @(posedge clk_request or negedge rst_n) begin
+    if (!rst_n) begin
       start_q    <= 1'b0;
       start_held <= 1'b0;
       cal_req_q  <= 1'b0;
       cal_pend   <= 1'b0;
-      ph_n       <= 1'b0;
-      second     <= 1'b0;
-      first      <= 1'b1;
-      pair_cnt   <= 3'd0;
-      avg_q      <= 2'd0;
-      warm_q     <= 1'b0;
-      sum_a      <= '0;
-      sum_b      <= '0;
-      dout       <= 10'd0;
-      dvalid     <= 1'b0;
-      cal_done   <= 1'b0;
-      cal_fail   <= 1'b0;
-      busy       <= 1'b0;
-      trim_p     <= 5'd16;
-      trim_n     <= 5'd16;
-      tap_p_n    <= ~(32'd1 << 16);
-      tap_n      <=  (32'd1 << 16);
-      sel_in     <= '0;
-      sel_p1     <= 6'b111111;
-      sel_p2     <= '0;
-      sel_n1     <= '0;
-      sel_n2     <= '0;
-      c0_in      <= 1'b0;
-      c0_p1      <= 1'b1;
-      c0_p2      <= 1'b0;
-      c0_h0      <= 1'b0;
-      c0_h1      <= 1'b0;
-      c0_h2      <= 1'b0;
-      c0_h3      <= 1'b0;
-      conv_q     <= 1'b0;
-      strobe_en  <= 1'b0;
     end else begin
-      mode       <= mode_d;
-      cyc        <= cyc_d;
-      is_cal     <= is_cal_d;
-      wcnt       <= wcnt_d;
-      kc         <= kc_d;
-      kf         <= kf_d;
-      b12        <= b12_d;
       start_q    <= start;
       start_held <= start_held_d;
       cal_req_q  <= cal_req;
       cal_pend   <= cal_pend_d;
-      ph_n       <= ph_n_d;
-      second     <= second_d;
-      first      <= first_d;
-      pair_cnt   <= pair_cnt_d;
-      avg_q      <= avg_q_d;
-      warm_q     <= warm_q_d;
-      sum_a      <= sum_a_d;
-      sum_b      <= sum_b_d;
-      dout       <= dout_d;
-      dvalid     <= dvalid_d;
-      cal_done   <= cal_done_d;
-      cal_fail   <= cal_fail_d;
-      busy       <= busy_d;
-      trim_p     <= trim_p_d;
-      trim_n     <= trim_n_d;
-      tap_p_n    <= ~(32'd1 << trim_p_d);
-      tap_n      <=  (32'd1 << trim_n_d);
-      sel_in     <= sel_in_d;
-      sel_p1     <= sel_p1_d;
-      sel_p2     <= sel_p2_d;
-      sel_n1     <= sel_n1_d;
-      sel_n2     <= sel_n2_d;
-      c0_in      <= c0_in_d;
-      c0_p1      <= c0_p1_d;
-      c0_p2      <= c0_p2_d;
-      c0_h0      <= c0_h0_d;
-      c0_h1      <= c0_h1_d;
-      c0_h2      <= c0_h2_d;
-      c0_h3      <= c0_h3_d;
-      conv_q     <= conv_d;
-      strobe_en  <= strobe_en_d;
+    end
+  end
+
+  always_ff @(posedge clk_status or negedge rst_n) begin
+    if (!rst_n) begin
+      cal_done <= 1'b0;
+      cal_fail <= 1'b0;
+      busy     <= 1'b0;
+    end else begin
+      cal_done <= cal_done_d;
+      cal_fail <= cal_fail_d;
+      busy     <= busy_d;
+    end
+  end
+
+  always_ff @(posedge clk_trim or negedge rst_n) begin
+    if (!rst_n) begin
+      trim_p <= 5'd16;
+      trim_n <= 5'd16;
+    end else begin
+      trim_p <= trim_p_d;
+      trim_n <= trim_n_d;
+    end
+  end
+
+  always_ff @(posedge clk_wait or negedge rst_n) begin
+    if (!rst_n) wcnt <= '0;
+    else        wcnt <= wcnt_d;
+  end
+
+  always_ff @(posedge clk_walk or negedge rst_n) begin
+    if (!rst_n) begin
+      ph_n     <= 1'b0;
+      second   <= 1'b0;
+      first    <= 1'b1;
+      pair_cnt <= 3'd0;
+      avg_q    <= 2'd0;
+      warm_q   <= 1'b0;
+      sum_a    <= '0;
+      sum_b    <= '0;
+    end else begin
+      ph_n     <= ph_n_d;
+      second   <= second_d;
+      first    <= first_d;
+      pair_cnt <= pair_cnt_d;
+      avg_q    <= avg_q_d;
+      warm_q   <= warm_q_d;
+      sum_a    <= sum_a_d;
+      sum_b    <= sum_b_d;
+    end
+  end
+
+  always_ff @(posedge clk_dout or negedge rst_n) begin
+    if (!rst_n) dout <= 10'd0;
+    else        dout <= dout_d;
+  end
+
+  // selects
+  // Every capacitor has a gate for its four reference selects. The VIN selects, with c0_in and c0_p1,
+  // change only as tracking starts and ends and share one gate.
+  for (genvar i = 1; i <= 6; i++) begin : cap
+    logic [3:0] select, select_d;
+    logic       enable, gated;
+
+    assign select_d = {sel_p1_d[i], sel_p2_d[i], sel_n1_d[i], sel_n2_d[i]};
+    assign enable   = (select_d != select) || !rst_n;
+
+    huisarcal_clock_gate gate (.clk(clk_plates), .enable(enable), .gated(gated));
+
+    always_ff @(posedge gated or negedge rst_n) begin
+      if (!rst_n) select <= 4'b1000;
+      else        select <= select_d;
+    end
+
+    assign {sel_p1[i], sel_p2[i], sel_n1[i], sel_n2[i]} = select;
+  end
+
+  always_ff @(posedge clk_track or negedge rst_n) begin
+    if (!rst_n) {sel_in, c0_in, c0_p1} <= 8'b00000001;
+    else        {sel_in, c0_in, c0_p1} <= {sel_in_d, c0_in_d, c0_p1_d};
+  end
+
+  always_ff @(posedge clk_c0 or negedge rst_n) begin
+    if (!rst_n) {c0_p2, c0_h0, c0_h1, c0_h2, c0_h3} <= 5'b00000;
+    else        {c0_p2, c0_h0, c0_h1, c0_h2, c0_h3} <= {c0_p2_d, c0_h0_d, c0_h1_d, c0_h2_d, c0_h3_d};
+  end
+
+  always_ff @(posedge clk_phase or negedge rst_n) begin
+    if (!rst_n) begin
+      conv_q    <= 1'b0;
+      strobe_en <= 1'b0;
+      dvalid    <= 1'b0;
+    end else begin
+      conv_q    <= conv_d;
+      strobe_en <= strobe_en_d;
+      dvalid    <= dvalid_d;
     end
   end
 
   // sampling instant: falling edge in cycle 2; released at the falling edge of the last cycle
-  always_ff @(negedge clk or negedge rst_n) begin
+  // Its gate takes the enable at the rising edge before, from the state that edge loads.
+  always_ff @(negedge clk_low or negedge rst_n) begin
     if (!rst_n) rst_low_n <= 1'b0;
-    else        rst_low_n <= (mode == M_CONV) && (cyc >= 5'd2) && (cyc <= last_dec);
+    else        rst_low_n <= (mode == M_CONV) && !at[0] && !at[1] && !at_last;
   end
+
+  // taps decoded from the trims
+  // They can glitch only while a trim changes, and the trims change only in idle cycles.
+  assign tap_p_n = ~(32'd1 << trim_p);
+  assign tap_n   =  (32'd1 << trim_n);
 
   assign rst_top = ~(conv_q & rst_low_n);
   assign strobe  = ~clk & strobe_en;
+
+endmodule
+
+// latch-based clock gate
+module huisarcal_clock_gate (
+    input  logic clk,
+    input  logic enable,
+    output logic gated
+);
+
+`ifdef SYNTHESIS
+  sg13g2_lgcp_1 gate_cell (.CLK(clk), .GATE(enable), .GCLK(gated));
+`else
+  // The kit's gate latches the enable while clk is low; the model takes it at the rising edge. The two
+  // agree for an enable that meets the gate's setup time, and the model also treats an input that
+  // changes at the very instant of the edge as the registers do. The assignment is blocking so that
+  // the gated edge comes before any register behind it updates.
+  always @(posedge clk or negedge clk) begin
+    if (clk) gated = enable;
+    else     gated = 1'b0;
+  end
+`endif
 
 endmodule

@@ -1,0 +1,56 @@
+import math
+import pathlib
+import subprocess
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+SOURCES = ["benches/model_run.sv", "model/huisarcal_analog.sv", "rtl/huisarcal_ctrl.sv"]
+SINE_POINTS, SINE_CYCLES, SINE_DBFS = 4096, 127, -0.5
+RAMP_HITS, RAMP_OVERDRIVE = 16, 4
+
+
+def compile_run(workdir):
+    vvp = workdir / "model_run.vvp"
+    r = subprocess.run(["iverilog", "-g2012", "-o", str(vvp), "-s", "model_run"]
+                       + [str(ROOT / s) for s in SOURCES], capture_output=True, text=True)
+    if r.returncode != 0:
+        raise RuntimeError(f"iverilog failed:\n{r.stderr}")
+    return vvp
+
+
+def simulate(workdir, params_file, inputs, *options):
+    """Controller and model in one Icarus run; returns the walks and the codes in input order."""
+    vvp = compile_run(workdir)
+    inputs_file = workdir / "model_inputs.txt"
+    inputs_file.write_text("".join(f"{v:.9f}\n" for v in inputs))
+    out = workdir / "model_codes.txt"
+    out.unlink(missing_ok=True)
+    r = subprocess.run(["vvp", "-n", str(vvp), f"+params={params_file}", f"+inputs={inputs_file}",
+                        f"+out={out}"] + list(options), capture_output=True, text=True, cwd=workdir)
+    (workdir / "model_run.log").write_text(r.stdout + r.stderr)
+    text = out.read_text() if out.exists() else ""
+    if r.returncode != 0 or "FATAL" in r.stdout + r.stderr or not text.rstrip().endswith("done"):
+        raise RuntimeError(f"model run failed (exit {r.returncode}), see {workdir / 'model_run.log'}")
+    walks, codes = [], []
+    for line in text.splitlines():
+        words = line.split()
+        if words[0] == "walk":
+            walks.append({"trim_p": int(words[1]), "trim_n": int(words[2]), "cal_fail": int(words[3]),
+                          "refp2": float(words[5]), "refn2": float(words[6]), "us": float(words[7])})
+        elif words[0] == "code":
+            codes.append(int(words[1]))
+    if len(codes) != len(inputs):
+        raise RuntimeError(f"model run delivered {len(codes)} codes for {len(inputs)} inputs")
+    return walks, codes
+
+
+def sine(p):
+    middle = (p["vrefp1"] + p["vrefn1"]) / 2
+    amplitude = (p["vrefp1"] - p["vrefn1"]) / 2 * 10 ** (SINE_DBFS / 20)
+    return [middle + amplitude * math.sin(2 * math.pi * SINE_CYCLES * k / SINE_POINTS) for k in range(SINE_POINTS)]
+
+
+def ramp(p):
+    lsb = (p["vrefp1"] - p["vrefn1"]) / 1024
+    low, high = p["vrefn1"] - RAMP_OVERDRIVE * lsb, p["vrefp1"] + RAMP_OVERDRIVE * lsb
+    count = RAMP_HITS * (1024 + 2 * RAMP_OVERDRIVE)
+    return [low + (high - low) * k / (count - 1) for k in range(count)]

@@ -42,46 +42,14 @@ fine step until the two codes agree.
 
 The core (cdac: the 32 units, their bottom-plate switches and the top-plate reset gate) is drawn by
 layout/cdac.py and extracted (capacitance only); every other block is a hand-written transistor netlist
-with estimated wire loads (schematic). Every figure below was printed by `signoff run` on
-signoff/huisarcal.toml and signoff/cdac.toml in a clean clone by `.ci/run` on 2026-12-20, at commit
-94b5944: 19.5 minutes on 8 cores and 5,532 core-seconds in all (run times in runs/cpu.md). In the
-converter, calibration and ref_settling benches the core is the extracted one. No figure comes from a model: the real-number model is not built yet. Worst value
-over the corners tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, 0 C, resistors and capacitors wcs) and ff_hot
-(ff, 1.32 V, 85 C, bcs) unless the row names fewer.
+with estimated wire loads (schematic). The real-number model (model/huisarcal_analog.sv) takes its
+parameters from block simulations at the same corner, with the extracted core. Every figure below was
+printed by `signoff run` on signoff/huisarcal.toml and signoff/cdac.toml in a clean clone by `.ci/run`
+on 2026-12-20, at commit CI_COMMIT: CI_MINUTES minutes on 8 cores and CI_CORE_SECONDS core-seconds in all
+(run times in runs/cpu.md). Worst value over the corners tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, 0 C,
+resistors and capacitors wcs) and ff_hot (ff, 1.32 V, 85 C, bcs) unless the row names fewer.
 
-| row (limit) | worst figure | source, bench | status |
-|---|---|---|---|
-| function_tt: bad codes of 16 after calibration (0) | 0 | extracted core, converter, tt | met |
-| function: bad codes at every corner (0) | 0 at tt, ss_cold and ff_hot | extracted core, converter | met |
-| static_error, after one fitted offset (+/-2 LSB) | 0.00 LSB: every code is its ideal code minus 1 at every corner (fitted offset -1.00 LSB) | extracted core, converter | met |
-| refp2_error after the walk (+/-0.5 LSB) | -0.198 tt, +0.014 ss_cold, -0.058 ff_hot | extracted core, converter | met |
-| refn2_error after the walk (+/-0.5 LSB) | -0.058 tt, -0.288 ss_cold, -0.239 ff_hot | extracted core, converter | met |
-| refp2_error_mismatch, 8 seeds at tt (+/-0.5 LSB) | -0.109 to +0.229 LSB | extracted core, calibration | met |
-| refn2_error_mismatch, 8 seeds at tt (+/-0.5 LSB) | -0.282 to -0.000 LSB | extracted core, calibration | met |
-| power at tt (500 uW) | 306 uW: 256 uW of transistors (VDD and references) + the controller's 50 uW budget | extracted core, converter, tt | met |
-| comparator_noise, estimate from .noise (200 uV rms) | 108.9 uV (ff_hot) | schematic, comparator_noise | met |
-| decision_time at ss_cold, 1 mV overdrive (5 ns) | 0.78 ns | schematic, comparator_delay | met |
-| ref_settling, 25 ns after the largest fine kick (200 uV) | 130 uV (VREFN2, tt); 106 uV ss_cold, 38 uV ff_hot | extracted core, ref_settling | met in huisarcal.toml; open in cdac.toml (below) |
-| ref_settling_slow_crossed (project row; 200 uV at ss, 1.08 and 1.32 V, 0 and 85 C) | 189.6 uV (VREFN2, 1.08 V, 85 C) | extracted core, ref_settling | met |
-| ota_stability, phase margin (60 deg) | 75.7 deg (ota_refp, maximum array load, ff_hot); DC gain 79.8 dB or more | schematic, ota_stability | met |
-| bias_startup (5 us) | 0.42 us (ss_cold) | schematic, bias_startup | met |
-| requests_during_calibration (project row; 0 failures) | 0 | controller_tb (Icarus, ideal array) | met |
-| cdac DRC (kit deck), LVS | no violation; 78 devices and 59 ports match | cdac.toml | met |
-| sndr from the model (54 dB) | not measured | model bench not built | pending |
-| model_agreement (+/-1 LSB) | not measured | needs the model | pending |
-| dnl from the model (stretch, +/-0.5 LSB) | not measured | model bench not built | pending |
-| full_calibration (stretch) | not measured | make target not built | pending |
-| controller_bench, controller_reset, controller slack and route | not measured | model, reset test and flow not built | pending |
-
-signoff/cdac.toml holds ref_settling to every block of its bench drawn, so the row stays open there
-until the followers, ladder, bias, drivers and comparator are drawn; its figure with the extracted core
-(130 uV) is held to the limit by the same run. Both planted faults are caught: a quarter-area Miller
-capacitor in ota_refp (ota_stability, 8.0 deg at ff_hot) and a C5 unit drawn in C4's group (LVS).
-
-Other figures of the same run: follower power 94.5 / 90.0 uW at tt and 148 / 139 uW at ff_hot (over
-the 100 uW budget there); trim search answers and walk end codes are in each run's command.log. The
-controller's Icarus testbench (ideal array) passes 1584 checks, including walks over comparator offsets
-of +/-20 LSB, which end within 0.27 LSB.
+RESULTS_TABLE
 
 ### The drawn core
 

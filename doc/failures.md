@@ -107,3 +107,14 @@ Each entry: what failed, where it was seen, its cause, and the fix now in the so
   sweep held each of the 32 codes for 0.4 us, and the run went on to the end of the walk's budget. Fix:
   a bisection of five probes held 0.5 us each in the same transient, and the calibration run stops
   1.6 us after cal_done (about 350 s a seed of ngspice CPU at tt).
+
+## model
+
+- **A comparator mismatch seed stopped with 'timestep too small'** (seed 27 of `make model-mc`, at 4.7 us
+  on the VCM node). The parameter decks outside signoff ran with ngspice's default trapezoidal method.
+  Fix: the typical-corner header of model/params.py carries the same options as signoff's runs
+  (method=gear, reltol=1e-4), and a seed that still fails is listed in runs/model_mc.md, never dropped
+  silently.
+- **The model's parameter reader took a misspelt name for another.** `vhx` was read as `vh0` because
+  the index was parsed from whatever followed the prefix. Fix: every name is matched whole, and a name
+  given twice leaves another missing, which stops the run.

@@ -1,0 +1,160 @@
+# huisarcal datasheet
+
+huisarcal is a 10-bit, 1 MS/s two-step SAR analog-to-digital converter for one of the sixteen readout
+channels of an intraoral dental X-ray sensor, on IHP SG13G2 with sg13_lv devices at 1.2 V. The
+single-ended input spans VREFN1 to VREFP1 (0.35 to 0.95 V, VF = 0.6 V, 1 LSB = 0.586 mV).
+
+A redundant array of 32 cap_cmim units, weighted 14, 7, 4, 3, 2, 1 plus C0, samples the input on its
+bottom plates. A coarse pass resolves steps of VF/32 by moving C6 to C1 from VREFP1 to VREFN1. A fine
+pass then resolves the last coarse step by moving the same capacitors one level down, from VREFP1 to
+VREFP2 or from VREFN1 to VREFN2. VREFP2 and VREFN2 lie one coarse step (VF/32) below VREFP1 and VREFN1,
+so each fine move is worth 1/32 of its coarse move. A resistively loaded preamplifier and a StrongARM
+latch compare the top plate with VCM.
+
+The coarse-to-fine gain sets the linearity, so both fine references are trimmed at each wake-up. An
+rppd ladder gives each reference 32 taps of 0.25 LSB, and a Miller follower buffers each tap. The
+controller trims each reference by bottom-plate-sampling calibration: it converts the coarse-LSB code
+with the coarse references, converts the fine reference sampled on every bottom plate, and walks the
+trim code down from the largest fine step until the second code is no lower than the first.
+
+```
+             VREFP1 VREFN1                                 VCM
+               |      |                                      |
+   +-----------+------+------------+                         |
+   | trim_ladder (rppd, 2 x 32 taps)|--VH0..VH3------+        |
+   +------+----------------+-------+                |        |
+          | VTP            | VTN                    |        |
+     +----v----+      +----v----+                   |        |
+     | ota_refp|      | ota_refn|  <-- bias (constant-gm, EN)
+     +----+----+      +----+----+                   |        |
+          | VREFP2         | VREFN2                 |        |
+   +------v----------------v------------------------v--------v---+
+   | cdac: 14, 7, 4, 3, 2, 1 + C0 units, bottom-plate switches to |
+   | VIN, VREFP1, VREFP2, VREFN1, VREFN2 (C0: VH0..VH3),          |
+   | top-plate reset to VCM                                       |---- TOP
+   +------^-------------------------------------------------------+     |
+          | switch gates                                           |
+   +------+-----------------------------------------+              |
+   | cdac_drv: select inverters                     |      +-------v--------+
+   +------^-----------------------------------------+      | comparator:    |
+          | selects, rst_top                               | preamp +       |
+   +------+-----------------------------------------+      | StrongARM + SR |
+   | controller huisarcal_ctrl                      |<-----|                |
+   | conversions, calibration walk, trim decoders   |----->|                |
+   +------------------------------------------------+strobe+----------------+
+```
+
+## Pins
+
+| pin | direction | description |
+|---|---|---|
+| VDD, VSS | supply | 1.2 V (1.08 to 1.32 V) and ground |
+| VIN | analog in | input, 0.35 to 0.95 V, sampled on the bottom plates |
+| VREFP1, VREFN1 | analog in | coarse references, 0.95 V and 0.35 V, low impedance (the benches use 50 ohm and 100 pF) |
+| VCM | analog in | top-plate reset and comparator reference, 0.65 V |
+| CLK | in | 16 MHz, 50 % duty cycle |
+| RST_N | in | asynchronous reset, active low; release it synchronously to CLK |
+| EN | in | enables the bias and the controller |
+| START | in | conversion request, a level |
+| CAL_REQ | in | calibration request, taken on a rising level |
+| CAL_WARM | in | 1: walk from the stored trim codes + 2; 0: walk from code 31 |
+| CAL_AVG1, CAL_AVG0 | in | pairs summed before each walk comparison: 1, 2, 4, 8 for 0 to 3 |
+| TSP4..TSP0, TSN4..TSN0 | in | stored trim codes of VREFP2 and VREFN2 (warm start, and the codes used before any calibration) |
+| D9..D0 | out | conversion result, valid while DVALID is high |
+| DVALID | out | high for one cycle when D9..D0 changes |
+| CAL_DONE | out | high once a calibration has finished |
+| CAL_FAIL | out | a walk reached an end of the trim range; the code stays at that end |
+| BUSY | out | calibration in progress |
+| TRP4..TRP0, TRN4..TRN0 | out | trim codes in use, to be stored for the next warm start |
+
+## Operation
+
+### Conversion
+
+A conversion takes 16 clock cycles. E0 is the rising edge that starts it, and cycle k lies between Ek
+and Ek+1.
+
+| cycles | action |
+|---|---|
+| 0 to 2 | every bottom plate tracks VIN, the top plate is held at VCM |
+| falling edge in cycle 2 | the top-plate reset opens: the sampling instant |
+| 3 to 14 | one decision a cycle: coarse on C6 to C1, then fine on C6 to C1; the comparator is strobed in the second half of each cycle and read at the next rising edge |
+| 15 | D9..D0 registered at E15, DVALID high for this cycle, plates back to VREFP1 |
+
+A coarse trial moves a capacitor from VREFP1 to VREFN1, and a fine trial moves it one level down. A
+trial is kept while the comparator finds the top plate above VCM. With K and F the kept coarse and fine
+weights, n = 32 K + F (at most 1023) and the code is 1023 - n. C0 stays on VREFP1 throughout.
+
+START is a level sampled at each rising edge at which the plates are idle. Seen high at edge X, it
+starts a conversion at X + 1, whose sampling instant is 3.5 cycles after X (219 ns) and whose result is
+valid at X + 16. Held high, START gives back-to-back conversions at 1 MS/s.
+
+### Calibration
+
+A rising level on CAL_REQ requests one calibration. The request is remembered and is taken when the
+plates are idle, ahead of START. BUSY rises, CAL_DONE and CAL_FAIL fall, and CAL_WARM and CAL_AVG are
+read. After 96 idle cycles, in which the followers settle on the first trim code, the walk converts
+pairs of calibration conversions of 18 cycles each:
+
+| conversion | walk | bottom plates while tracking | equivalent input |
+|---|---|---|---|
+| A | VREFP2 | C6 to C2 and C0 on VREFP1, C1 on VREFN1 | VREFP1 - VF/32 |
+| B | VREFP2 | cycle 0 on VREFP1, cycles 1 and 2 every plate on VREFP2 | VREFP2 |
+| C | VREFN2 | C6 to C1 on VREFN1, C0 on VREFP1 | VREFN1 + VF/32 |
+| D | VREFN2 | cycle 0 C6 to C2 on VREFN1, C1 and C0 on VREFP1, then C6 to C2 on VREFN2, C1 and C0 on VREFP2 | VREFN2 + (VREFP2 - VREFN2)/16 |
+
+In a calibration conversion C0 moves to VH0 at E3 and two more decisions on C0 (VH2, then VH3 or VH1)
+add quarter-LSB resolution, so each conversion gives a 12-bit code m = 4 (1023 - n) + 3 - (2 b12 + b13).
+
+The VREFP2 walk starts at trim code 31 (cold) or at the stored code + 2 (warm, at most 31). At each
+code it sums m over P pairs of A and B (P = 1, 2, 4 or 8) and agrees when the B sum is at least the A
+sum. The walk stops at the first code that agrees. If the first code of a run agrees, the walk restarts
+4 codes higher. CAL_FAIL is set when code 31 agrees at once or code 0 does not agree, and the code
+stays at that end. The VREFN2 walk follows with C and D. CAL_DONE then rises and BUSY falls. DVALID
+stays low during calibration, and a START seen during it is served after CAL_DONE rises.
+
+Calibration time at 16 MHz, from the walk rule (96 + 2 x codes x P x 36 cycles) and from the model's
+walks at typical, which end at code 16 for both references:
+
+| start | P = 1 | P = 2 | P = 4 | P = 8 |
+|---|---|---|---|---|
+| cold (16 codes a reference from 31) | 78 us | 150 us | 294 us | 582 us |
+| warm (3 codes a reference from stored + 2) | 19.5 us | 33 us | 60 us | 114 us |
+
+The silicon default is P = 8, because comparator noise decides the quarter-LSB steps (runs/model_mc.md).
+
+### Enable and reset
+
+With EN low no conversion or calibration starts, and one in progress is abandoned at the next rising
+edge (plates idle, no DVALID). An abandoned calibration leaves CAL_DONE low and stays requested, so it
+runs again from the start once EN rises. While CAL_DONE is low and no calibration runs, the trim codes
+follow TSP and TSN.
+
+After reset the plates are idle on VREFP1, the top-plate reset is closed, D9..D0 are 0, DVALID,
+CAL_DONE, CAL_FAIL and BUSY are low, and the trim codes are 16 until the first rising edge, after which
+they follow TSP and TSN.
+
+### Clocking
+
+Every register of the controller is clocked on the rising edge of CLK except one falling-edge register,
+which sets the sampling instant. The comparator strobe is ~CLK gated by a rising-edge register, so it
+cannot glitch. The tap selects change only in idle cycles.
+
+## Electrical characteristics
+
+SIGNOFF_FIGURES
+
+## Layout
+
+The array, its bottom-plate switches and the top-plate reset gate (cell cdac) are drawn by
+layout/cdac.py: 78.2 x 104.9 um, with 32 units of 5 x 5 um and three dummies on a 5 x 7 grid inside a
+ring of dummy units. C6, C5, C4 and C2 are placed common-centroid, one TopMetal1 sheet joins the top
+plates, and the gate pins lie on the bottom edge. The kit's DRC deck finds no violation and LVS matches
+78 devices and 59 ports. The extraction gives 27.3 fF of TOP wiring to ground and every group's weight
+within 0.062 % of its unit count (runs/cdac_extraction.md). The other blocks are not drawn yet.
+
+![cdac layout](cdac_layout.png)
+
+## Plots
+
+PLOTS
