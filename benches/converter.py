@@ -20,7 +20,7 @@ T = 62.5e-9                  # 16 MHz clock
 CELLS = ["bias", "trim_ladder", "ota_refp", "ota_refn", "cdac_drv", "cdac", "comparator"]
 CAL_WAIT = 96                # the controller's wait before the walk, cycles
 START_HOLD = 6e-6            # start-up of bias and followers before the first probe
-ANSWER_HOLD = 2e-6           # start-up before cal_req when the model gives the answer
+ANSWER_HOLD = 2e-6 - 10e-9   # start-up before cal_req, which rises 10 ns before a clock edge
 PROBE_HOLD = 0.5e-6          # four follower-input time constants of 120 ns
 PROBES = 5                   # bisection of the 32 trim codes
 WALK_CODES_MAX = 4           # codes a walk may take per reference before the conversions (ans+2 .. ans-1)
@@ -52,7 +52,7 @@ def deck(bench: str, header, netlist, vdd: float, codes: list[int], answer=None)
     e0 = e_start + 1                                           # first conversion's E0
     samples = [(e0 + 16 * k) * T + 2.5 * T for k in range(16)]  # sampling instants (falling edge, cycle 2)
     t_conv_end = (e0 + 16 * 16) * T
-    t_stop_start = (e0 + 16 * 15 + 8) * T                      # start low once the 16th conversion runs
+    t_stop_start = (e0 + 16 * 15 + 8) * T - 10e-9              # start low once the 16th conversion runs
     if bench == "converter":
         t_end = t_conv_end + 1.6e-6
     elif bench == "full":

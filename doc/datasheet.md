@@ -137,8 +137,10 @@ they follow TSP and TSN.
 ### Clocking
 
 Every register of the controller is clocked on the rising edge of CLK except one falling-edge register,
-which sets the sampling instant. The comparator strobe is ~CLK gated by a rising-edge register, so it
-cannot glitch. The tap selects change only in idle cycles.
+which sets the sampling instant. The registers sit behind 25 latch-based clock gates (sg13g2_lgcp_1),
+each open only at the edges where one of its registers changes, and every gate is open while RST_N is
+low. The comparator strobe is ~CLK gated by a rising-edge register, so it cannot glitch. The tap selects
+are decoded from the trim registers, which change only in idle cycles.
 
 ## Electrical characteristics
 
