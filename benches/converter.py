@@ -108,7 +108,8 @@ def deck(bench: str, header, netlist, vdd: float, codes: list[int], answer=None)
          f"save v(xdut.vrefp2) v(xdut.vrefn2) v(vrefp1) v(vrefn1) v(vcm) i(VDD) i(VRP1) i(VRN1) i(VVCM) "
          + " ".join(f"v({o})" for o in outs.split())]
     if answer and bench == "full":
-        c += [f"stop when v(cal_done) > {vdd / 2}", f"tran 5n {t_end:.4e}",
+        # steps of at most 2 ns: the first run with the gated controller stopped on 'timestep too small'
+        c += [f"stop when v(cal_done) > {vdd / 2}", f"tran 5n {t_end:.4e} 0 2n",
               "let tdone = time[length(time) - 1]", "echo tdone $&tdone > tdone.txt", "delete all",
               "let tstop = tdone + 1.6u", "stop when time > $&tstop", "resume"] + tail(bench, outs, e0, t_conv_end)
     if answer and bench == "converter":
@@ -255,6 +256,11 @@ def main() -> int:
     result = workdir / "result.txt"
     if r.returncode != 0 or not result.exists() or "done" not in result.read_text():
         sys.exit(f"ngspice failed (exit {r.returncode}); see {workdir / (a.bench + '.ngspice.log')}")
+    # the control script goes on after an aborted transient, so the log is read for it
+    aborted = [l for l in (workdir / f"{a.bench}.ngspice.log").read_text(errors="replace").splitlines()
+               if "simulation(s) aborted" in l or "Timestep too small" in l]
+    if aborted:
+        sys.exit(f"ngspice aborted the transient ({aborted[0].strip()}); see {workdir / (a.bench + '.ngspice.log')}")
     res = {l.split()[0]: [float(x) for x in l.split()[1:]] for l in result.read_text().split("\n") if l.strip()}
     rows = read_phase2(workdir / "phase2.txt", plan["vdd"])
     last = rows[-1]

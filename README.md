@@ -45,11 +45,53 @@ layout/cdac.py and extracted (capacitance only); every other block is a hand-wri
 with estimated wire loads (schematic). The real-number model (model/huisarcal_analog.sv) takes its
 parameters from block simulations at the same corner, with the extracted core. Every figure below was
 printed by `signoff run` on signoff/huisarcal.toml and signoff/cdac.toml in a clean clone by `.ci/run`
-on 2026-12-20, at commit CI_COMMIT: CI_MINUTES minutes on 8 cores and CI_CORE_SECONDS core-seconds in all
+on 2026-12-20, at commit 9d8cca4: 25.8 minutes on 8 cores and 7,122 core-seconds in all
 (run times in runs/cpu.md). Worst value over the corners tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, 0 C,
 resistors and capacitors wcs) and ff_hot (ff, 1.32 V, 85 C, bcs) unless the row names fewer.
 
-RESULTS_TABLE
+The verdict of that run: SIGNOFF PASS for huisarcal.toml, and SIGNOFF OPEN for cdac.toml. signoff holds
+cdac's ref_settling row to every block of its bench drawn, so the row stays open there until the
+followers, ladder, bias, drivers and comparator are drawn; its figure with the extracted core (130 uV)
+is held to the limit by the same run.
+
+| row (limit) | worst figure | source, bench | status |
+|---|---|---|---|
+| function_tt: bad codes of 16 after calibration (0) | 0 | extracted core, converter, tt | met |
+| function: bad codes at every corner (0) | 0 at tt, ss_cold and ff_hot | extracted core, converter | met |
+| static_error, after one fitted offset (+/-2 LSB) | 0.00 LSB: every code is its ideal code minus 1 at every corner (fitted offset -1.00 LSB) | extracted core, converter | met |
+| refp2_error after the walk (+/-0.5 LSB) | -0.198 tt, +0.014 ss_cold, -0.058 ff_hot | extracted core, converter | met |
+| refn2_error after the walk (+/-0.5 LSB) | -0.058 tt, -0.288 ss_cold, -0.239 ff_hot | extracted core, converter | met |
+| refp2_error_mismatch, 8 seeds at tt (+/-0.5 LSB) | -0.109 to +0.229 LSB | extracted core, calibration | met |
+| refn2_error_mismatch, 8 seeds at tt (+/-0.5 LSB) | -0.282 to -0.000 LSB | extracted core, calibration | met |
+| model_agreement: model code minus transistor code, 16 inputs (+/-1 LSB) | 0 at every input and corner | model against extracted core, converter | met |
+| power at tt (500 uW) | 306 uW: 256 uW of transistors (VDD and references) + the controller's 50 uW budget | extracted core, converter, tt | met |
+| sndr, -0.5 dBFS, 4096 points (54 dB) | 58.36 dB (ff_hot); 59.44 tt, 59.61 ss_cold | model, model | met |
+| dnl (stretch, +/-0.5 LSB) | -0.062 to +0.375 LSB (ff_hot); +0.31 at tt and ss_cold | model, model | met |
+| comparator_noise, estimate from .noise (200 uV rms) | 108.9 uV (ff_hot) | schematic, comparator_noise | met |
+| decision_time at ss_cold, 1 mV overdrive (5 ns) | 0.78 ns | schematic, comparator_delay | met |
+| ref_settling, 25 ns after the largest fine kick (200 uV) | 130 uV (VREFN2, tt); 106 uV ss_cold, 38 uV ff_hot | extracted core, ref_settling | met in huisarcal.toml; open in cdac.toml |
+| ref_settling_slow_crossed (project row; 200 uV at ss, 1.08 and 1.32 V, 0 and 85 C) | 189.6 uV (VREFN2, 1.08 V, 85 C) | extracted core, ref_settling | met |
+| ota_stability, phase margin (60 deg) | 75.7 deg (ota_refp, ff_hot) | schematic, ota_stability | met |
+| bias_startup (5 us) | 0.42 us (ss_cold) | schematic, bias_startup | met |
+| controller_bench: failures (0) | 0 of 697 checks | RTL around the model, controller_bench | met |
+| requests_during_calibration (project row; 0 failures) | 0 | RTL around the model, controller_bench | met |
+| controller_reset: outputs unknown after reset (0) | 0 over three reset events | RTL in Icarus, controller_reset | met |
+| controller_setup_slack, slow and fast, 5 % derate (0 ns) | 5.383 ns (slow) | routed netlist, controller_flow | met |
+| controller_hold_slack, slow and fast, 5 % derate (0 ns) | 0.117 ns (fast) | routed netlist, controller_flow | met |
+| controller_route: violations (0) | 0 | routed controller, controller_flow | met |
+| controller_power (project row; 50 uW at typical) | 48.09 uW | routed netlist, activity of 400 conversions and a walk, controller_flow | met |
+| cdac DRC (kit deck), LVS | no violation; 78 devices and 59 ports match | cdac.toml | met |
+| full_calibration (stretch, +/-1 step; recorded, not in CI) | FULL_CAL_TEXT | extracted core, `make full-calibration` | FULL_CAL_STATUS |
+
+Every planted fault is caught: a quarter-area Miller capacitor in ota_refp (ota_stability), a C5 unit
+drawn in C4's group (cdac's LVS), the head of the VREFN2 string at half its length, which moves the
+VREFN2 window 14 LSB up (the model's sndr), and the walk agreeing on > for >= (controller_bench).
+
+Other figures of the same run and of the records: the model's cold walk with 8 pairs and noise ends
+within 0.27 LSB at every corner (command.log of the model bench); 100 seeds of unit mismatch,
+comparator offset and noise give at least 57.6 dB and no reference beyond 0.5 LSB with 4 or 8 pairs,
+and 12 of 100 seeds beyond it with 1 pair (runs/model_mc.md, model). The comparator's offset is
+1.12 mV sigma over 30 mismatch seeds (schematic). doc/datasheet.md has the characteristics and plots.
 
 ### The drawn core
 
@@ -74,20 +116,29 @@ ref_settling_slow_crossed.
 
 ## Use
 
-Two commands on a fresh machine of this kind (ngspice 45, Verilator, Icarus, KLayout, Magic, Netgen and
-the ihp-sg13g2 kit under $PDK_ROOT, as installed here):
+Two commands on a fresh machine of this kind (ngspice 45, Verilator, Icarus, Yosys, OpenROAD with
+OpenROAD-flow-scripts in $FLOW_HOME, KLayout, Magic, Netgen and the ihp-sg13g2 kit under $PDK_ROOT, as
+installed here):
 
 - `make demo`: builds the controller and runs the whole converter at typical on transistors, with every
-  block from its schematic: the trim search, the calibration walk (its trim codes are printed) and the
-  16 DC inputs (their codes are printed). It takes about 10 minutes of one core (build/demo/ holds the
-  deck and logs).
+  block from its schematic: the block simulations and the model's walk that give the trim answer, the
+  transistor walk from the answer + 2 (its trim codes are printed) and the 16 DC inputs (the
+  transistors' and the model's codes are printed). It takes about 12 minutes of one core (build/demo/
+  holds the decks and logs).
 - `make test`: what CI runs (`.ci/run` installs pytest, numpy and gdstk first): the gm/ID and switch
-  tables, every sizing script, the controller build, the drawn core (`make layout`), the controller's
-  Icarus testbench, the measures' tests, then `signoff run` on each configuration in signoff/.
+  tables, every sizing script, the controller build, the drawn core (`make layout`), the measures' and
+  the reset test's tests, then `signoff run` on each configuration in signoff/.
 
-Other targets: `make layout` draws build/layout/cdac.gds, `make layout-png` redraws doc/cdac_layout.png,
-and `make crossed` runs each block's shortest bench at the crossed corners (runs/crossed.md, outside CI,
-about 1,000 core-seconds).
+`make demo-model` converts a -0.5 dBFS sine with the model at typical (model/typical.txt) after the
+8-pair cold walk and prints its SNDR, in about 10 seconds.
+
+Other targets: `make layout` draws build/layout/cdac.gds and `make layout-png` redraws
+doc/cdac_layout.png; `make model-params` regenerates model/typical.txt, the controller bench's typical
+parameters, from block simulations with the extracted core; `make plots` redraws the datasheet's plots
+from the last `signoff run` (it imports matplotlib). Records outside CI, each written to runs/:
+`make crossed` (each block's shortest bench at the crossed corners, about 1,000 core-seconds),
+`make full-calibration` (the cold walk from code 31 on transistors at typical, about 30 minutes of one
+core) and `make model-mc` (100 seeds of the model for each walk setting, about 23 minutes on 4 cores).
 
 The project needs the sign-off command `signoff` (installed on this machine kind). Its last line is the
 verdict; only SIGNOFF PASS is signed off. SIGNOFF OPEN means that all that failed stands in
@@ -99,15 +150,25 @@ signoff/pending, which lists every unmet row with its figure and every part not 
   trim_ladder, ota_refp, ota_refn, bias) and the top level huisarcal.spice.
 - layout/: cdac.py draws the core with gdstk on devices that pcells.py makes from the kit's KLayout
   PCells; weights.py reads the extraction (runs/cdac_extraction.md); png.py draws the picture.
-- rtl/: the controller, its d_cosim wrapper and bit table, its testbench and build script.
+- rtl/: the controller, its d_cosim wrapper and bit table, its testbench around the model, its reset
+  test and the build script.
+- model/: the real-number model of the analog side (huisarcal_analog.sv), params.py (its parameters
+  from block simulations at a corner), run.py (the controller and the model in one Icarus run), mc.py
+  (`make model-mc`) and typical.txt.
+- flow/: the controller through the stock OpenROAD flow (config.mk, constraint.sdc, run.sh), timing at
+  the slow and fast corners and power from simulated activity.
 - design/: tables.py sweeps the kit's devices in ngspice (build/tables/); size_*.py print each size and
   its reason.
-- benches/: converter.py (the `converter` and `calibration` command benches), crossed.py (`make
-  crossed`) and the decks.
+- benches/: converter.py (the `converter`, `calibration` and full-calibration command benches),
+  model.py (the `model` bench), model_run.sv (its Icarus top level), the controller's bench and reset
+  scripts, crossed.py (`make crossed`) and the decks.
 - measure/: code error with one fitted offset, DNL and SNDR, with known-answer tests in tests/.
 - signoff/: huisarcal.toml (the whole converter, kind models) and cdac.toml (the drawn core, kind
   analog), the locked limits of each (copies, unchanged) and the pending list.
-- tests/faults/: the planted faults, each a patch that signoff applies to a copy.
-- doc/: design_review.rst (the review table), failures.md (design failures met) and cdac_layout.png.
+- tests/faults/: the planted faults, each a patch that signoff applies to a copy, and the reset test's
+  own deliberate bug.
+- doc/: datasheet.md with its plots (doc/plots.py), design_review.rst (the review table) and
+  failures.md (design failures met).
 - runs/: cpu.md (run times, made by runs/cpu_table.py from signoff runs), crossed.md (made by
-  benches/crossed.py) and cdac_extraction.md (made by layout/weights.py).
+  benches/crossed.py), cdac_extraction.md (made by layout/weights.py), model_mc.md (model/mc.py) and the
+  full-calibration records (benches/converter.py through runs/record.py).

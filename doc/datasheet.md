@@ -144,7 +144,65 @@ are decoded from the trim registers, which change only in idle cycles.
 
 ## Electrical characteristics
 
-SIGNOFF_FIGURES
+Minimum, typical and maximum are taken over the corners tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, 0 C,
+resistors and capacitors wcs) and ff_hot (ff, 1.32 V, 85 C, bcs); typical is tt. Every figure comes from
+the `signoff run` of `.ci/run` at commit 9d8cca4 unless the row names a record in runs/. The source
+says what was simulated: the model (model/huisarcal_analog.sv with block figures from the same corner),
+the schematic (transistor netlists with estimated wire loads) or extracted (the drawn cdac with the
+other blocks as schematics).
+
+| parameter | min | typ | max | unit | source, bench or record |
+|---|---|---|---|---|---|
+| resolution | | 10 | | bits | |
+| conversion rate (16 MHz clock, 16 cycles) | | 1 | | MS/s | |
+| input range, VREFN1 to VREFP1 | 0.35 | | 0.95 | V | |
+| SNDR, -0.5 dBFS, 4096 points, after the 8-pair walk | 58.36 | 59.44 | 59.61 | dB | model, model |
+| SNDR with unit mismatch, comparator offset and noise, 100 seeds at tt | 57.60 | 59.00 (median) | | dB | model, runs/model_mc.md |
+| DNL, no mismatch | -0.062 | | +0.375 | LSB | model, model (16 hits a code) |
+| DNL with unit mismatch, 100 seeds at tt | -1.000 | | +0.938 | LSB | model, runs/model_mc.md |
+| static error at 16 inputs after calibration, one fitted offset removed | 0.00 | 0.00 | 0.00 | LSB | extracted, converter |
+| fitted offset (every code is its ideal code minus 1) | -1.00 | -1.00 | -1.00 | LSB | extracted, converter |
+| model code minus transistor code, 16 inputs | 0 | 0 | 0 | LSB | model and extracted, converter |
+| VREFP2 after the walk, against VREFP1 - VF/32 | -0.198 | -0.198 | +0.014 | LSB | extracted, converter |
+| VREFN2 after the walk, against VREFN1 - VF/32 | -0.288 | -0.058 | -0.058 | LSB | extracted, converter |
+| VREFP2 after the walk, 8 mismatch seeds at tt | -0.109 | | +0.229 | LSB | extracted, calibration |
+| VREFN2 after the walk, 8 mismatch seeds at tt | -0.282 | | -0.000 | LSB | extracted, calibration |
+| fine-reference error 25 ns after the C6 kick | | 130 | 190 | uV | extracted, ref_settling (max: ss at 1.08 V, 85 C) |
+| follower phase margin | 75.7 | 80.4 | | deg | schematic, ota_stability |
+| comparator noise, rms at the input (estimate from .noise) | 71.9 | 83.4 | 108.9 | uV | schematic, comparator_noise |
+| comparator decision time, 1 mV overdrive, ss_cold | | | 0.78 | ns | schematic, comparator_delay |
+| comparator offset, sigma at its input, 30 seeds at tt | | 1.12 | | mV | schematic, runs/model_mc.md |
+| front-end offset at the input, no mismatch | -1.13 | -1.03 | -0.88 | LSB | schematic and extracted, model bench's block simulations |
+| bias start-up from EN | 0.25 | 0.30 | 0.42 | us | schematic, bias_startup |
+| power at 1 MS/s, transistors and the controller's 50 uW budget | 222.7 | 306.0 | 451.2 | uW | extracted, converter |
+| controller power at typical, routed | | 48.09 | | uW | routed netlist, controller_flow |
+| controller setup and hold slack, slow and fast, 5 % derate | 0.117 | | | ns | routed netlist, controller_flow |
+
+Noise figures are estimates from .noise, because ngspice has no periodic noise analysis and its
+devices are silent in a transient. The transistor benches run without mismatch and without noise, so
+their walks and conversions repeat exactly, and the mismatch seeds run the walk only.
+
+### Power
+
+At 1 MS/s and typical, from the converter bench (VDD and the bench references, extracted) and the
+stock flow (controller):
+
+| block | power | source |
+|---|---|---|
+| bias, trim ladder and both followers, static | 191.6 uW | schematic, the model bench's reference tables at tt |
+| comparator, select drivers and array switching | 64.4 uW | extracted, converter (the rest of the transistors' 256.0 uW) |
+| controller, routed, at typical | 48.1 uW | routed netlist, controller_flow |
+| total with the controller's 50 uW budget | 306.0 uW | converter, the power row |
+
+### Input span after comparator offset
+
+The comparator's offset is not trimmed, and is removed with the rest of the front end's offset as one
+fitted offset. At tt the array's attenuation is 1295.4 / (1295.4 + 373.1) = 0.776, so
+the comparator's 1.12 mV sigma (30 mismatch seeds) is 1.44 mV, or 2.45 LSB, at the input, and 3 sigma is
+7.4 LSB. With the front end's own offset of -0.88 to -1.13 LSB over the corners, a part at 3 sigma loses
+at most 8.5 LSB at the bottom of the range and 6.5 LSB at the top. The span that every such part
+converts without clipping is therefore 0.355 to 0.946 V (codes 9 to 1017 of an ideal converter). The
+16 DC inputs of the converter bench lie from code 24 to 999, inside it.
 
 ## Layout
 
@@ -159,4 +217,26 @@ within 0.062 % of its unit count (runs/cdac_extraction.md). The other blocks are
 
 ## Plots
 
-PLOTS
+Made by doc/plots.py from the `signoff run` of commit 9d8cca4.
+
+![VREFP2 and VREFN2 against trim code](trim_tables.png)
+
+The fine references against their ideal levels over the 32 trim codes at the three corners, from the
+model bench's block simulations (schematic followers and ladder). Each step is 0.25 LSB, and the
+ideal level lies inside the range at every corner.
+
+![model spectrum and DNL](model_tt.png)
+
+The model at tt after the 8-pair cold walk: the spectrum of the -0.5 dBFS sine with noise, and the DNL
+of the 16-hit ramp without noise. The DNL steps of 1/16 LSB are the ramp's resolution, and the largest
+spike is the C6 transition at code 575.
+
+![reference kick settling](ref_kick.png)
+
+The fine references after the C6 kick into the extracted array (ref_settling). The grey line is the
+25 ns at which the error is taken.
+
+![16-input transfer](transfer.png)
+
+Code minus ideal code at the 16 DC inputs after calibration, on transistors with the extracted core and
+from the model, at the three corners. Every code is its ideal code minus 1, the front end's offset.

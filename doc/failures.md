@@ -118,3 +118,19 @@ Each entry: what failed, where it was seen, its cause, and the fix now in the so
 - **The model's parameter reader took a misspelt name for another.** `vhx` was read as `vh0` because
   the index was parsed from whatever followed the prefix. Fix: every name is matched whole, and a name
   given twice leaves another missing, which stops the run.
+- **The full-calibration record at 9d8cca4 stopped on 'timestep too small'** at 61.5 us, in the VREFN2
+  walk, 1 ns after a falling clock edge (runs/full_calibration_9d8cca4.md). The same walk had ended at
+  e4ad006, before the controller's clock gating and the move of cal_req off the clock edge. The bench
+  then read the stopped run as a finished one and printed trim codes, because the control script goes
+  on after an aborted transient. Fix: converter.py fails on an aborted transient and prints no figure,
+  and the full-calibration transient takes steps of at most 2 ns.
+
+## controller power
+
+- **The routed controller drew 254.8 uW at typical against its 50 uW budget.** All 194 flip-flops were
+  clocked at every 16 MHz edge (clock tree 56 uW, flip-flops 177 uW). Fix, in four recorded steps
+  (77.1, 51.1, 49.4 and 48.1 uW): the taps decoded from the trim registers in place of 64 registers,
+  the capacitor levels read from the selects, a Gray-coded cycle count, and 25 latch-based clock gates,
+  each open only at the edges where one of its registers changes; CTS without delay insertion or dummy
+  loads, and a tree of sg13g2_buf_1. A lockstep simulation against the earlier RTL (6 million cycles
+  in Icarus, 60 million in Verilator) found the ports unchanged.
