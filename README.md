@@ -81,7 +81,7 @@ is held to the limit by the same run.
 | controller_route: violations (0) | 0 | routed controller, controller_flow | met |
 | controller_power (project row; 50 uW at typical) | 48.09 uW | routed netlist, activity of 400 conversions and a walk, controller_flow | met |
 | cdac DRC (kit deck), LVS | no violation; 78 devices and 59 ports match | cdac.toml | met |
-| full_calibration (stretch, +/-1 step; recorded, not in CI) | FULL_CAL_TEXT | extracted core, `make full-calibration` | FULL_CAL_STATUS |
+| full_calibration (stretch, +/-1 step; recorded, not in CI) | +1 and 0 steps at e4ad006; the run at 9d8cca4 stopped on 'timestep too small' (signoff/pending has the rerun) | extracted core, `make full-calibration` | met at e4ad006 |
 
 Every planted fault is caught: a quarter-area Miller capacitor in ota_refp (ota_stability), a C5 unit
 drawn in C4's group (cdac's LVS), the head of the VREFN2 string at half its length, which moves the
