@@ -45,7 +45,7 @@ layout/cdac.py and extracted (capacitance only); every other block is a hand-wri
 with estimated wire loads (schematic). The real-number model (model/huisarcal_analog.sv) takes its
 parameters from block simulations at the same corner, with the extracted core. Every figure below was
 printed by `signoff run` on signoff/huisarcal.toml and signoff/cdac.toml in a clean clone by `.ci/run`
-on 2026-12-20, at commit 9d8cca4: 25.8 minutes on 8 cores and 7,122 core-seconds in all
+on 2026-12-20, at commit c9792a1: 26.2 minutes on 8 cores (one more core ran `make full-calibration` beside it) and 7,512 core-seconds in all
 (run times in runs/cpu.md). Worst value over the corners tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, 0 C,
 resistors and capacitors wcs) and ff_hot (ff, 1.32 V, 85 C, bcs) unless the row names fewer.
 
@@ -81,7 +81,7 @@ is held to the limit by the same run.
 | controller_route: violations (0) | 0 | routed controller, controller_flow | met |
 | controller_power (project row; 50 uW at typical) | 48.09 uW | routed netlist, activity of 400 conversions and a walk, controller_flow | met |
 | cdac DRC (kit deck), LVS | no violation; 78 devices and 59 ports match | cdac.toml | met |
-| full_calibration (stretch, +/-1 step; recorded, not in CI) | +1 and 0 steps at e4ad006; the run at 9d8cca4 stopped on 'timestep too small' (signoff/pending has the rerun) | extracted core, `make full-calibration` | met at e4ad006 |
+| full_calibration (stretch, +/-1 step; recorded, not in CI) | +1 and 0 steps (trim codes 17 and 16 against the model's 16 and 16), runs/full_calibration.md at 3f18145; an earlier run stopped on 'timestep too small' (runs/full_calibration_9d8cca4.md) | extracted core, `make full-calibration` | met |
 
 Every planted fault is caught: a quarter-area Miller capacitor in ota_refp (ota_stability), a C5 unit
 drawn in C4's group (cdac's LVS), the head of the VREFN2 string at half its length, which moves the
