@@ -123,7 +123,8 @@ Each entry: what failed, where it was seen, its cause, and the fix now in the so
   e4ad006, before the controller's clock gating and the move of cal_req off the clock edge. The bench
   then read the stopped run as a finished one and printed trim codes, because the control script goes
   on after an aborted transient. Fix: converter.py fails on an aborted transient and prints no figure,
-  and the full-calibration transient takes steps of at most 2 ns.
+  and the full-calibration transient takes steps of at most 2 ns. The rerun at 3f18145 finished, at
+  trim codes 17 and 16 (runs/full_calibration.md).
 
 ## controller power
 
