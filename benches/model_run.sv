@@ -4,22 +4,22 @@ module model_run;
   localparam real TCLK = 62.5;
 
   logic       clk = 1'b0, rst_n = 1'b0, en = 1'b0, start = 1'b0, cal_req = 1'b0, cal_warm = 1'b0;
-  logic [1:0] cal_avg = 2'd3;
+  logic [1:0] cal_avg = 2'd3, mode = 2'd0;
   logic [4:0] trim_start_p = 5'd16, trim_start_n = 5'd16;
   real        vin = 0.65;
 
   wire [6:1]  sel_in, sel_p1, sel_p2, sel_n1, sel_n2;
   wire        c0_in, c0_p1, c0_p2, c0_h0, c0_h1, c0_h2, c0_h3, rst_top, strobe, comp;
   wire [31:0] tap_p_n, tap_n;
-  wire [9:0]  dout;
+  wire [11:0] dout;
   wire        dvalid, cal_done, cal_fail, busy;
   wire [4:0]  trim_p, trim_n;
 
   always #(TCLK / 2.0) clk = ~clk;
 
   huisarcal_ctrl controller (
-    .clk(clk), .rst_n(rst_n), .en(en), .start(start), .cal_req(cal_req), .cal_warm(cal_warm),
-    .cal_avg(cal_avg), .trim_start_p(trim_start_p), .trim_start_n(trim_start_n), .comp(comp),
+    .clk(clk), .rst_n(rst_n), .en(en), .start(start), .cal_req(cal_req), .mode(mode),
+    .cal_warm(cal_warm), .cal_avg(cal_avg), .trim_start_p(trim_start_p), .trim_start_n(trim_start_n), .comp(comp),
     .sel_in(sel_in), .sel_p1(sel_p1), .sel_p2(sel_p2), .sel_n1(sel_n1), .sel_n2(sel_n2),
     .c0_in(c0_in), .c0_p1(c0_p1), .c0_p2(c0_p2), .c0_h0(c0_h0), .c0_h1(c0_h1), .c0_h2(c0_h2),
     .c0_h3(c0_h3), .rst_top(rst_top), .strobe(strobe), .tap_p_n(tap_p_n), .tap_n(tap_n),
@@ -36,13 +36,17 @@ module model_run;
 
   int    out;
   real   inputs[$];
-  int    wanted = 0, sampled = 0, delivered = 0, quiet_from;
+  int    wanted = 0, sampled = 0, delivered = 0, quiet_from, conversions = 1, taken = 0;
 
-  // the next sample's input is set just after each sampling instant
+  // the next result's input is set just after the last sampling instant of a result
   always @(negedge rst_top)
     if (!busy && sampled < wanted) begin
-      sampled++;
-      #1 if (sampled < wanted) vin = inputs[sampled];
+      taken++;
+      if (taken == conversions) begin
+        taken = 0;
+        sampled++;
+        #1 if (sampled < wanted) vin = inputs[sampled];
+      end
     end
 
   always @(posedge clk)
@@ -77,6 +81,7 @@ module model_run;
     if (inputs.size() == 0) return;
     wanted = inputs.size();
     sampled = 0;
+    taken = 0;
     delivered = 0;
     vin = inputs[0];
     @(negedge clk) start = 1'b1;
@@ -87,7 +92,7 @@ module model_run;
 
   initial begin
     string path, line;
-    int fd, avg, from;
+    int fd, avg, from, result_mode;
     real value;
     bit warm;
 
@@ -105,6 +110,10 @@ module model_run;
     if (!$value$plusargs("cal_avg=%d", avg)) avg = 3;
     warm = $test$plusargs("warm");
     if (!$value$plusargs("from=%d", from)) from = 16;
+    if (!$value$plusargs("mode=%d", result_mode)) result_mode = 0;
+    if (result_mode < 0 || result_mode > 3) $fatal(1, "model_run: +mode=%0d is not a mode", result_mode);
+    mode = result_mode[1:0];
+    conversions = (result_mode == 1) ? 2 : (result_mode == 2) ? 4 : 1;
 
     repeat (3) @(negedge clk);
     rst_n = 1'b1;

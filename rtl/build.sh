@@ -23,11 +23,11 @@ build_so() {
     echo "build.sh: vlnggen did not produce $OUT/huisarcal_cosim.so" >&2
     exit 1
   fi
-  # d_cosim takes the ports in the order of Vlng.h; the bit table assumes din, dout_w3 .. dout_w0.
+  # d_cosim takes the ports in the order of Vlng.h; the bit table assumes din, dout_w4 .. dout_w0.
   local order
   order="$(grep -oE 'VL_(IN|OUT)[A-Z0-9]*\(&[a-z0-9_]+,[0-9]+,[0-9]+\)' \
     "$OUT/huisarcal_cosim_obj_dir/Vlng.h" | tr '\n' ' ')"
-  if [ "$order" != "VL_IN(&din,18,0) VL_OUT(&dout_w3,31,0) VL_OUT(&dout_w2,31,0) VL_OUT(&dout_w1,31,0) VL_OUT(&dout_w0,30,0) " ]; then
+  if [ "$order" != "VL_IN(&din,20,0) VL_OUT(&dout_w4,25,0) VL_OUT(&dout_w3,25,0) VL_OUT(&dout_w2,25,0) VL_OUT(&dout_w1,25,0) VL_OUT(&dout_w0,24,0) " ]; then
     echo "build.sh: unexpected port order in Vlng.h: $order" >&2
     exit 1
   fi

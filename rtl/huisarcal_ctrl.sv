@@ -8,6 +8,7 @@ module huisarcal_ctrl #(
     input  logic        en,
     input  logic        start,
     input  logic        cal_req,
+    input  logic [1:0]  mode,
     input  logic        cal_warm,
     input  logic [1:0]  cal_avg,
     input  logic [4:0]  trim_start_p,
@@ -29,7 +30,7 @@ module huisarcal_ctrl #(
     output logic        strobe,
     output logic [31:0] tap_p_n,
     output logic [31:0] tap_n,
-    output logic [9:0]  dout,
+    output logic [11:0] dout,
     output logic        dvalid,
     output logic        cal_done,
     output logic        cal_fail,
@@ -40,13 +41,17 @@ module huisarcal_ctrl #(
 
   localparam int WW = (CAL_WAIT > 1) ? $clog2(CAL_WAIT) : 1;
 
-  typedef enum logic [1:0] {M_IDLE = 2'd0, M_WAIT = 2'd1, M_CONV = 2'd2} mode_t;
+  typedef enum logic [1:0] {S_IDLE = 2'd0, S_WAIT = 2'd1, S_CONV = 2'd2} state_t;
 
   // state
-  mode_t       mode;
+  state_t      state;
   logic [4:0]  gray;         // cycle within a conversion, Gray coded
   logic [4:0]  cyc;          // the same in binary, for testbenches
   logic        is_cal;       // current conversion is a calibration conversion
+  logic        is_long;      // current conversion takes 18 cycles (calibration or sub-ranged)
+  logic [1:0]  result_mode;  // mode read as the result started
+  logic [1:0]  index;        // conversion of the result in progress
+  logic [11:0] partial;      // sum of the result's earlier conversions
   logic [WW-1:0] wcnt;       // CAL_WAIT counter
   logic        start_q;      // start seen at the previous rising edge
   logic        start_held;   // start seen during calibration
@@ -64,7 +69,7 @@ module huisarcal_ctrl #(
   logic        rst_low_n;    // falling-edge register
 
   // next state
-  mode_t       mode_d;
+  state_t      state_d;
   logic [4:0]  gray_d;
   logic        advance;      // cyc counts on at this edge; else it returns to 0
   logic        is_cal_d;
@@ -77,7 +82,14 @@ module huisarcal_ctrl #(
   logic [1:0]  avg_q_d;
   logic        warm_q_d;
   logic [14:0] sum_a_d, sum_b_d;
-  logic [9:0]  dout_d;
+  logic [11:0] dout_d;
+  logic [1:0]  result_mode_d, index_d;
+  logic [11:0] partial_d, sum_new;
+  logic [9:0]  conv_code;
+  logic [11:0] m_code;       // 12-bit code of the 18-cycle conversion ending at this edge
+  logic        code_load;    // a 16-cycle conversion's decisions end at this edge
+  logic        long_done;    // a sub-ranged conversion's decisions end at this edge
+  logic        last_conv;    // the conversion in progress is the result's last
   logic        walk_load, low_d;
   logic        dvalid_d, cal_done_d, cal_fail_d, busy_d;
   logic [4:0]  trim_p_d, trim_n_d;
@@ -99,6 +111,15 @@ module huisarcal_ctrl #(
     code_of = 10'd1023 - n[9:0];
   endfunction
 
+  // conversions of a result, less one
+  function automatic logic [1:0] last_index(input logic [1:0] m);
+    case (m)
+      2'd1:    last_index = 2'd1;
+      2'd2:    last_index = 2'd3;
+      default: last_index = 2'd0;
+    endcase
+  endfunction
+
   function automatic logic [4:0] plus2_sat(input logic [4:0] t);
     plus2_sat = (t >= 5'd29) ? 5'd31 : t + 5'd2;
   endfunction
@@ -118,8 +139,10 @@ module huisarcal_ctrl #(
   end
 
   assign cyc         = gray ^ (gray >> 1) ^ (gray >> 2) ^ (gray >> 3) ^ (gray >> 4);
-  assign at_last     = is_cal ? at[17] : at[15];
-  assign at_last_dec = is_cal ? at[16] : at[14];
+  assign is_long     = is_cal || (result_mode == 2'd3);
+  assign at_last     = is_long ? at[17] : at[15];
+  assign at_last_dec = is_long ? at[16] : at[14];
+  assign last_conv   = (index == last_index(result_mode));
 
   always @* begin
     gray_step = '0;
@@ -140,19 +163,19 @@ module huisarcal_ctrl #(
 
   assign kc_sel = strobe_en ? (sel_n1 | sel_n2) : '0;
   assign kf_sel = strobe_en ? (sel_p2 | sel_n2) : '0;
-  assign kc     = (is_cal && at[16]) ? kc_sel : '0;
-  assign kf     = (is_cal && at[16]) ? kf_sel : '0;
+  assign kc     = (is_long && at[16]) ? kc_sel : '0;
+  assign kf     = (is_long && at[16]) ? kf_sel : '0;
   assign b12    = c0_h3;
 
   always @* begin
     logic [4:0] tcur, tnew;
-    logic       idle_next, ph_done, fail_now, go_cal, go_conv;
-    logic [11:0] m_code;      // calibration code of the conversion ending at this edge
+    logic       idle_next, ph_done, fail_now, go_cal, go_next, go_conv;
+    logic       is_long_d;
     logic [14:0] sum_b_new;
     logic        agree;
 
     // hold by default
-    mode_d       = mode;
+    state_d      = state;
     advance      = 1'b0;
     is_cal_d     = is_cal;
     wcnt_d       = wcnt;
@@ -177,7 +200,12 @@ module huisarcal_ctrl #(
     trim_n_d     = trim_n;
     walk_load    = 1'b0;
     go_cal       = 1'b0;
+    go_next      = 1'b0;
     go_conv      = 1'b0;
+    result_mode_d = result_mode;
+    index_d      = index;
+    code_load    = 1'b0;
+    long_done    = 1'b0;
     tcur         = ph_n ? trim_n : trim_p;
     tnew         = tcur;
     ph_done      = 1'b0;
@@ -190,17 +218,17 @@ module huisarcal_ctrl #(
 
     if (!en) begin
       // abandon whatever runs; requests wait
-      mode_d   = M_IDLE;
+      state_d  = S_IDLE;
       is_cal_d = 1'b0;
       if (busy) begin
         busy_d     = 1'b0;
         cal_pend_d = 1'b1;
       end
     end else begin
-      case (mode)
-        M_WAIT: begin
+      case (state)
+        S_WAIT: begin
           if (wcnt == WW'(CAL_WAIT - 1)) begin
-            mode_d   = M_CONV;
+            state_d  = S_CONV;
             is_cal_d = 1'b1;
             kc_d     = '0;
             kf_d     = '0;
@@ -210,7 +238,7 @@ module huisarcal_ctrl #(
           end
         end
 
-        M_CONV: begin
+        S_CONV: begin
           if (!at_last) begin
             advance = 1'b1;
             // result of the decision read at this edge
@@ -226,13 +254,19 @@ module huisarcal_ctrl #(
               if (at[8 + j]) kf_d[6 - j] = 1'b1;
             end
             // end of the decisions
-            if (!is_cal && at[14]) begin
-              dvalid_d = 1'b1;
+            if (!is_long && at[14]) begin
+              code_load = 1'b1;
+              dvalid_d  = last_conv;
+            end
+            // 12-bit code (b13 = comp): m = 4*(1023 - n) + 3 - (2*b12 + b13)
+            if (is_long && at[16]) m_code = {code_of(kc, kf), 2'b11} - {10'd0, b12, comp};
+            if (!is_cal && is_long && at[16]) begin
+              long_done = 1'b1;
+              dvalid_d  = 1'b1;
             end
             if (is_cal && at[16]) begin
+              // walk update
               walk_load = 1'b1;
-              // calibration code (b13 = comp): m = 4*(1023 - n) + 3 - (2*b12 + b13); walk update
-              m_code    = {code_of(kc, kf), 2'b11} - {10'd0, b12, comp};
               sum_b_new = sum_b + {3'd0, m_code};
               agree     = (sum_b_new >= sum_a);
               if (!second) begin
@@ -280,18 +314,27 @@ module huisarcal_ctrl #(
             end
           end else begin
             // last (idle) cycle ends: pick what follows
-            if (busy) go_cal = 1'b1;
-            else      go_conv = 1'b1;
+            // A result abandoned by en leaves its index behind, so only a data conversion goes on.
+            if (busy)                      go_cal  = 1'b1;
+            else if (!is_cal && !last_conv) go_next = 1'b1;
+            else                           go_conv = 1'b1;
           end
         end
 
-        default: go_conv = 1'b1;   // M_IDLE
+        default: go_conv = 1'b1;   // S_IDLE
       endcase
 
       if (go_cal) begin
         // next calibration conversion of the walk in progress
-        mode_d   = M_CONV;
+        state_d  = S_CONV;
         is_cal_d = 1'b1;
+        kc_d     = '0;
+        kf_d     = '0;
+        b12_d    = 1'b0;
+      end else if (go_next) begin
+        // next conversion of the result in progress; a calibration request waits for its end
+        state_d  = S_CONV;
+        index_d  = index + 2'd1;
         kc_d     = '0;
         kf_d     = '0;
         b12_d    = 1'b0;
@@ -299,7 +342,7 @@ module huisarcal_ctrl #(
         if (cal_pend) begin
           // take the calibration
           walk_load    = 1'b1;
-          mode_d       = M_WAIT;
+          state_d      = S_WAIT;
           wcnt_d       = '0;
           is_cal_d     = 1'b0;
           cal_pend_d   = cal_rise;
@@ -317,14 +360,17 @@ module huisarcal_ctrl #(
           warm_q_d     = cal_warm;
           trim_p_d     = cal_warm ? plus2_sat(trim_start_p) : 5'd31;
         end else if (start_q || start_held) begin
-          mode_d       = M_CONV;
-          is_cal_d     = 1'b0;
-          start_held_d = 1'b0;
+          // a result starts and reads the mode
+          state_d       = S_CONV;
+          is_cal_d      = 1'b0;
+          start_held_d  = 1'b0;
+          result_mode_d = mode;
+          index_d       = 2'd0;
           kc_d         = '0;
           kf_d         = '0;
           b12_d        = 1'b0;
         end else begin
-          mode_d   = M_IDLE;
+          state_d  = S_IDLE;
           is_cal_d = 1'b0;
         end
       end
@@ -332,7 +378,7 @@ module huisarcal_ctrl #(
 
     // The next cycle is cyc + 1 when counting on, else 0. Counting on keeps is_cal, so the current
     // last decision cycle marks the last cycle next.
-    idle_next  = (mode_d != M_CONV) || (advance && at_last_dec);
+    idle_next  = (state_d != S_CONV) || (advance && at_last_dec);
     low_d      = advance && !at[0] && !at_last_dec;
 
     // stored trim codes apply until a calibration runs
@@ -345,10 +391,11 @@ module huisarcal_ctrl #(
     sel_in_d = '0; sel_p1_d = '0; sel_p2_d = '0; sel_n1_d = '0; sel_n2_d = '0;
     c0_in_d = 1'b0; c0_p1_d = 1'b0; c0_p2_d = 1'b0;
     c0_h0_d = 1'b0; c0_h1_d = 1'b0; c0_h2_d = 1'b0; c0_h3_d = 1'b0;
-    conv_d      = (mode_d == M_CONV) && !(advance && at_last_dec);
+    is_long_d   = is_cal_d || (result_mode_d == 2'd3);
+    conv_d      = (state_d == S_CONV) && !(advance && at_last_dec);
     strobe_en_d = advance && !at[0] && !at[1] && !at_last_dec;
 
-    if (mode_d == M_CONV && (!advance || at[0] || at[1])) begin
+    if (state_d == S_CONV && (!advance || at[0] || at[1])) begin
       // track
       if (!is_cal_d) begin
         sel_in_d = 6'b111111;
@@ -385,11 +432,19 @@ module huisarcal_ctrl #(
       sel_p2_d = ~kc_d &  kf_d;
       sel_n1_d =  kc_d & ~kf_d;
       sel_n2_d =  kc_d &  kf_d;
-      if (!is_cal_d)               c0_p1_d = 1'b1;
-      else if (!at[14] && !at[15]) c0_h0_d = 1'b1;
-      else if (at[14])             c0_h2_d = 1'b1;
-      else if (b12_d)              c0_h3_d = 1'b1;
-      else                         c0_h1_d = 1'b1;
+      // C0 shifts the input up by 1/8, 3/8, 5/8 or 7/8 LSB from VH0, VH1, VH2 or VH3
+      if (is_long_d) begin
+        if (!at[14] && !at[15]) c0_h0_d = 1'b1;
+        else if (at[14])        c0_h2_d = 1'b1;
+        else if (b12_d)         c0_h3_d = 1'b1;
+        else                    c0_h1_d = 1'b1;
+      end else begin
+        case (result_mode_d)
+          2'd1:    {c0_h0_d, c0_h2_d} = (index_d == 2'd0) ? 2'b10 : 2'b01;
+          2'd2:    {c0_h0_d, c0_h1_d, c0_h2_d, c0_h3_d} = 4'b1000 >> index_d;
+          default: c0_p1_d = 1'b1;
+        endcase
+      end
     end else begin
       // idle
       sel_p1_d = 6'b111111;
@@ -397,8 +452,12 @@ module huisarcal_ctrl #(
     end
   end
 
-  // dout's adder sees the levels only at the edge that loads it
-  assign dout_d = code_of(kc_d & {6{dvalid_d}}, kf_d & {6{dvalid_d}});
+  // result
+  // The adders see the levels only at the edge that loads a conversion's code.
+  assign conv_code = code_of(kc_d & {6{code_load}}, kf_d & {6{code_load}});
+  assign sum_new   = {2'b00, conv_code} + (partial & {12{code_load && index != 2'd0}});
+  assign partial_d = sum_new;
+  assign dout_d    = long_done ? m_code : sum_new;
   assign gray_d = advance ? gray_step : '0;
 
   // clock gating
@@ -411,18 +470,18 @@ module huisarcal_ctrl #(
   // Every register sits behind exactly two gates. The gate model relies on it in Verilator, which then
   // clocks all registers in one step, after every gate has taken its enable.
   logic enable_sequence, enable_plates, enable_control;
-  logic enable_mode, enable_request, enable_status, enable_trim, enable_wait, enable_walk, enable_dout;
-  logic enable_track, enable_c0, enable_phase, enable_low;
+  logic enable_state, enable_request, enable_status, enable_trim, enable_wait, enable_walk, enable_dout;
+  logic enable_track, enable_c0, enable_phase, enable_low, enable_result, enable_partial;
   logic clk_sequence, clk_plates, clk_control;
-  logic clk_mode, clk_request, clk_status, clk_trim, clk_wait, clk_walk, clk_dout;
-  logic clk_track, clk_c0, clk_phase, clk_low;
+  logic clk_state, clk_request, clk_status, clk_trim, clk_wait, clk_walk, clk_dout;
+  logic clk_track, clk_c0, clk_phase, clk_low, clk_result, clk_partial;
 
-  assign enable_mode     = (mode_d != mode) || (is_cal_d != is_cal) || !rst_n;
+  assign enable_state    = (state_d != state) || (is_cal_d != is_cal) || !rst_n;
   assign enable_request  = (start != start_q) || (cal_req != cal_req_q)
                          || (start_held_d != start_held) || (cal_pend_d != cal_pend) || !rst_n;
   assign enable_status   = ({cal_done_d, cal_fail_d, busy_d} != {cal_done, cal_fail, busy}) || !rst_n;
   assign enable_trim     = ({trim_p_d, trim_n_d} != {trim_p, trim_n}) || !rst_n;
-  assign enable_wait     = (mode == M_WAIT) || (mode_d == M_WAIT) || !rst_n;
+  assign enable_wait     = (state == S_WAIT) || (state_d == S_WAIT) || !rst_n;
   assign enable_walk     = walk_load || !rst_n;
   assign enable_dout     = dvalid_d || !rst_n;
   assign enable_track    = ({sel_in_d, c0_in_d, c0_p1_d} != {sel_in, c0_in, c0_p1}) || !rst_n;
@@ -430,17 +489,19 @@ module huisarcal_ctrl #(
                          || !rst_n;
   assign enable_phase    = ({conv_d, strobe_en_d, dvalid_d} != {conv_q, strobe_en, dvalid}) || !rst_n;
   assign enable_low      = (low_d != rst_low_n) || !rst_n;
+  assign enable_result   = ({result_mode_d, index_d} != {result_mode, index}) || !rst_n;
+  assign enable_partial  = (code_load && !last_conv) || !rst_n;
 
   // cyc and the plates change only in a conversion or as one starts
-  assign enable_sequence = (mode == M_CONV) || (mode_d == M_CONV) || !rst_n;
+  assign enable_sequence = (state == S_CONV) || (state_d == S_CONV) || !rst_n;
   assign enable_plates   = enable_sequence;
-  assign enable_control  = enable_mode || enable_request || enable_status || enable_trim || enable_wait
+  assign enable_control  = enable_state || enable_request || enable_status || enable_trim || enable_wait
                          || enable_walk;
 
   huisarcal_clock_gate gate_sequence (.clk(clk),          .enable(enable_sequence), .gated(clk_sequence));
   huisarcal_clock_gate gate_plates   (.clk(clk),          .enable(enable_plates),   .gated(clk_plates));
   huisarcal_clock_gate gate_control  (.clk(clk),          .enable(enable_control),  .gated(clk_control));
-  huisarcal_clock_gate gate_mode     (.clk(clk_control),  .enable(enable_mode),     .gated(clk_mode));
+  huisarcal_clock_gate gate_state    (.clk(clk_control),  .enable(enable_state),    .gated(clk_state));
   huisarcal_clock_gate gate_request  (.clk(clk_control),  .enable(enable_request),  .gated(clk_request));
   huisarcal_clock_gate gate_status   (.clk(clk_control),  .enable(enable_status),   .gated(clk_status));
   huisarcal_clock_gate gate_trim     (.clk(clk_control),  .enable(enable_trim),     .gated(clk_trim));
@@ -451,31 +512,33 @@ module huisarcal_ctrl #(
   huisarcal_clock_gate gate_c0       (.clk(clk_plates),   .enable(enable_c0),       .gated(clk_c0));
   huisarcal_clock_gate gate_phase    (.clk(clk_sequence), .enable(enable_phase),    .gated(clk_phase));
   huisarcal_clock_gate gate_low      (.clk(clk_sequence), .enable(enable_low),      .gated(clk_low));
+  huisarcal_clock_gate gate_result   (.clk(clk_sequence), .enable(enable_result),   .gated(clk_result));
+  huisarcal_clock_gate gate_partial  (.clk(clk_sequence), .enable(enable_partial),  .gated(clk_partial));
 
   // cycle count
   // It is kept in Gray code, one gate a bit, so that a single register is clocked at each edge.
   for (genvar b = 0; b < 5; b++) begin : count
-    logic state, enable, gated;
+    logic level, enable, gated;
 
-    assign enable = (gray_d[b] != state) || !rst_n;
+    assign enable = (gray_d[b] != level) || !rst_n;
 
     huisarcal_clock_gate gate (.clk(clk_sequence), .enable(enable), .gated(gated));
 
     always_ff @(posedge gated or negedge rst_n) begin
-      if (!rst_n) state <= 1'b0;
-      else        state <= gray_d[b];
+      if (!rst_n) level <= 1'b0;
+      else        level <= gray_d[b];
     end
 
-    assign gray[b] = state;
+    assign gray[b] = level;
   end
 
   // registers
-  always_ff @(posedge clk_mode or negedge rst_n) begin
+  always_ff @(posedge clk_state or negedge rst_n) begin
     if (!rst_n) begin
-      mode   <= M_IDLE;
+      state  <= S_IDLE;
       is_cal <= 1'b0;
     end else begin
-      mode   <= mode_d;
+      state  <= state_d;
       is_cal <= is_cal_d;
     end
   end
@@ -544,8 +607,23 @@ module huisarcal_ctrl #(
   end
 
   always_ff @(posedge clk_dout or negedge rst_n) begin
-    if (!rst_n) dout <= 10'd0;
+    if (!rst_n) dout <= 12'd0;
     else        dout <= dout_d;
+  end
+
+  always_ff @(posedge clk_result or negedge rst_n) begin
+    if (!rst_n) begin
+      result_mode <= 2'd0;
+      index       <= 2'd0;
+    end else begin
+      result_mode <= result_mode_d;
+      index       <= index_d;
+    end
+  end
+
+  always_ff @(posedge clk_partial or negedge rst_n) begin
+    if (!rst_n) partial <= 12'd0;
+    else        partial <= partial_d;
   end
 
   // selects
@@ -594,7 +672,7 @@ module huisarcal_ctrl #(
   // Its gate takes the enable at the rising edge before, from the state that edge loads.
   always_ff @(negedge clk_low or negedge rst_n) begin
     if (!rst_n) rst_low_n <= 1'b0;
-    else        rst_low_n <= (mode == M_CONV) && !at[0] && !at[1] && !at_last;
+    else        rst_low_n <= (state == S_CONV) && !at[0] && !at[1] && !at_last;
   end
 
   // taps decoded from the trims
