@@ -9,9 +9,18 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 from measure import adc  # noqa: E402
 from model import params as blocks  # noqa: E402
-from model.run import RAMP_HITS, SINE_CYCLES, SINE_DBFS, SINE_POINTS, ramp, simulate, sine  # noqa: E402
+from model.run import MODES, RAMP_HITS, SINE_CYCLES, SINE_DBFS, SINE_POINTS, ramp, simulate, sine  # noqa: E402
 
 SEED = 1
+FIGURES = {1: "sndr_11bit_db", 2: "sndr_12bit_db", 3: "sndr_12bit_subranged_db"}
+
+
+def report_walk(walk):
+    print(f"walk: cold start from code 31, cal_avg 8, noise on (seed {SEED}): trim_p {walk['trim_p']},"
+          f" trim_n {walk['trim_n']}, cal_fail {walk['cal_fail']}, {walk['us']:.0f} us;"
+          f" VREFP2 {walk['refp2']:+.3f} LSB, VREFN2 {walk['refn2']:+.3f} LSB from ideal")
+    if walk["cal_fail"]:
+        print("walk: cal_fail set, the references stay where the walk ended")
 
 
 def main():
@@ -19,6 +28,7 @@ def main():
     ap.add_argument("--demo", action="store_true", help="typical corner outside signoff, in build/params/")
     ap.add_argument("--params", help="use this parameter file instead of block simulations")
     ap.add_argument("--sine", action="store_true", help="the walk and the sine only")
+    ap.add_argument("--modes", action="store_true", help="a sine in the 11-bit, 12-bit and sub-ranged modes")
     a = ap.parse_args()
     cells = ["bias", "trim_ladder", "ota_refp", "ota_refn", "cdac_drv", "cdac", "comparator"]
     t0 = time.time()
@@ -39,17 +49,33 @@ def main():
             print(blocks.summary(p, front))
         p = blocks.read(params_file)
         t1 = time.time()
-        signal, sweep = sine(p), [] if a.sine else ramp(p)
-        walks, codes = simulate(workdir, params_file, signal + sweep, "+noise", f"+seed={SEED}", "+cal_avg=3",
-                                f"+quiet_from={len(signal)}")
+        signal, sweep = sine(p), [] if a.sine or a.modes else ramp(p)
+        if a.modes:
+            # each mode walks afresh with the same seed, so every run ends at the same trim codes
+            results = {}
+            for mode in FIGURES:
+                walks, codes = simulate(workdir, params_file, signal, "+noise", f"+seed={SEED}", "+cal_avg=3",
+                                        f"+mode={mode}")
+                results[mode] = (walks[0], codes)
+        else:
+            walks, codes = simulate(workdir, params_file, signal + sweep, "+noise", f"+seed={SEED}", "+cal_avg=3",
+                                    f"+quiet_from={len(signal)}")
     except (blocks.SimulationError, RuntimeError) as e:
         sys.exit(f"model: {e}")
-    walk = walks[0]
-    print(f"walk: cold start from code 31, cal_avg 8, noise on (seed {SEED}): trim_p {walk['trim_p']},"
-          f" trim_n {walk['trim_n']}, cal_fail {walk['cal_fail']}, {walk['us']:.0f} us;"
-          f" VREFP2 {walk['refp2']:+.3f} LSB, VREFN2 {walk['refn2']:+.3f} LSB from ideal")
-    if walk["cal_fail"]:
-        print("walk: cal_fail set, the references stay where the walk ended")
+    if a.modes:
+        for mode, figure in FIGURES.items():
+            walk, codes = results[mode]
+            name, conversions, _, _ = MODES[mode]
+            report_walk(walk)
+            print(f"model: {name} mode, {conversions} conversion{'s' if conversions > 1 else ''} a result;"
+                  f" sine of {SINE_POINTS} results, {SINE_CYCLES} cycles, {SINE_DBFS} dBFS, noise on;"
+                  f" results {min(codes)} to {max(codes)}")
+            print(f"{figure} = {adc.sndr_db(codes):.2f}")
+        usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+        print(f"model: cpu {usage.ru_utime + usage.ru_stime:.0f} s of ngspice and Icarus; wall: block simulations"
+              f" {t1 - t0:.0f} s, Icarus {time.time() - t1:.0f} s")
+        return 0
+    report_walk(walks[0])
     sndr = adc.sndr_db(codes[:len(signal)])
     print(f"model: sine of {SINE_POINTS} conversions, {SINE_CYCLES} cycles, {SINE_DBFS} dBFS, noise on")
     print(f"sndr_db = {sndr:.2f}")

@@ -12,6 +12,7 @@ module activity_tb;
   logic        cal_req = 1'b0;
   logic        cal_warm = 1'b0;
   logic [1:0]  cal_avg = 2'd0;
+  logic [1:0]  mode = 2'd0;
   logic [4:0]  trim_start_p = 5'd16;
   logic [4:0]  trim_start_n = 5'd16;
   logic        comp = 1'b0;
@@ -20,7 +21,7 @@ module activity_tb;
   logic        c0_in, c0_p1, c0_p2, c0_h0, c0_h1, c0_h2, c0_h3;
   logic        rst_top, strobe;
   logic [31:0] tap_p_n, tap_n;
-  logic [9:0]  dout;
+  logic [11:0] dout;
   logic        dvalid, cal_done, cal_fail, busy;
   logic [4:0]  trim_p, trim_n;
 
@@ -56,7 +57,7 @@ module activity_tb;
   logic [31:0] dout_sum = '0;
   always @(posedge clk) if (dvalid) begin
     conversions <= conversions + 1;
-    dout_sum <= {dout_sum[30:0], dout_sum[31]} ^ {22'd0, dout};
+    dout_sum <= {dout_sum[30:0], dout_sum[31]} ^ {20'd0, dout};
   end
 
   string vcd_file;
@@ -64,6 +65,8 @@ module activity_tb;
 
   initial begin
     // release the reset between clock edges
+    // 10-bit results unless +mode asks for another mode
+    if (!$value$plusargs("mode=%d", mode)) mode = 2'd0;
     #(10 * HALF_PERIOD + 5.0);
     rst_n = 1'b1;
     if ($value$plusargs("vcd=%s", vcd_file)) begin
@@ -84,6 +87,7 @@ module activity_tb;
 
     $display("calibration_cycles %0d", (calibration_end - calibration_start) / (2 * HALF_PERIOD));
     $display("cal_fail %0d trim_p %0d trim_n %0d", cal_fail, trim_p, trim_n);
+    $display("mode %0d", mode);
     $display("conversions %0d", conversions);
     $display("dout_signature %08h", dout_sum);
     $display("simulated_ns %0d", $time);

@@ -21,7 +21,7 @@ set_timing_derate -late -net_delay 1.05
 set select_outputs [get_ports {sel_in[*] sel_p1[*] sel_p2[*] sel_n1[*] sel_n2[*] c0_* rst_top}]
 set tap_outputs [get_ports {tap_p_n[*] tap_n[*]}]
 set digital_outputs [get_ports {dout[*] dvalid cal_done cal_fail busy trim_p[*] trim_n[*]}]
-set digital_inputs [get_ports {rst_n en start cal_req cal_warm cal_avg[*] trim_start_p[*] trim_start_n[*]}]
+set digital_inputs [get_ports {rst_n en start cal_req cal_warm cal_avg[*] mode[*] trim_start_p[*] trim_start_n[*]}]
 
 # loads
 set_load 0.012 $select_outputs

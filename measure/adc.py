@@ -63,13 +63,39 @@ def bad_codes(codes, vin, limit=2.0, vrefn=0.35, vf=0.6):
     return int(np.sum(np.abs(err) > limit)) + missing, worst(err)
 
 
-def dnl(codes, first=1, last=NCODES - 2):
+def ideal_sum(vin, scale, vrefn=0.35, vf=0.6):
+    """Ideal result of a 11-bit (scale 2) or 12-bit (scale 4) mode: floor(scale * x + scale / 8), x the
+    input in LSB of the 10-bit scale. The conversions' C0 shifts of 1/8, 3/8, 5/8 and 7/8 LSB add up to it."""
+    if scale not in (2, 4):
+        raise ValueError(f"scale {scale}: expected 2 or 4")
+    x = (np.asarray(vin, dtype=float) - vrefn) / (vf / NCODES)
+    return np.floor(scale * x + scale / 8.0)
+
+
+def sum_error(sums, vin, scale, vrefn=0.35, vf=0.6):
+    """Error of each 11- or 12-bit result against ideal_sum, in codes of its own scale, after removing
+    one offset fitted on the results themselves (their mean error). Returns (errors, offset)."""
+    s = _array("sums", sums)
+    v = _array("vin", vin, s.size)
+    top = 4095 if scale == 4 else 2046
+    if np.any((s < 0) | (s > top) | (s != np.round(s))):
+        raise ValueError(f"sums: outside 0..{top} or not whole")
+    raw = s - ideal_sum(v, scale, vrefn, vf)
+    offset = float(np.mean(raw))
+    return raw - offset, offset
+
+
+def dnl(codes, first=1, last=None, ncodes=NCODES):
     """DNL in LSB of codes first..last from the histogram of a uniform ramp that overdrives both ends
-    (the end codes 0 and 1023 are open-ended and left out). Returns the array of DNL values."""
+    (the end codes 0 and ncodes - 1 are open-ended and left out). ncodes is 1024 in 10-bit mode,
+    2047 and 4093 for the sums of the 11- and 12-bit modes and 4096 in the sub-ranged mode. Returns
+    the array of DNL values."""
+    if last is None:
+        last = ncodes - 2
     c = _array("codes", codes)
-    if np.any((c < 0) | (c > NCODES - 1) | (c != np.round(c))):
-        raise ValueError("codes: outside 0..1023 or not whole")
-    hist = np.bincount(c.astype(int), minlength=NCODES)[first:last + 1].astype(float)
+    if np.any((c < 0) | (c > ncodes - 1) | (c != np.round(c))):
+        raise ValueError(f"codes: outside 0..{ncodes - 1} or not whole")
+    hist = np.bincount(c.astype(int), minlength=ncodes)[first:last + 1].astype(float)
     if hist.sum() < 4 * hist.size:
         raise ValueError(f"ramp too short: {int(hist.sum())} hits for {hist.size} codes (at least 4 a code)")
     return hist / hist.mean() - 1.0

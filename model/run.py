@@ -7,6 +7,10 @@ SOURCES = ["benches/model_run.sv", "model/huisarcal_analog.sv", "rtl/huisarcal_c
 SINE_POINTS, SINE_CYCLES, SINE_DBFS = 4096, 127, -0.5
 RAMP_HITS, RAMP_OVERDRIVE = 16, 4
 
+# mode: name, conversions a result, result codes, result codes an LSB of the 10-bit scale
+MODES = {0: ("10-bit", 1, 1024, 1), 1: ("11-bit", 2, 2047, 2), 2: ("12-bit", 4, 4093, 4),
+         3: ("12-bit sub-ranged", 1, 4096, 4)}
+
 
 def compile_run(workdir):
     vvp = workdir / "model_run.vvp"
@@ -49,8 +53,9 @@ def sine(p):
     return [middle + amplitude * math.sin(2 * math.pi * SINE_CYCLES * k / SINE_POINTS) for k in range(SINE_POINTS)]
 
 
-def ramp(p):
+def ramp(p, mode=0, hits=RAMP_HITS):
+    """A ramp that overdrives both ends, with about `hits` results a code of the mode."""
     lsb = (p["vrefp1"] - p["vrefn1"]) / 1024
     low, high = p["vrefn1"] - RAMP_OVERDRIVE * lsb, p["vrefp1"] + RAMP_OVERDRIVE * lsb
-    count = RAMP_HITS * (1024 + 2 * RAMP_OVERDRIVE)
+    count = hits * MODES[mode][3] * (1024 + 2 * RAMP_OVERDRIVE)
     return [low + (high - low) * k / (count - 1) for k in range(count)]

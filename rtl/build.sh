@@ -41,7 +41,7 @@ run_tb() {
     "$RTL/tb_huisarcal_ctrl.sv" "$RTL/huisarcal_ctrl.sv" "$RTL/huisarcal_cosim.v" \
     "$ROOT/model/huisarcal_analog.sv"
   vvp -n tb_huisarcal_ctrl.vvp +ports="$RTL/cosim_ports.txt" +status="$OUT/tb_status.txt" \
-    +params="$ROOT/model/typical.txt" >"$OUT/tb_huisarcal_ctrl.log" 2>&1 || true
+    +params="$ROOT/model/typical.txt" +ideal="$ROOT/tests/cases/model_ideal.txt" >"$OUT/tb_huisarcal_ctrl.log" 2>&1 || true
   local verdict
   verdict="$(grep -E '^[0-9]+ passed, [0-9]+ failed$' "$OUT/tb_huisarcal_ctrl.log" | tail -n 1 || true)"
   if [ -z "$verdict" ]; then

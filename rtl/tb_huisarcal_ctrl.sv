@@ -6,21 +6,21 @@ module tb_huisarcal_ctrl;
 
   // controller and model
   logic        clk = 1'b0, rst_n = 1'b0, en = 1'b0, start = 1'b0, cal_req = 1'b0, cal_warm = 1'b0;
-  logic [1:0]  cal_avg = 2'd0;
+  logic [1:0]  cal_avg = 2'd0, mode = 2'd0;
   logic [4:0]  trim_start_p = 5'd16, trim_start_n = 5'd16;
   real         vin = 0.65;
   wire         comp;
   wire  [6:1]  sel_in, sel_p1, sel_p2, sel_n1, sel_n2;
   wire         c0_in, c0_p1, c0_p2, c0_h0, c0_h1, c0_h2, c0_h3, rst_top, strobe;
   wire  [31:0] tap_p_n, tap_n;
-  wire  [9:0]  dout;
+  wire  [11:0] dout;
   wire         dvalid, cal_done, cal_fail, busy;
   wire  [4:0]  trim_p, trim_n;
 
   always #(TCLK / 2.0) clk = ~clk;
 
   huisarcal_ctrl #(.CAL_WAIT(CAL_WAIT)) dut (
-    .clk(clk), .rst_n(rst_n), .en(en), .start(start), .cal_req(cal_req), .cal_warm(cal_warm),
+    .clk(clk), .rst_n(rst_n), .en(en), .start(start), .cal_req(cal_req), .mode(mode), .cal_warm(cal_warm),
     .cal_avg(cal_avg), .trim_start_p(trim_start_p), .trim_start_n(trim_start_n), .comp(comp),
     .sel_in(sel_in), .sel_p1(sel_p1), .sel_p2(sel_p2), .sel_n1(sel_n1), .sel_n2(sel_n2),
     .c0_in(c0_in), .c0_p1(c0_p1), .c0_p2(c0_p2), .c0_h0(c0_h0), .c0_h1(c0_h1), .c0_h2(c0_h2),
@@ -37,12 +37,13 @@ module tb_huisarcal_ctrl;
   );
 
   // cosim wrapper, driven through its bit table
-  logic [18:0]  cw_din;
-  wire  [31:0]  cw_w3, cw_w2, cw_w1;
-  wire  [30:0]  cw_w0;
-  wire  [126:0] cw_dout = {cw_w3, cw_w2, cw_w1, cw_w0};
+  localparam int N_IN = 21, N_OUT = 129;
+  logic [N_IN-1:0]  cw_din;
+  wire  [25:0]      cw_w4, cw_w3, cw_w2, cw_w1;
+  wire  [24:0]      cw_w0;
+  wire  [N_OUT-1:0] cw_dout = {cw_w4, cw_w3, cw_w2, cw_w1, cw_w0};
   huisarcal_cosim #(.CAL_WAIT(CAL_WAIT)) cw (
-    .din(cw_din), .dout_w3(cw_w3), .dout_w2(cw_w2), .dout_w1(cw_w1), .dout_w0(cw_w0)
+    .din(cw_din), .dout_w4(cw_w4), .dout_w3(cw_w3), .dout_w2(cw_w2), .dout_w1(cw_w1), .dout_w0(cw_w0)
   );
 
   // verdict
@@ -59,6 +60,7 @@ module tb_huisarcal_ctrl;
 
   int inv_sel = 0, inv_tap = 0, inv_tapchg = 0, inv_strobe = 0, inv_nstrobe = 0, inv_dvalid = 0;
   int inv_cw = 0, inv_rst = 0, inv_code = 0, inv_kind = 0;
+  int inv_c0 = 0, inv_result = 0, inv_trims = 0, inv_hold = 0, inv_length = 0;
   int n_inv_msgs = 0;
   task inv_msg(input string what);
     if (n_inv_msgs < 20) $display("invariant at %0.3f us: %s", $realtime / 1000.0, what);
@@ -174,16 +176,40 @@ module tb_huisarcal_ctrl;
     return 1023 - n;
   endfunction
 
-  function automatic int ref_code(input real v, input int tp, input int tn);
+  // the two extra C0 decisions after the twelve, on VH2 then VH3 or VH1
+  function automatic int ref_extend(input int code);
+    bit b12, b13;
+    ref_plate[0] = analog.vh[2];
+    b12 = ref_comp();
+    ref_plate[0] = b12 ? analog.vh[3] : analog.vh[1];
+    b13 = ref_comp();
+    return 4 * code + 3 - (2 * b12 + b13);
+  endfunction
+
+  // data conversion with C0 on c0_level in the decisions
+  function automatic int ref_code(input real v, input int tp, input int tn, input real c0_level);
     for (int i = 0; i <= 6; i++) ref_plate[i] = v;
     ref_sample();
-    return ref_decide(tp, tn, analog.vrefp1);
+    return ref_decide(tp, tn, c0_level);
+  endfunction
+
+  // result of a mode: the sum of its shifted conversions, or the sub-ranged code m
+  function automatic int ref_result(input real v, input int result_mode, input int tp, input int tn);
+    int sum;
+    case (result_mode)
+      1: return ref_code(v, tp, tn, analog.vh[0]) + ref_code(v, tp, tn, analog.vh[2]);
+      2: begin
+        sum = 0;
+        for (int k = 0; k < 4; k++) sum += ref_code(v, tp, tn, analog.vh[k]);
+        return sum;
+      end
+      3: return ref_extend(ref_code(v, tp, tn, analog.vh[0]));
+      default: return ref_code(v, tp, tn, analog.vrefp1);
+    endcase
   endfunction
 
   // calibration conversion A, B, C or D (kind 0..3) and its 12-bit code m
   function automatic int ref_cal(input int kind, input int tp, input int tn);
-    int  code;
-    bit  b12, b13;
     for (int i = 0; i <= 6; i++) ref_plate[i] = analog.vrefp1;
     case (kind)
       0: ref_plate[1] = analog.vrefn1;
@@ -196,17 +222,14 @@ module tb_huisarcal_ctrl;
       end
     endcase
     ref_sample();
-    code = ref_decide(tp, tn, analog.vh[0]);
-    ref_plate[0] = analog.vh[2];
-    b12 = ref_comp();
-    ref_plate[0] = b12 ? analog.vh[3] : analog.vh[1];
-    b13 = ref_comp();
-    return 4 * code + 3 - (2 * b12 + b13);
+    return ref_extend(ref_decide(tp, tn, analog.vh[0]));
   endfunction
 
   // decisions seen at the array
   int  mon_kind = -1, mon_tp, mon_tn, mon_count = 0, mon_code = -1;
   bit  mon_bits[0:13];
+  int  mon_c0[0:13];
+  real mon_t;
   int  log_kind[$], log_tp[$], log_tn[$], log_m[$];
   int  cal_ref_total = 0, cal_ref_bad = 0;
 
@@ -237,6 +260,7 @@ module tb_huisarcal_ctrl;
 
   always @(negedge rst_top) begin
     mon_kind = track_kind();
+    mon_t = $realtime;
     mon_tp = onehot_index(~tap_p_n);
     mon_tn = onehot_index(tap_n);
     mon_count = 0;
@@ -247,16 +271,88 @@ module tb_huisarcal_ctrl;
     end
   end
 
+  // C0's level in a decision: 0 VREFP1, 1 to 4 VH0 to VH3, -1 any other
+  function automatic int c0_level_now();
+    case ({c0_in, c0_p1, c0_p2, c0_h0, c0_h1, c0_h2, c0_h3})
+      7'b0100000: return 0;
+      7'b0001000: return 1;
+      7'b0000100: return 2;
+      7'b0000010: return 3;
+      7'b0000001: return 4;
+      default:    return -1;
+    endcase
+  endfunction
+
   // comp follows strobe by a nonblocking assignment
   always @(posedge strobe) begin
+    int level;
+    level = c0_level_now();
     #1;
-    if (mon_count < 14) mon_bits[mon_count] = comp;
+    if (mon_count < 14) begin
+      mon_bits[mon_count] = comp;
+      mon_c0[mon_count] = level;
+    end
     mon_count++;
   end
 
+  // conversions of the result in progress, as seen at the array (level 5: sub-ranged)
+  int  res_level[$], res_value[$], res_tp[$], res_tn[$];
+  real res_t0;
+
+  task res_clear();
+    res_level.delete();
+    res_value.delete();
+    res_tp.delete();
+    res_tn.delete();
+  endtask
+
+  always @(negedge rst_n or negedge en) res_clear();
+
+  // C0 on VH0 in the twelve decisions, then VH2, then VH3 or VH1 after b12
+  function automatic bit c0_long_ok();
+    for (int j = 0; j < 12; j++) if (mon_c0[j] != 1) return 0;
+    return mon_c0[12] == 3 && mon_c0[13] == (mon_bits[12] ? 4 : 2);
+  endfunction
+
+  function automatic bit c0_short_ok();
+    for (int j = 1; j < 12; j++) if (mon_c0[j] != mon_c0[0]) return 0;
+    return mon_c0[0] >= 0 && mon_c0[0] <= 4;
+  endfunction
+
+  function automatic string c0_levels(input int count);
+    string text;
+    text = "";
+    for (int j = 0; j < count && j < 14; j++) text = {text, $sformatf("%0d", mon_c0[j])};
+    return text;
+  endfunction
+
   always @(posedge rst_top) begin
     int m, expect_m;
-    if (mon_kind == 4 && mon_count == 12) mon_code = code_of_bits();
+    if (mon_kind == 4 && (mon_count == 12 || mon_count == 14)) begin
+      if (res_level.size() == 0) res_t0 = mon_t;
+      res_tp.push_back(mon_tp);
+      res_tn.push_back(mon_tn);
+      if (mon_count == 12) begin
+        mon_code = code_of_bits();
+        res_level.push_back(c0_short_ok() ? mon_c0[0] : -1);
+        res_value.push_back(mon_code);
+        if (!c0_short_ok()) begin
+          inv_c0++;
+          inv_msg($sformatf("C0 levels %s in a 16-cycle conversion", c0_levels(12)));
+        end
+      end else begin
+        res_level.push_back(c0_long_ok() ? 5 : -1);
+        res_value.push_back(4 * code_of_bits() + 3 - (2 * mon_bits[12] + mon_bits[13]));
+        if (!c0_long_ok()) begin
+          inv_c0++;
+          inv_msg($sformatf("C0 levels %s in a sub-ranged conversion", c0_levels(14)));
+        end
+      end
+    end
+    if (mon_kind >= 0 && mon_kind < 4 && mon_count == 14 && !c0_long_ok()) begin
+      inv_c0++;
+      inv_msg($sformatf("C0 levels %s in calibration conversion %s", c0_levels(14), kind_name(mon_kind)));
+    end
     if (mon_kind >= 0 && mon_kind < 4 && mon_count == 14) begin
       m = 4 * code_of_bits() + 3 - (2 * mon_bits[12] + mon_bits[13]);
       log_kind.push_back(mon_kind);
@@ -276,8 +372,8 @@ module tb_huisarcal_ctrl;
   end
 
   // cosim wrapper bit table
-  string in_name[0:18];
-  string out_name[0:126];
+  string in_name[0:N_IN-1];
+  string out_name[0:N_OUT-1];
   bit    cw_on = 1'b1;
 
   function automatic int digits_at(input string name);
@@ -307,26 +403,28 @@ module tb_huisarcal_ctrl;
     return digits.atoi();
   endfunction
 
-  wire [18:0]  can_in  = {clk, rst_n, en, start, cal_req, cal_warm, cal_avg, trim_start_p, trim_start_n, comp};
-  wire [126:0] can_out = {sel_in, sel_p1, sel_p2, sel_n1, sel_n2, c0_in, c0_p1, c0_p2, c0_h0, c0_h1, c0_h2,
+  wire [N_IN-1:0]  can_in  = {clk, rst_n, en, start, cal_req, cal_warm, cal_avg, mode, trim_start_p, trim_start_n,
+                               comp};
+  wire [N_OUT-1:0] can_out = {sel_in, sel_p1, sel_p2, sel_n1, sel_n2, c0_in, c0_p1, c0_p2, c0_h0, c0_h1, c0_h2,
                           c0_h3, rst_top, strobe, tap_p_n, tap_n, dout, dvalid, cal_done, cal_fail, busy,
                           trim_p, trim_n};
-  int in_pos[0:18];
-  int out_pos[0:126];
+  int in_pos[0:N_IN-1];
+  int out_pos[0:N_OUT-1];
 
   function automatic int in_pos_of(input string name);
     string base;
     int i;
-    if (name == "clk") return 18;
-    if (name == "rst_n") return 17;
-    if (name == "en") return 16;
-    if (name == "start") return 15;
-    if (name == "cal_req") return 14;
-    if (name == "cal_warm") return 13;
+    if (name == "clk") return 20;
+    if (name == "rst_n") return 19;
+    if (name == "en") return 18;
+    if (name == "start") return 17;
+    if (name == "cal_req") return 16;
+    if (name == "cal_warm") return 15;
     if (name == "comp") return 0;
     base = base_of(name);
     i = index_of(name);
-    if (base == "cal_avg" && i >= 0 && i <= 1) return 11 + i;
+    if (base == "cal_avg" && i >= 0 && i <= 1) return 13 + i;
+    if (base == "mode" && i >= 0 && i <= 1) return 11 + i;
     if (base == "trim_start_p" && i >= 0 && i <= 4) return 6 + i;
     if (base == "trim_start_n" && i >= 0 && i <= 4) return 1 + i;
     return -1;
@@ -335,15 +433,15 @@ module tb_huisarcal_ctrl;
   function automatic int out_pos_of(input string name);
     string base;
     int i;
-    if (name == "c0_in") return 96;
-    if (name == "c0_p1") return 95;
-    if (name == "c0_p2") return 94;
-    if (name == "c0_h0") return 93;
-    if (name == "c0_h1") return 92;
-    if (name == "c0_h2") return 91;
-    if (name == "c0_h3") return 90;
-    if (name == "rst_top") return 89;
-    if (name == "strobe") return 88;
+    if (name == "c0_in") return 98;
+    if (name == "c0_p1") return 97;
+    if (name == "c0_p2") return 96;
+    if (name == "c0_h0") return 95;
+    if (name == "c0_h1") return 94;
+    if (name == "c0_h2") return 93;
+    if (name == "c0_h3") return 92;
+    if (name == "rst_top") return 91;
+    if (name == "strobe") return 90;
     if (name == "dvalid") return 13;
     if (name == "cal_done") return 12;
     if (name == "cal_fail") return 11;
@@ -351,15 +449,15 @@ module tb_huisarcal_ctrl;
     base = base_of(name);
     i = index_of(name);
     if (i >= 1 && i <= 6) begin
-      if (base == "sel_in") return 120 + i;
-      if (base == "sel_p1") return 114 + i;
-      if (base == "sel_p2") return 108 + i;
-      if (base == "sel_n1") return 102 + i;
-      if (base == "sel_n2") return 96 + i;
+      if (base == "sel_in") return 122 + i;
+      if (base == "sel_p1") return 116 + i;
+      if (base == "sel_p2") return 110 + i;
+      if (base == "sel_n1") return 104 + i;
+      if (base == "sel_n2") return 98 + i;
     end
-    if (i >= 0 && i <= 31 && base == "tap_p_n") return 56 + i;
-    if (i >= 0 && i <= 31 && base == "tap_n") return 24 + i;
-    if (i >= 0 && i <= 9 && base == "dout") return 14 + i;
+    if (i >= 0 && i <= 31 && base == "tap_p_n") return 58 + i;
+    if (i >= 0 && i <= 31 && base == "tap_n") return 26 + i;
+    if (i >= 0 && i <= 11 && base == "dout") return 14 + i;
     if (i >= 0 && i <= 4 && base == "trim_p") return 5 + i;
     if (i >= 0 && i <= 4 && base == "trim_n") return i;
     return -1;
@@ -368,11 +466,11 @@ module tb_huisarcal_ctrl;
   // freeze the wrapper once cw_on falls, because Icarus runs several times faster without it
   always @(can_in, cw_on)
     if (cw_on)
-      for (int k = 0; k < 19; k++) cw_din[k] = (in_pos[k] >= 0) ? can_in[in_pos[k]] : 1'b0;
+      for (int k = 0; k < N_IN; k++) cw_din[k] = (in_pos[k] >= 0) ? can_in[in_pos[k]] : 1'b0;
 
   task compare_cw();
     if (!cw_on) return;
-    for (int k = 0; k < 127; k++)
+    for (int k = 0; k < N_OUT; k++)
       if (out_pos[k] < 0 || can_out[out_pos[k]] !== cw_dout[k]) begin
         inv_cw++;
         inv_msg($sformatf("cosim bit out %0d (%s) = %b, controller %b", k, out_name[k], cw_dout[k],
@@ -383,7 +481,7 @@ module tb_huisarcal_ctrl;
   task automatic read_ports(input string path);
     int fd, index, count, n_in, n_out;
     string direction, name;
-    bit seen_in[0:18], seen_out[0:126];
+    bit seen_in[0:N_IN-1], seen_out[0:N_OUT-1];
     n_in = 0;
     n_out = 0;
     foreach (seen_in[k]) begin seen_in[k] = 0; in_pos[k] = -1; end
@@ -394,13 +492,13 @@ module tb_huisarcal_ctrl;
     while (!$feof(fd)) begin
       count = $fscanf(fd, "%s %d %s\n", direction, index, name);
       if (count != 3) break;
-      if (direction == "in" && index >= 0 && index < 19 && !seen_in[index]) begin
+      if (direction == "in" && index >= 0 && index < N_IN && !seen_in[index]) begin
         in_name[index] = name;
         seen_in[index] = 1;
         n_in++;
         in_pos[index] = in_pos_of(name);
         if (in_pos[index] < 0) check(0, {"unknown input name ", name});
-      end else if (direction == "out" && index >= 0 && index < 127 && !seen_out[index]) begin
+      end else if (direction == "out" && index >= 0 && index < N_OUT && !seen_out[index]) begin
         out_name[index] = name;
         seen_out[index] = 1;
         n_out++;
@@ -409,7 +507,7 @@ module tb_huisarcal_ctrl;
       end else check(0, $sformatf("bad port table line: %s %0d %s", direction, index, name));
     end
     $fclose(fd);
-    check(n_in == 19 && n_out == 127, $sformatf("port table has %0d in, %0d out bits", n_in, n_out));
+    check(n_in == N_IN && n_out == N_OUT, $sformatf("port table has %0d in, %0d out bits", n_in, n_out));
 
     // every controller bit named once
     foreach (seen_in[k]) seen_in[k] = 0;
@@ -420,14 +518,64 @@ module tb_huisarcal_ctrl;
     n_out = 0;
     foreach (seen_in[k]) n_in += seen_in[k];
     foreach (seen_out[k]) n_out += seen_out[k];
-    check(n_in == 19 && n_out == 127,
+    check(n_in == N_IN && n_out == N_OUT,
           $sformatf("port table names %0d distinct inputs, %0d distinct outputs", n_in, n_out));
+  endtask
+
+  // result at dvalid, told from its conversions' C0 levels: 10-bit (one on VREFP1), 11-bit (VH0, VH2),
+  // 12-bit (VH0 to VH3) or sub-ranged (one of 18 cycles)
+  int last_mode = -1, last_value = -1, last_convs = 0, n_results = 0;
+
+  task judge_result();
+    int n, kind, value;
+    real length, expected;
+    string levels;
+    n = res_level.size();
+    kind = -1;
+    if (n == 1 && res_level[0] == 0) kind = 0;
+    else if (n == 2 && res_level[0] == 1 && res_level[1] == 3) kind = 1;
+    else if (n == 4 && res_level[0] == 1 && res_level[1] == 2 && res_level[2] == 3 && res_level[3] == 4) kind = 2;
+    else if (n == 1 && res_level[0] == 5) kind = 3;
+    value = 0;
+    levels = "";
+    foreach (res_value[k]) begin
+      value += res_value[k];
+      levels = {levels, $sformatf(" %0d", res_level[k])};
+    end
+    if (kind < 0) begin
+      inv_result++;
+      inv_msg($sformatf("dvalid after %0d conversions with C0 levels%s", n, levels));
+    end else if (dout !== 12'(value)) begin
+      inv_code++;
+      inv_msg($sformatf("dout %0d, the decisions of its %0d conversions give %0d", dout, n, value));
+    end
+    for (int k = 1; k < n; k++)
+      if (res_tp[k] != res_tp[0] || res_tn[k] != res_tn[0]) begin
+        inv_trims++;
+        inv_msg($sformatf("conversion %0d of a result at taps %0d/%0d, the first at %0d/%0d", k, res_tp[k], res_tn[k],
+                          res_tp[0], res_tn[0]));
+      end
+    if (n > 0) begin
+      // first sampling instant to dvalid
+      length = ($realtime - 1.0 - res_t0) / TCLK;
+      expected = (kind == 3) ? 14.5 : 16.0 * (n - 1) + 12.5;
+      if (fabs(length - expected) > 0.001) begin
+        inv_length++;
+        inv_msg($sformatf("dvalid %0.2f cycles after the first sampling instant of %0d conversions", length, n));
+      end
+    end
+    last_mode = kind;
+    last_value = value;
+    last_convs = n;
+    n_results++;
+    res_clear();
   endtask
 
   // invariants at every clock edge
   logic [31:0] tap_p_prev, tap_n_prev;
+  logic [11:0] dout_prev = '0;
   int          dvalid_run = 0, strobes_in_conv = 0;
-  bit          first_cycle = 1'b1, conv_is_cal = 1'b0;
+  bit          first_cycle = 1'b1, conv_is_long = 1'b0;
 
   wire [6:1] sel_odd  = sel_in ^ sel_p1 ^ sel_p2 ^ sel_n1 ^ sel_n2;
   wire [6:1] sel_pair = (sel_in & (sel_p1 | sel_p2 | sel_n1 | sel_n2)) | (sel_p1 & (sel_p2 | sel_n1 | sel_n2)) |
@@ -450,11 +598,11 @@ module tb_huisarcal_ctrl;
       inv_msg("rst_top fell while clk high");
     end
     strobes_in_conv = 0;
-    conv_is_cal = dut.is_cal;
+    conv_is_long = dut.is_long;
   end
 
   always @(posedge rst_top)
-    if (rst_n && en && strobes_in_conv != (conv_is_cal ? 14 : 12)) begin
+    if (rst_n && en && strobes_in_conv != (conv_is_long ? 14 : 12)) begin
       inv_nstrobe++;
       inv_msg($sformatf("%0d strobes in a conversion", strobes_in_conv));
     end
@@ -488,7 +636,7 @@ module tb_huisarcal_ctrl;
 
       // taps may change only when the cycle now starting has idle plates
       if (!first_cycle && (tap_p_n !== tap_p_prev || tap_n !== tap_n_prev)) begin
-        if (dut.mode == 2'd2 && dut.cyc != (dut.is_cal ? 5'd17 : 5'd15)) begin
+        if (dut.state == 2'd2 && dut.cyc != (dut.is_long ? 5'd17 : 5'd15)) begin
           inv_tapchg++;
           inv_msg("taps changed during a conversion");
         end
@@ -512,16 +660,20 @@ module tb_huisarcal_ctrl;
           inv_dvalid++;
           inv_msg("dvalid longer than one cycle");
         end
-        if (dvalid_run == 1 && dout !== 10'(mon_code)) begin
-          inv_code++;
-          inv_msg($sformatf("dout %0d, its decisions give %0d", dout, mon_code));
+        if (dvalid_run == 1) judge_result();
+      end else begin
+        dvalid_run = 0;
+        if (dout !== dout_prev) begin
+          inv_hold++;
+          inv_msg($sformatf("dout changed from %0d to %0d without dvalid", dout_prev, dout));
         end
-      end else dvalid_run = 0;
+      end
       compare_cw();
       first_cycle = 1'b0;
     end
     tap_p_prev = tap_p_n;
     tap_n_prev = tap_n;
+    dout_prev = dout;
   end
 
   // sequences
@@ -563,7 +715,11 @@ module tb_huisarcal_ctrl;
 
   // the code the model's equations give at the present trims
   function automatic int model_code(input real v);
-    return ref_code(v, trim_p, trim_n);
+    return ref_code(v, trim_p, trim_n, analog.vrefp1);
+  endfunction
+
+  function automatic int model_result(input real v, input int result_mode);
+    return ref_result(v, result_mode, trim_p, trim_n);
   endfunction
 
   // a calibration, returning when busy falls
@@ -823,13 +979,319 @@ module tb_huisarcal_ctrl;
     end
   endtask
 
+  // modes
+  function automatic int result_length(input int m);
+    case (m)
+      1: return 32;
+      2: return 64;
+      3: return 18;
+      default: return 16;
+    endcase
+  endfunction
+
+  function automatic int top_code(input int m);
+    case (m)
+      1: return 2046;
+      2: return 4092;
+      3: return 4095;
+      default: return 1023;
+    endcase
+  endfunction
+
+  // ideal sums for an input of x LSB
+  function automatic int ideal_result(input real x, input int m);
+    case (m)
+      1: return int'($floor(2.0 * x + 0.25));
+      2, 3: return int'($floor(4.0 * x + 0.5));
+      default: return int'($floor(x));
+    endcase
+  endfunction
+
+  function automatic string mode_name(input int m);
+    case (m)
+      0: return "10-bit";
+      1: return "11-bit";
+      2: return "12-bit";
+      3: return "sub-ranged";
+      default: return "unknown";
+    endcase
+  endfunction
+
+  // one result from a one-cycle start pulse (code -1 on a time-out)
+  int result_cycles;
+  task automatic convert_mode(input real v, input int m, output int code);
+    int count;
+    @(negedge clk);
+    vin = v;
+    mode = 2'(m);
+    start = 1'b1;
+    @(posedge clk);
+    t_start_seen = $realtime;
+    @(negedge clk);
+    start = 1'b0;
+    count = 0;
+    while (!dvalid && count < 80) begin
+      @(posedge clk);
+      #2;
+      count++;
+    end
+    t_dvalid = $realtime - 2.0;
+    code = dvalid ? int'(dout) : -1;
+    result_cycles = dvalid ? int'((t_dvalid - t_start_seen) / TCLK) : -1;
+    @(negedge clk);
+  endtask
+
+  // the next dvalid within limit cycles (code -1 on a time-out)
+  task automatic next_result(input int limit, output int code);
+    int count;
+    count = 0;
+    do begin
+      @(posedge clk);
+      #2;
+      count++;
+    end while (!dvalid && count < limit);
+    t_dvalid = $realtime - 2.0;
+    code = dvalid ? int'(dout) : -1;
+  endtask
+
+  // stimulus only: the falling edge in cycle c of conversion k of the result in progress
+  task automatic reach(input int k, input int c);
+    int count;
+    count = 0;
+    while (!(dut.state == 2'd2 && !dut.is_cal && dut.index == 2'(k) && dut.cyc == 5'(c)) && count < 400) begin
+      @(negedge clk);
+      count++;
+    end
+    if (count >= 400) check(0, $sformatf("stimulus: cycle %0d of conversion %0d never came", c, k));
+  endtask
+
+  // results against the model's equations and, in the ideal model, against the ideal sums
+  int n_mode_conv[0:3], n_mode_bad[0:3], n_mode_late[0:3];
+  int n_ideal_conv[0:3], n_ideal_bad[0:3], n_ideal_model_bad[0:3];
+
+  task automatic mode_check(input real v, input int m);
+    int code, expected;
+    expected = model_result(v, m);
+    convert_mode(v, m, code);
+    n_mode_conv[m]++;
+    if (code != expected || last_mode != m) begin
+      n_mode_bad[m]++;
+      if (n_mode_bad[m] <= 5)
+        $display("%s result: vin %0.6f -> %0d (%0d conversions), the model's equations give %0d", mode_name(m), v,
+                 code, last_convs, expected);
+    end
+    if (result_cycles != result_length(m)) begin
+      n_mode_late[m]++;
+      if (n_mode_late[m] <= 5)
+        $display("%s result: dvalid %0d cycles after start (%0d expected)", mode_name(m), result_cycles,
+                 result_length(m));
+    end
+  endtask
+
+  task automatic ideal_check(input real x, input int m);
+    int code, expected, model;
+    real v;
+    v = analog.vrefn1 + x * lsb();
+    expected = ideal_result(x, m);
+    model = model_result(v, m);
+    convert_mode(v, m, code);
+    n_ideal_conv[m]++;
+    if (code != model || last_mode != m) n_ideal_model_bad[m]++;
+    if (code != expected) begin
+      n_ideal_bad[m]++;
+      if (n_ideal_bad[m] <= 5)
+        $display("%s result in the ideal model: x %0.5f LSB -> %0d, ideal %0d", mode_name(m), x, code, expected);
+    end
+  endtask
+
+  // START held high in mode m1, mode set to m2 in cycle c of conversion k: the result in progress stays
+  // in m1, the next one is in m2
+  task automatic mode_change(input int m1, input int k, input int c, input int m2, input real v);
+    int code1, code2, mode1, mode2, expect1, expect2, results;
+    string what;
+    expect1 = model_result(v, m1);
+    expect2 = model_result(v, m2);
+    results = n_results;
+    @(negedge clk);
+    vin = v;
+    mode = 2'(m1);
+    start = 1'b1;
+    reach(k, c);
+    mode = 2'(m2);
+    next_result(80, code1);
+    mode1 = last_mode;
+    @(negedge rst_top);
+    #1 start = 1'b0;
+    next_result(80, code2);
+    mode2 = last_mode;
+    cycles(30);
+    what = $sformatf("(m) mode %0d -> %0d in cycle %0d of conversion %0d: results %0d (%s) then %0d (%s)", m1, m2, c,
+                     k, code1, mode_name(mode1), code2, mode_name(mode2));
+    check(code1 == expect1 && mode1 == m1 && code2 == expect2 && mode2 == m2 && n_results == results + 2,
+          $sformatf("%s, expected %0d then %0d, %0d dvalid", what, expect1, expect2, n_results - results));
+  endtask
+
+  // START held high in mode m, cal_req in cycle c of conversion k: the walk runs after the result's
+  // dvalid, and the result after the walk uses the new trims
+  task automatic cal_during(input int m, input int k, input int c, input real v);
+    int code1, code2, mode2, expect1, expect2, results, count;
+    bit early, late, valid_in_walk;
+    string what;
+    expect1 = model_result(v, m);
+    results = n_results;
+    @(negedge clk);
+    vin = v;
+    mode = 2'(m);
+    cal_warm = 1'b1;
+    cal_avg = 2'd0;
+    trim_start_p = trim_p;
+    trim_start_n = trim_n;
+    start = 1'b1;
+    reach(k, c);
+    cal_req = 1'b1;
+    @(negedge clk);
+    cal_req = 1'b0;
+    early = 0;
+    count = 0;
+    do begin
+      @(posedge clk);
+      #2;
+      if (busy) early = 1;
+      count++;
+    end while (!dvalid && count < 80);
+    code1 = dvalid ? int'(dout) : -1;
+    check(!early && code1 == expect1 && last_mode == m,
+          $sformatf("(e) %s result with cal_req in cycle %0d of conversion %0d: %0d (model %0d), busy before dvalid %0d",
+                    mode_name(m), c, k, code1, expect1, early));
+    @(posedge clk);
+    #2 late = !busy;
+    valid_in_walk = 0;
+    count = 0;
+    while (busy && count < 20000) begin
+      @(posedge clk);
+      #2;
+      if (dvalid) valid_in_walk = 1;
+      count++;
+    end
+    check(!late && !valid_in_walk && cal_done && n_results == results + 1,
+          $sformatf("(e) %s: the walk starts right after dvalid (%0d) and gives no dvalid (%0d)", mode_name(m), !late,
+                    valid_in_walk));
+    expect2 = model_result(v, m);
+    @(negedge rst_top);
+    #1 start = 1'b0;
+    next_result(80, code2);
+    mode2 = last_mode;
+    cycles(30);
+    what = $sformatf("(e) %s: the held start is served after the walk with %0d (model %0d at %0d/%0d)", mode_name(m),
+                     code2, expect2, trim_p, trim_n);
+    check(code2 == expect2 && mode2 == m && n_results == results + 2, what);
+    cal_warm = 1'b0;
+  endtask
+
+  // START held high in mode m for n results, the input changed at each dvalid
+  task automatic held_results(input int m, input int n);
+    int codes[$], expected[$], modes[$], results;
+    real periods[$], t_prev;
+    bit ok;
+    string list;
+    results = n_results;
+    @(negedge clk);
+    vin = analog.vrefn1 + 1024.0 * lsb() * urand();
+    mode = 2'(m);
+    start = 1'b1;
+    for (int r = 0; r < n; r++) begin
+      int code;
+      expected.push_back(model_result(vin, m));
+      if (r == n - 1) begin
+        @(negedge rst_top);
+        #1 start = 1'b0;
+      end
+      next_result(80, code);
+      codes.push_back(code);
+      modes.push_back(last_mode);
+      if (r > 0) periods.push_back((t_dvalid - t_prev) / TCLK);
+      t_prev = t_dvalid;
+      vin = analog.vrefn1 + 1024.0 * lsb() * urand();
+    end
+    cycles(3 * result_length(m));
+    ok = (n_results == results + n);
+    list = "";
+    for (int r = 0; r < n; r++) begin
+      if (codes[r] != expected[r] || modes[r] != m) ok = 0;
+      if (r > 0 && fabs(periods[r - 1] - result_length(m)) > 0.001) ok = 0;
+      list = {list, $sformatf(" %0d (model %0d", codes[r], expected[r]),
+              (r > 0) ? $sformatf(", %0.2f cycles)", periods[r - 1]) : ")"};
+    end
+    check(ok, $sformatf("(m) %s: %0d results with start held, %0d dvalid:%s", mode_name(m), n, n_results - results,
+                        list));
+  endtask
+
+  // en low for a few cycles in cycle 8 of conversion k of a result: no dvalid, and the result that
+  // follows starts afresh
+  task automatic en_drop(input int m, input int k);
+    int code, expected, results;
+    real v1, v2;
+    v1 = analog.vrefn1 + 1024.0 * lsb() * urand();
+    v2 = analog.vrefn1 + 1024.0 * lsb() * urand();
+    results = n_results;
+    @(negedge clk);
+    vin = v1;
+    mode = 2'(m);
+    start = 1'b1;
+    reach(k, 8);
+    en = 1'b0;
+    vin = v2;
+    cycles(5);
+    check(n_results == results && !dvalid && rst_top,
+          $sformatf("(m) %s: en low in conversion %0d gives no dvalid", mode_name(m), k));
+    expected = model_result(v2, m);
+    en = 1'b1;
+    @(negedge rst_top);
+    #1 start = 1'b0;
+    next_result(80, code);
+    cycles(30);
+    check(code == expected && last_mode == m && n_results == results + 1,
+          $sformatf("(m) %s: after en low in conversion %0d the next result is %0d (model %0d), %0d dvalid",
+                    mode_name(m), k, code, expected, n_results - results));
+  endtask
+
+  // reset between clock edges in cycle 8 of conversion k of a result
+  task automatic reset_drop(input int m, input int k);
+    int code, expected, results;
+    real v1, v2;
+    v1 = analog.vrefn1 + 1024.0 * lsb() * urand();
+    v2 = analog.vrefn1 + 1024.0 * lsb() * urand();
+    results = n_results;
+    @(negedge clk);
+    vin = v1;
+    mode = 2'(m);
+    start = 1'b1;
+    @(negedge clk);
+    start = 1'b0;
+    reach(k, 8);
+    #5 rst_n = 1'b0;
+    #1 check(rst_top && !dvalid && dout == 0 && c0_p1 && sel_p1 == 6'b111111 && !busy,
+             $sformatf("(m) %s: reset in conversion %0d", mode_name(m), k));
+    cycles(2);
+    rst_n = 1'b1;
+    cycles(3 * result_length(m));
+    check(n_results == results, $sformatf("(m) %s: reset in conversion %0d gives no dvalid", mode_name(m), k));
+    expected = model_result(v2, m);
+    convert_mode(v2, m, code);
+    check(code == expected && last_mode == m && result_cycles == result_length(m),
+          $sformatf("(m) %s: after a reset in conversion %0d the next result is %0d (model %0d) after %0d cycles",
+                    mode_name(m), k, code, expected, result_cycles));
+  endtask
+
   int  code, expect_code, tp, tn, answer_p, answer_n, count;
   real v;
-  string ports_path;
+  string ports_path, params_path, ideal_path;
 
   initial begin
     if (!$value$plusargs("ports=%s", ports_path)) ports_path = "rtl/cosim_ports.txt";
     if (!$value$plusargs("status=%s", status_path)) status_path = "tb_status.txt";
+    if (!$value$plusargs("params=%s", params_path)) params_path = "";
+    if (!$value$plusargs("ideal=%s", ideal_path)) ideal_path = "";
     verbose = $test$plusargs("verbose");
     read_ports(ports_path);
     analog.noise_on = 1'b0;
@@ -842,7 +1304,7 @@ module tb_huisarcal_ctrl;
           dout == 0 && !dvalid && !cal_done && !cal_fail && !busy && trim_p == 16 && trim_n == 16 &&
           tap_p_n == ~(32'd1 << 16) && tap_n == (32'd1 << 16), "reset values");
     check(cw_dout === {6'd0, 6'b111111, 6'd0, 6'd0, 6'd0, 7'b0100000, 1'b1, 1'b0, ~(32'd1 << 16),
-                       (32'd1 << 16), 10'd0, 4'd0, 5'd16, 5'd16}, "cosim wrapper reset values (bit order)");
+                       (32'd1 << 16), 12'd0, 4'd0, 5'd16, 5'd16}, "cosim wrapper reset values (bit order)");
     set_steps();
     $display({"model: LSB %0.3f uV, input offset %0.3f LSB, nearest taps %0d/%0d (%0.3f/%0.3f LSB),",
               " largest steps %0.3f/%0.3f LSB"},
@@ -947,6 +1409,108 @@ module tb_huisarcal_ctrl;
     @(negedge clk);
     start = 1'b0;
     cycles(40);
+
+    // (m) every mode against the model's equations
+    section("(m) modes");
+    for (int k = 0; k < 150; k++)
+      for (int m = 0; m < 4; m++) mode_check(analog.vrefn1 - 2.0 * lsb() + 1028.0 * lsb() * urand(), m);
+    for (int m = 0; m < 4; m++) begin
+      check(n_mode_bad[m] == 0, $sformatf("(m) %0d %s results equal the model's equations: %0d differ", n_mode_conv[m],
+                                          mode_name(m), n_mode_bad[m]));
+      check(n_mode_late[m] == 0, $sformatf("(m) %s: dvalid %0d cycles after start: %0d late or early", mode_name(m),
+                                           result_length(m), n_mode_late[m]));
+    end
+
+    // START held high
+    for (int m = 0; m < 4; m++) held_results(m, 5);
+
+    // mode changes at every conversion of 11- and 12-bit results
+    section("(m) mode changes");
+    begin
+      int at_cycle[0:2];
+      at_cycle = '{0, 8, 15};
+      for (int m1 = 1; m1 <= 2; m1++)
+        for (int k = 0; k < (m1 == 1 ? 2 : 4); k++)
+          for (int m2 = 0; m2 < 4; m2++)
+            if (m2 != m1)
+              for (int c = 0; c < 3; c++)
+                mode_change(m1, k, at_cycle[c], m2, analog.vrefn1 + 1024.0 * lsb() * urand());
+    end
+
+    // 20 mV beyond each end of the span, at zero and at +-20 LSB of comparator offset
+    section("(m) ends of the span");
+    begin
+      real offsets[0:2];
+      offsets = '{0.0, 20.0, -20.0};
+      for (int o = 0; o < 3; o++) begin
+        analog.trip_shift = offsets[o] * lsb();
+        for (int m = 0; m < 4; m++) begin
+          convert_mode(0.33, m, code);
+          check(code == 0 && model_result(0.33, m) == 0 && last_mode == m,
+                $sformatf("(m) %s at 0.33 V, offset %0.0f LSB: %0d", mode_name(m), offsets[o], code));
+          convert_mode(0.97, m, code);
+          check(code == top_code(m) && model_result(0.97, m) == top_code(m) && last_mode == m,
+                $sformatf("(m) %s at 0.97 V, offset %0.0f LSB: %0d (expected %0d)", mode_name(m), offsets[o], code,
+                          top_code(m)));
+        end
+      end
+      analog.trip_shift = 0.0;
+    end
+
+    // en low and reset in the middle of a result
+    section("(m) en low and reset");
+    for (int m = 0; m < 4; m++)
+      for (int k = 0; k < result_length(m) / 16; k++) begin
+        en_drop(m, k);
+        reset_drop(m, k);
+      end
+
+    // cal_req at every conversion of 11- and 12-bit results
+    section("(e) cal_req during results");
+    begin
+      int at_cycle[0:2];
+      at_cycle = '{1, 8, 14};
+      for (int m = 1; m <= 2; m++)
+        for (int k = 0; k < (m == 1 ? 2 : 4); k++)
+          for (int c = 0; c < 3; c++) cal_during(m, k, at_cycle[c], analog.vrefn1 + 1024.0 * lsb() * urand());
+    end
+    mode = 2'd0;
+
+    // ideal model: the sums against floor(x), floor(2x + 1/4) and floor(4x + 1/2)
+    section("(m) ideal model");
+    if (ideal_path == "" || params_path == "") check(0, "(m) ideal model: +ideal and +params must name parameter files");
+    else begin
+      real bases[0:2];
+      bases = '{0.0, 574.0, 1020.0};
+      @(negedge clk);
+      analog.load(ideal_path);
+      trim_start_p = 5'd16;
+      trim_start_n = 5'd16;
+      rst_n = 1'b0;
+      @(negedge clk);
+      rst_n = 1'b1;
+      cycles(2);
+      check(fabs(input_offset()) < 1e-12 && fabs(err_p_lsb(16)) < 1e-9 && fabs(err_n_lsb(16)) < 1e-9 && trim_p == 16 &&
+            trim_n == 16, "(m) ideal model loaded, trims at the ideal taps");
+      for (int m = 0; m < 4; m++) begin
+        for (int k = 0; k < 256; k++) ideal_check(1022.0 * urand(), m);
+        for (int b = 0; b < 3; b++)
+          for (int j = 0; j < 64; j++) ideal_check(bases[b] + (2 * j + 1) / 32.0, m);
+        check(n_ideal_bad[m] == 0, $sformatf("(m) ideal model, %0d %s results equal %s: %0d differ", n_ideal_conv[m],
+                                             mode_name(m), (m == 0) ? "floor(x)" : (m == 1) ? "floor(2x + 1/4)" :
+                                             "floor(4x + 1/2)", n_ideal_bad[m]));
+        check(n_ideal_model_bad[m] == 0, $sformatf("(m) ideal model, %s results equal the model's equations: %0d differ",
+                                                   mode_name(m), n_ideal_model_bad[m]));
+      end
+      @(negedge clk);
+      analog.load(params_path);
+      trim_start_p = 5'(nearest_p());
+      trim_start_n = 5'(nearest_n());
+      rst_n = 1'b0;
+      @(negedge clk);
+      rst_n = 1'b1;
+      cycles(2);
+    end
 
     // (b) cold walks at zero offset
     section("(b) cold walks");
@@ -1297,6 +1861,13 @@ module tb_huisarcal_ctrl;
     check(inv_nstrobe == 0, $sformatf("12 or 14 strobes a conversion (%0d violations)", inv_nstrobe));
     check(inv_dvalid == 0, $sformatf("(e) dvalid one cycle, never during calibration (%0d violations)", inv_dvalid));
     check(inv_code == 0, $sformatf("dout assembled from its decisions (%0d violations)", inv_code));
+    check(inv_c0 == 0, $sformatf("C0 on its level in every decision (%0d violations)", inv_c0));
+    check(inv_result == 0, $sformatf("every dvalid ends a whole result of one mode (%0d violations)", inv_result));
+    check(inv_trims == 0, $sformatf("no result mixes two trim settings (%0d violations)", inv_trims));
+    check(inv_hold == 0, $sformatf("dout holds between dvalids (%0d violations)", inv_hold));
+    check(inv_length == 0, $sformatf("dvalid 12.5, 28.5, 60.5 or 14.5 cycles after the first sampling instant (%0d violations)",
+                                     inv_length));
+    $display("%0d results judged at dvalid", n_results);
     check(inv_rst == 0, $sformatf("rst_top falls at a falling clock edge (%0d violations)", inv_rst));
     check(inv_cw == 0, $sformatf("cosim wrapper bits match rtl/cosim_ports.txt (%0d violations)", inv_cw));
 

@@ -114,6 +114,75 @@ def test_dnl_short_or_garbled_ramp_fails():
         adc.dnl([1, 2, float("nan")] * 3000)
 
 
+def test_dnl_of_a_12_bit_ramp_and_its_range():
+    w = np.full(4093, 4)
+    w[2000] = 8      # +1
+    w[3000] = 2      # -0.5
+    d = adc.dnl(np.repeat(np.arange(4093), w), ncodes=4093)
+    assert d.size == 4091
+    assert d[2000 - 1] == pytest.approx(1.0, abs=0.01)
+    assert d[3000 - 1] == pytest.approx(-0.5, abs=0.01)
+    with pytest.raises(ValueError):
+        adc.dnl(np.repeat(np.arange(4096), 4))
+    with pytest.raises(ValueError):
+        adc.dnl(np.repeat(np.arange(4094), 4), ncodes=4093)
+
+
+SUM_CODES = [24, 575, 576, 999]
+
+
+def test_ideal_sums_at_code_centres():
+    v = centres(SUM_CODES)
+    assert list(adc.ideal_sum(v, 4)) == [4 * c + 2 for c in SUM_CODES]
+    assert list(adc.ideal_sum(v, 2)) == [2 * c + 1 for c in SUM_CODES]
+
+
+def test_ideal_sum_steps_at_the_shifted_thresholds():
+    # 12-bit: a step each quarter LSB, the first 1/8 LSB below a code edge
+    lo, hi = VN + (100 - 0.126) * LSB, VN + (100 - 0.124) * LSB
+    assert adc.ideal_sum([lo, hi], 4).tolist() == [399, 400]
+    lo, hi = VN + (100 + 0.374) * LSB, VN + (100 + 0.376) * LSB
+    assert adc.ideal_sum([lo, hi], 4).tolist() == [401, 402]
+    # 11-bit: half-LSB steps, the first 1/8 LSB below a code edge
+    lo, hi = VN + (100 - 0.126) * LSB, VN + (100 - 0.124) * LSB
+    assert adc.ideal_sum([lo, hi], 2).tolist() == [199, 200]
+
+
+def test_sum_error_offset_sign_and_size():
+    v = centres(SUM_CODES)
+    ideal = [4 * c + 2 for c in SUM_CODES]
+    err, off = adc.sum_error([s + 5 for s in ideal], v, 4)
+    assert off == pytest.approx(5.0) and np.allclose(err, 0)
+    err, off = adc.sum_error([s - 5 for s in ideal], v, 4)
+    assert off == pytest.approx(-5.0)
+    sums = list(ideal)
+    sums[1] += 8
+    err, off = adc.sum_error(sums, v, 4)
+    assert off == pytest.approx(2.0) and err[1] == pytest.approx(6.0) and adc.worst(err) == pytest.approx(6.0)
+    sums[1] -= 16
+    err, _ = adc.sum_error(sums, v, 4)
+    assert adc.worst(err) == pytest.approx(-6.0)
+
+
+def test_sum_error_sees_a_10_bit_result_in_place_of_a_sum():
+    v = centres(SUM_CODES)
+    err, _ = adc.sum_error(SUM_CODES, v, 4)
+    assert max(abs(e) for e in err) > 100
+
+
+@pytest.mark.parametrize("bad", [[], [1, 2, 3], [float("nan")] * 4, ["x"] * 4, [4096] * 4, [-1] * 4, [1.5] * 4])
+def test_garbled_sums_fail(bad):
+    with pytest.raises(ValueError):
+        adc.sum_error(bad, centres(SUM_CODES), 4)
+
+
+def test_sum_of_11_bit_range_and_scale():
+    with pytest.raises(ValueError):
+        adc.sum_error([2047] * 4, centres(SUM_CODES), 2)
+    with pytest.raises(ValueError):
+        adc.ideal_sum(centres(SUM_CODES), 3)
+
+
 def quantised_sine(amp_dbfs, n=4096, cycles=127, noise_lsb=0.0, seed=1):
     rng = np.random.default_rng(seed)
     t = np.arange(n)
