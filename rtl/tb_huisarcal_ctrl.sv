@@ -1118,7 +1118,9 @@ module tb_huisarcal_ctrl;
     start = 1'b1;
     reach(k, c);
     mode = 2'(m2);
-    next_result(80, code1);
+    // cycle 15 of the last conversion already shows dvalid
+    if (dvalid) code1 = int'(dout);
+    else next_result(80, code1);
     mode1 = last_mode;
     @(negedge rst_top);
     #1 start = 1'b0;
@@ -1151,14 +1153,14 @@ module tb_huisarcal_ctrl;
     cal_req = 1'b1;
     @(negedge clk);
     cal_req = 1'b0;
-    early = 0;
+    early = busy;
     count = 0;
-    do begin
+    while (!dvalid && count < 80) begin
       @(posedge clk);
       #2;
       if (busy) early = 1;
       count++;
-    end while (!dvalid && count < 80);
+    end
     code1 = dvalid ? int'(dout) : -1;
     check(!early && code1 == expect1 && last_mode == m,
           $sformatf("(e) %s result with cal_req in cycle %0d of conversion %0d: %0d (model %0d), busy before dvalid %0d",
@@ -1474,14 +1476,13 @@ module tb_huisarcal_ctrl;
         for (int k = 0; k < (m == 1 ? 2 : 4); k++)
           for (int c = 0; c < 3; c++) cal_during(m, k, at_cycle[c], analog.vrefn1 + 1024.0 * lsb() * urand());
     end
-    mode = 2'd0;
 
     // ideal model: the sums against floor(x), floor(2x + 1/4) and floor(4x + 1/2)
     section("(m) ideal model");
     if (ideal_path == "" || params_path == "") check(0, "(m) ideal model: +ideal and +params must name parameter files");
     else begin
       real bases[0:2];
-      bases = '{0.0, 574.0, 1020.0};
+      bases = '{0.0, 574.0, 1018.0};
       @(negedge clk);
       analog.load(ideal_path);
       trim_start_p = 5'd16;
@@ -1511,6 +1512,7 @@ module tb_huisarcal_ctrl;
       rst_n = 1'b1;
       cycles(2);
     end
+    mode = 2'd0;
 
     // (b) cold walks at zero offset
     section("(b) cold walks");

@@ -6,20 +6,20 @@ module tb_huisarcal_reset;
 
   // inputs known from time 0, the controller's registers left unknown
   logic        clk = 1'b0, rst_n = 1'b1, en = 1'b1, start = 1'b0, cal_req = 1'b0, cal_warm = 1'b0;
-  logic [1:0]  cal_avg = 2'd0;
+  logic [1:0]  cal_avg = 2'd0, mode = 2'd0;
   logic [4:0]  trim_start_p = 5'd16, trim_start_n = 5'd16;
   logic        comp = 1'b0;
   wire  [6:1]  sel_in, sel_p1, sel_p2, sel_n1, sel_n2;
   wire         c0_in, c0_p1, c0_p2, c0_h0, c0_h1, c0_h2, c0_h3, rst_top, strobe;
   wire  [31:0] tap_p_n, tap_n;
-  wire  [9:0]  dout;
+  wire  [11:0] dout;
   wire         dvalid, cal_done, cal_fail, busy;
   wire  [4:0]  trim_p, trim_n;
 
   always #(TCLK / 2.0) clk = ~clk;
 
   huisarcal_ctrl #(.CAL_WAIT(CAL_WAIT)) dut (
-    .clk(clk), .rst_n(rst_n), .en(en), .start(start), .cal_req(cal_req), .cal_warm(cal_warm),
+    .clk(clk), .rst_n(rst_n), .en(en), .start(start), .cal_req(cal_req), .mode(mode), .cal_warm(cal_warm),
     .cal_avg(cal_avg), .trim_start_p(trim_start_p), .trim_start_n(trim_start_n), .comp(comp),
     .sel_in(sel_in), .sel_p1(sel_p1), .sel_p2(sel_p2), .sel_n1(sel_n1), .sel_n2(sel_n2),
     .c0_in(c0_in), .c0_p1(c0_p1), .c0_p2(c0_p2), .c0_h0(c0_h0), .c0_h1(c0_h1), .c0_h2(c0_h2),
@@ -32,46 +32,46 @@ module tb_huisarcal_reset;
   int seed = 7;
   always @(posedge strobe) comp <= #1 1'($random(seed));
 
-  wire [126:0] outputs = {sel_in, sel_p1, sel_p2, sel_n1, sel_n2, c0_in, c0_p1, c0_p2, c0_h0, c0_h1, c0_h2,
+  wire [128:0] outputs = {sel_in, sel_p1, sel_p2, sel_n1, sel_n2, c0_in, c0_p1, c0_p2, c0_h0, c0_h1, c0_h2,
                           c0_h3, rst_top, strobe, tap_p_n, tap_n, dout, dvalid, cal_done, cal_fail, busy,
                           trim_p, trim_n};
 
   function automatic string bit_name(input int k);
-    if (k >= 121) return $sformatf("sel_in[%0d]", k - 120);
-    if (k >= 115) return $sformatf("sel_p1[%0d]", k - 114);
-    if (k >= 109) return $sformatf("sel_p2[%0d]", k - 108);
-    if (k >= 103) return $sformatf("sel_n1[%0d]", k - 102);
-    if (k >= 97) return $sformatf("sel_n2[%0d]", k - 96);
+    if (k >= 123) return $sformatf("sel_in[%0d]", k - 122);
+    if (k >= 117) return $sformatf("sel_p1[%0d]", k - 116);
+    if (k >= 111) return $sformatf("sel_p2[%0d]", k - 110);
+    if (k >= 105) return $sformatf("sel_n1[%0d]", k - 104);
+    if (k >= 99) return $sformatf("sel_n2[%0d]", k - 98);
     case (k)
-      96: return "c0_in";
-      95: return "c0_p1";
-      94: return "c0_p2";
-      93: return "c0_h0";
-      92: return "c0_h1";
-      91: return "c0_h2";
-      90: return "c0_h3";
-      89: return "rst_top";
-      88: return "strobe";
+      98: return "c0_in";
+      97: return "c0_p1";
+      96: return "c0_p2";
+      95: return "c0_h0";
+      94: return "c0_h1";
+      93: return "c0_h2";
+      92: return "c0_h3";
+      91: return "rst_top";
+      90: return "strobe";
       13: return "dvalid";
       12: return "cal_done";
       11: return "cal_fail";
       10: return "busy";
       default: ;
     endcase
-    if (k >= 56) return $sformatf("tap_p_n[%0d]", k - 56);
-    if (k >= 24) return $sformatf("tap_n[%0d]", k - 24);
+    if (k >= 58) return $sformatf("tap_p_n[%0d]", k - 58);
+    if (k >= 26) return $sformatf("tap_n[%0d]", k - 26);
     if (k >= 14) return $sformatf("dout[%0d]", k - 14);
     if (k >= 5) return $sformatf("trim_p[%0d]", k - 5);
     return $sformatf("trim_n[%0d]", k);
   endfunction
 
   // output bits seen X or Z since the present reset was asserted
-  logic [126:0] seen = '0;
+  logic [128:0] seen = '0;
   bit           watching = 1'b0;
   int           looks = 0;
 
   task mark();
-    for (int k = 0; k < 127; k++)
+    for (int k = 0; k < 129; k++)
       if (outputs[k] !== 1'b0 && outputs[k] !== 1'b1) seen[k] = 1'b1;
     looks++;
   endtask
@@ -80,10 +80,10 @@ module tb_huisarcal_reset;
     #1 mark();
   end
 
-  function automatic int count_unknown(input logic [126:0] word);
+  function automatic int count_unknown(input logic [128:0] word);
     int n;
     n = 0;
-    for (int k = 0; k < 127; k++)
+    for (int k = 0; k < 129; k++)
       if (word[k] !== 1'b0 && word[k] !== 1'b1) n++;
     return n;
   endfunction
@@ -102,14 +102,14 @@ module tb_huisarcal_reset;
     watching = 1'b1;
     repeat (hold) @(negedge clk);
     held = 0;
-    for (int k = 0; k < 127; k++) held += seen[k];
+    for (int k = 0; k < 129; k++) held += seen[k];
     #13 rst_n = 1'b1;
     #1 mark();
     repeat (after) @(negedge clk);
     watching = 1'b0;
     released = 0;
     names = "";
-    for (int k = 126; k >= 0; k--)
+    for (int k = 128; k >= 0; k--)
       if (seen[k]) begin
         released++;
         if (released <= 12) names = {names, " ", bit_name(k)};
@@ -128,7 +128,7 @@ module tb_huisarcal_reset;
     // power-up: two cycles with every register unknown, then reset
     repeat (2) @(negedge clk);
     unknown_at_start = count_unknown(outputs);
-    $display("power-up: %0d of 127 output bits unknown before reset", unknown_at_start);
+    $display("power-up: %0d of 129 output bits unknown before reset", unknown_at_start);
     if (unknown_at_start == 0) begin
       $display("setup: no output was unknown at power-up, so this simulator initialised the registers");
       setup_ok = 1'b0;
@@ -155,6 +155,27 @@ module tb_huisarcal_reset;
     reset_event("mid-conversion", 3, 40);
     start = 1'b0;
     repeat (20) @(negedge clk);
+
+    // mid-result in 11- and 12-bit mode, in the second conversion of the result, start held high
+    for (int m = 1; m <= 2; m++) begin
+      mode = 2'(m);
+      start = 1'b1;
+      count = 0;
+      while (count < 100 && !(rst_top === 1'b0 && busy === 1'b0)) begin
+        @(negedge clk);
+        count++;
+      end
+      @(posedge rst_top);
+      repeat (8) @(negedge clk);
+      if (rst_top !== 1'b0 || dvalid !== 1'b0) begin
+        $display("setup: no second conversion of a %0d-bit result in progress", 10 + m);
+        setup_ok = 1'b0;
+      end
+      reset_event($sformatf("mid-result, %0d-bit", 10 + m), 3, 80);
+      start = 1'b0;
+      repeat (80) @(negedge clk);
+    end
+    mode = 2'd0;
 
     // mid-walk, with cal_req held high through the reset, so a new calibration starts after it
     cal_req = 1'b1;
