@@ -4,7 +4,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 KLAYOUT_KIT := KLAYOUT_PATH=$$PDK_ROOT/ihp-sg13g2/libs.tech/klayout
 
 .PHONY: all tables size build layout layout-png extract rtl-test measure-test demo demo-model model-params signoff test \
-	crossed full-calibration model-mc plots clean
+	crossed full-calibration model-mc model-dnl plots clean
 
 all: build
 
@@ -61,6 +61,9 @@ full-calibration: build extract
 
 model-mc:
 	$(PYTHON) model/mc.py --jobs 6 > runs/model_mc.md
+
+model-dnl:
+	$(PYTHON) model/dnl.py --jobs 4 > runs/model_dnl.md
 
 plots:
 	$(PYTHON) doc/plots.py
