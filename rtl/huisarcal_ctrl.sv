@@ -50,8 +50,6 @@ module huisarcal_ctrl #(
   logic        is_cal;       // current conversion is a calibration conversion
   logic        is_long;      // current conversion takes 18 cycles (calibration or sub-ranged)
   logic [1:0]  result_mode;  // mode read as the result started
-  logic [1:0]  index;        // conversion of the result in progress
-  logic [11:0] partial;      // sum of the result's earlier conversions
   logic [WW-1:0] wcnt;       // CAL_WAIT counter
   logic        start_q;      // start seen at the previous rising edge
   logic        start_held;   // start seen during calibration
@@ -68,6 +66,13 @@ module huisarcal_ctrl #(
   logic        strobe_en;
   logic        rst_low_n;    // falling-edge register
 
+  // A result keeps its conversion index in pair_cnt and its partial sum in sum_a, which the walk
+  // leaves idle outside calibration.
+  logic [1:0]  index;        // conversion of the result in progress
+  logic [11:0] partial;      // sum of the result's earlier conversions
+  assign index   = pair_cnt[1:0];
+  assign partial = sum_a[11:0];
+
   // next state
   state_t      state_d;
   logic [4:0]  gray_d;
@@ -83,11 +88,13 @@ module huisarcal_ctrl #(
   logic        warm_q_d;
   logic [14:0] sum_a_d, sum_b_d;
   logic [11:0] dout_d;
-  logic [1:0]  result_mode_d, index_d;
-  logic [11:0] partial_d, sum_new;
+  logic [1:0]  result_mode_d;
+  logic [14:0] sum_a_next;
+  logic [11:0] sum_new;
   logic [9:0]  conv_code;
   logic [11:0] m_code;       // 12-bit code of the 18-cycle conversion ending at this edge
   logic        code_load;    // a 16-cycle conversion's decisions end at this edge
+  logic        partial_load; // and the result goes on
   logic        long_done;    // a sub-ranged conversion's decisions end at this edge
   logic        last_conv;    // the conversion in progress is the result's last
   logic        walk_load, low_d;
@@ -156,8 +163,9 @@ module huisarcal_ctrl #(
 
   // levels from the selects
   // The selects hold the coarse and fine levels of C6..C1 (1 = moved down) in every decision cycle, and
-  // c0_h3 holds b12 in the last one, so neither needs a register. The walk's copy of the levels is
-  // zero outside its update to keep the adders still.
+  // c0_h3 holds b12 in the last one, so neither needs a register. Both read zero outside the decision
+  // cycles, so every conversion starts from zero levels. The walk's copy of the levels is zero outside
+  // its update to keep the adders still.
   logic [6:1] kc_sel, kf_sel, kc, kf;
   logic       b12;
 
@@ -170,7 +178,6 @@ module huisarcal_ctrl #(
   always @* begin
     logic [4:0] tcur, tnew;
     logic       idle_next, ph_done, fail_now, go_cal, go_next, go_conv;
-    logic       is_long_d;
     logic [14:0] sum_b_new;
     logic        agree;
 
@@ -203,7 +210,6 @@ module huisarcal_ctrl #(
     go_next      = 1'b0;
     go_conv      = 1'b0;
     result_mode_d = result_mode;
-    index_d      = index;
     code_load    = 1'b0;
     long_done    = 1'b0;
     tcur         = ph_n ? trim_n : trim_p;
@@ -230,9 +236,6 @@ module huisarcal_ctrl #(
           if (wcnt == WW'(CAL_WAIT - 1)) begin
             state_d  = S_CONV;
             is_cal_d = 1'b1;
-            kc_d     = '0;
-            kf_d     = '0;
-            b12_d    = 1'b0;
           end else begin
             wcnt_d = wcnt + WW'(1);
           end
@@ -328,16 +331,11 @@ module huisarcal_ctrl #(
         // next calibration conversion of the walk in progress
         state_d  = S_CONV;
         is_cal_d = 1'b1;
-        kc_d     = '0;
-        kf_d     = '0;
-        b12_d    = 1'b0;
       end else if (go_next) begin
         // next conversion of the result in progress; a calibration request waits for its end
-        state_d  = S_CONV;
-        index_d  = index + 2'd1;
-        kc_d     = '0;
-        kf_d     = '0;
-        b12_d    = 1'b0;
+        state_d    = S_CONV;
+        pair_cnt_d = {1'b0, index + 2'd1};
+        walk_load  = 1'b1;
       end else if (go_conv) begin
         if (cal_pend) begin
           // take the calibration
@@ -365,10 +363,10 @@ module huisarcal_ctrl #(
           is_cal_d      = 1'b0;
           start_held_d  = 1'b0;
           result_mode_d = mode;
-          index_d       = 2'd0;
-          kc_d         = '0;
-          kf_d         = '0;
-          b12_d        = 1'b0;
+          if (pair_cnt != 3'd0) begin
+            pair_cnt_d = 3'd0;
+            walk_load  = 1'b1;
+          end
         end else begin
           state_d  = S_IDLE;
           is_cal_d = 1'b0;
@@ -391,7 +389,6 @@ module huisarcal_ctrl #(
     sel_in_d = '0; sel_p1_d = '0; sel_p2_d = '0; sel_n1_d = '0; sel_n2_d = '0;
     c0_in_d = 1'b0; c0_p1_d = 1'b0; c0_p2_d = 1'b0;
     c0_h0_d = 1'b0; c0_h1_d = 1'b0; c0_h2_d = 1'b0; c0_h3_d = 1'b0;
-    is_long_d   = is_cal_d || (result_mode_d == 2'd3);
     conv_d      = (state_d == S_CONV) && !(advance && at_last_dec);
     strobe_en_d = advance && !at[0] && !at[1] && !at_last_dec;
 
@@ -433,15 +430,16 @@ module huisarcal_ctrl #(
       sel_n1_d =  kc_d & ~kf_d;
       sel_n2_d =  kc_d &  kf_d;
       // C0 shifts the input up by 1/8, 3/8, 5/8 or 7/8 LSB from VH0, VH1, VH2 or VH3
-      if (is_long_d) begin
+      // The decisions stay within one conversion, so its registered mode and index apply.
+      if (is_long) begin
         if (!at[14] && !at[15]) c0_h0_d = 1'b1;
         else if (at[14])        c0_h2_d = 1'b1;
         else if (b12_d)         c0_h3_d = 1'b1;
         else                    c0_h1_d = 1'b1;
       end else begin
-        case (result_mode_d)
-          2'd1:    {c0_h0_d, c0_h2_d} = (index_d == 2'd0) ? 2'b10 : 2'b01;
-          2'd2:    {c0_h0_d, c0_h1_d, c0_h2_d, c0_h3_d} = 4'b1000 >> index_d;
+        case (result_mode)
+          2'd1:    {c0_h0_d, c0_h2_d} = (index == 2'd0) ? 2'b10 : 2'b01;
+          2'd2:    {c0_h0_d, c0_h1_d, c0_h2_d, c0_h3_d} = 4'b1000 >> index;
           default: c0_p1_d = 1'b1;
         endcase
       end
@@ -456,7 +454,8 @@ module huisarcal_ctrl #(
   // The adders see the levels only at the edge that loads a conversion's code.
   assign conv_code = code_of(kc_d & {6{code_load}}, kf_d & {6{code_load}});
   assign sum_new   = {2'b00, conv_code} + (partial & {12{code_load && index != 2'd0}});
-  assign partial_d = sum_new;
+  assign partial_load = code_load && !last_conv;
+  assign sum_a_next   = partial_load ? {3'd0, sum_new} : sum_a_d;
   assign dout_d    = long_done ? m_code : sum_new;
   assign gray_d = advance ? gray_step : '0;
 
@@ -471,10 +470,10 @@ module huisarcal_ctrl #(
   // clocks all registers in one step, after every gate has taken its enable.
   logic enable_sequence, enable_plates, enable_control;
   logic enable_state, enable_request, enable_status, enable_trim, enable_wait, enable_walk, enable_dout;
-  logic enable_track, enable_c0, enable_phase, enable_low, enable_result, enable_partial;
+  logic enable_track, enable_c0, enable_phase, enable_low, enable_result;
   logic clk_sequence, clk_plates, clk_control;
   logic clk_state, clk_request, clk_status, clk_trim, clk_wait, clk_walk, clk_dout;
-  logic clk_track, clk_c0, clk_phase, clk_low, clk_result, clk_partial;
+  logic clk_track, clk_c0, clk_phase, clk_low, clk_result;
 
   assign enable_state    = (state_d != state) || (is_cal_d != is_cal) || !rst_n;
   assign enable_request  = (start != start_q) || (cal_req != cal_req_q)
@@ -482,21 +481,20 @@ module huisarcal_ctrl #(
   assign enable_status   = ({cal_done_d, cal_fail_d, busy_d} != {cal_done, cal_fail, busy}) || !rst_n;
   assign enable_trim     = ({trim_p_d, trim_n_d} != {trim_p, trim_n}) || !rst_n;
   assign enable_wait     = (state == S_WAIT) || (state_d == S_WAIT) || !rst_n;
-  assign enable_walk     = walk_load || !rst_n;
+  assign enable_walk     = walk_load || partial_load || !rst_n;
   assign enable_dout     = dvalid_d || !rst_n;
   assign enable_track    = ({sel_in_d, c0_in_d, c0_p1_d} != {sel_in, c0_in, c0_p1}) || !rst_n;
   assign enable_c0       = ({c0_p2_d, c0_h0_d, c0_h1_d, c0_h2_d, c0_h3_d} != {c0_p2, c0_h0, c0_h1, c0_h2, c0_h3})
                          || !rst_n;
   assign enable_phase    = ({conv_d, strobe_en_d, dvalid_d} != {conv_q, strobe_en, dvalid}) || !rst_n;
   assign enable_low      = (low_d != rst_low_n) || !rst_n;
-  assign enable_result   = ({result_mode_d, index_d} != {result_mode, index}) || !rst_n;
-  assign enable_partial  = (code_load && !last_conv) || !rst_n;
+  assign enable_result   = (result_mode_d != result_mode) || !rst_n;
 
   // cyc and the plates change only in a conversion or as one starts
   assign enable_sequence = (state == S_CONV) || (state_d == S_CONV) || !rst_n;
   assign enable_plates   = enable_sequence;
   assign enable_control  = enable_state || enable_request || enable_status || enable_trim || enable_wait
-                         || enable_walk;
+                         || enable_walk || enable_result;
 
   huisarcal_clock_gate gate_sequence (.clk(clk),          .enable(enable_sequence), .gated(clk_sequence));
   huisarcal_clock_gate gate_plates   (.clk(clk),          .enable(enable_plates),   .gated(clk_plates));
@@ -512,8 +510,7 @@ module huisarcal_ctrl #(
   huisarcal_clock_gate gate_c0       (.clk(clk_plates),   .enable(enable_c0),       .gated(clk_c0));
   huisarcal_clock_gate gate_phase    (.clk(clk_sequence), .enable(enable_phase),    .gated(clk_phase));
   huisarcal_clock_gate gate_low      (.clk(clk_sequence), .enable(enable_low),      .gated(clk_low));
-  huisarcal_clock_gate gate_result   (.clk(clk_sequence), .enable(enable_result),   .gated(clk_result));
-  huisarcal_clock_gate gate_partial  (.clk(clk_sequence), .enable(enable_partial),  .gated(clk_partial));
+  huisarcal_clock_gate gate_result   (.clk(clk_control),  .enable(enable_result),   .gated(clk_result));
 
   // cycle count
   // It is kept in Gray code, one gate a bit, so that a single register is clocked at each edge.
@@ -601,7 +598,7 @@ module huisarcal_ctrl #(
       pair_cnt <= pair_cnt_d;
       avg_q    <= avg_q_d;
       warm_q   <= warm_q_d;
-      sum_a    <= sum_a_d;
+      sum_a    <= sum_a_next;
       sum_b    <= sum_b_d;
     end
   end
@@ -612,18 +609,8 @@ module huisarcal_ctrl #(
   end
 
   always_ff @(posedge clk_result or negedge rst_n) begin
-    if (!rst_n) begin
-      result_mode <= 2'd0;
-      index       <= 2'd0;
-    end else begin
-      result_mode <= result_mode_d;
-      index       <= index_d;
-    end
-  end
-
-  always_ff @(posedge clk_partial or negedge rst_n) begin
-    if (!rst_n) partial <= 12'd0;
-    else        partial <= partial_d;
+    if (!rst_n) result_mode <= 2'd0;
+    else        result_mode <= result_mode_d;
   end
 
   // selects

@@ -1221,8 +1221,8 @@ module tb_huisarcal_ctrl;
     for (int r = 0; r < n; r++) begin
       if (codes[r] != expected[r] || modes[r] != m) ok = 0;
       if (r > 0 && fabs(periods[r - 1] - result_length(m)) > 0.001) ok = 0;
-      list = {list, $sformatf(" %0d (model %0d", codes[r], expected[r]),
-              (r > 0) ? $sformatf(", %0.2f cycles)", periods[r - 1]) : ")"};
+      if (r > 0) list = {list, $sformatf(" %0d (model %0d, %0.2f cycles)", codes[r], expected[r], periods[r - 1])};
+      else list = {list, $sformatf(" %0d (model %0d)", codes[r], expected[r])};
     end
     check(ok, $sformatf("(m) %s: %0d results with start held, %0d dvalid:%s", mode_name(m), n, n_results - results,
                         list));
