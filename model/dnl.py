@@ -133,7 +133,7 @@ def main():
                for m in (1, 2) if m in lost]
     if clipped:
         print("Every C0 shift of the sums is upward, so inputs within 7/8 LSB of VREFP1 clip in the last"
-              f" conversions: {' and '.join(clipped)}."
+              f" conversions: {', and '.join(clipped)}."
               + (f" The sub-ranged mode reaches {1024 * MODES[3][3] - 1}." if lost.get(3) == 0 else ""))
         print()
     for mode, (_, _, _, failures) in runs.items():

@@ -10,7 +10,7 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 from measure import adc  # noqa: E402
 from model import params as blocks  # noqa: E402
-from model.run import ramp, simulate, sine  # noqa: E402
+from model.run import MODES, RAMP_HITS, RAMP_OVERDRIVE, SINE_POINTS, ramp, simulate, sine  # noqa: E402
 
 OFFSET_SEEDS = 30
 OFFSET_SPAN, OFFSET_STEP = 6e-3, 100e-6
@@ -18,6 +18,10 @@ SEEDS = 100
 PAIRS = {0: 1, 1: 2, 2: 4, 3: 8}
 # dnl hardly depends on the walk, so the ramp runs at the silicon default only
 RAMP_AVG = 3
+# the other modes' ramps cost up to 16 times a 10-bit ramp, so they run on fewer seeds and with fewer
+# hits: a step of at most 1/16 LSB, as the 10-bit ramp, and at least 5 hits, since adc.dnl wants 4
+DNL_SEEDS = 20
+DNL_HITS = {1: 8, 2: 5, 3: 5}
 
 
 def comparator_offset(seed):
@@ -31,38 +35,59 @@ def comparator_offset(seed):
 
 
 def converter(job):
-    avg, seed, params_file, sigma = job
-    workdir = ROOT / "build" / "model_mc" / f"avg{avg}_seed{seed}"
+    mode, avg, seed, params_file, sigma, hits = job
+    name = f"avg{avg}_seed{seed}" if mode == 0 else f"mode{mode}_seed{seed}"
+    workdir = ROOT / "build" / "model_mc" / name
     workdir.mkdir(parents=True, exist_ok=True)
     p = blocks.read(params_file)
     signal = sine(p)
-    inputs = signal + (ramp(p) if avg == RAMP_AVG else [])
+    inputs = signal + (ramp(p, mode, hits) if hits else [])
     try:
         walks, codes = simulate(workdir, params_file, inputs, "+noise", "+mismatch", f"+seed={seed}",
-                                f"+offset_sigma={sigma:.6e}", f"+cal_avg={avg}", f"+quiet_from={len(signal)}")
-    except RuntimeError as e:
-        return {"avg": avg, "seed": seed, "failed": str(e)}
-    result = {"avg": avg, "seed": seed, "sndr": adc.sndr_db(codes[:len(signal)]),
-              "refp2": walks[0]["refp2"], "refn2": walks[0]["refn2"], "cal_fail": walks[0]["cal_fail"],
-              "us": walks[0]["us"]}
-    if avg == RAMP_AVG:
-        dnl = adc.dnl(codes[len(signal):])
-        result["dnl"] = (float(dnl.min()), float(dnl.max()))
+                                f"+offset_sigma={sigma:.6e}", f"+cal_avg={avg}", f"+mode={mode}",
+                                f"+quiet_from={len(signal)}")
+        result = {"mode": mode, "avg": avg, "seed": seed, "sndr": adc.sndr_db(codes[:len(signal)]),
+                  "refp2": walks[0]["refp2"], "refn2": walks[0]["refn2"], "cal_fail": walks[0]["cal_fail"],
+                  "us": walks[0]["us"]}
+    except (RuntimeError, ValueError) as e:
+        return {"mode": mode, "avg": avg, "seed": seed, "failed": str(e)}
+    if hits:
+        try:
+            dnl = adc.dnl(codes[len(signal):], ncodes=MODES[mode][2])
+            result["dnl"] = (float(dnl.min()), float(dnl.max()), int((dnl <= -1.0).sum()))
+        except ValueError as e:
+            result["dnl_failed"] = str(e)
     return result
+
+
+def cost(job):
+    mode, _, _, _, _, hits = job
+    results = SINE_POINTS + hits * MODES[mode][3] * (1024 + 2 * RAMP_OVERDRIVE)
+    return results * MODES[mode][1] * (18 if mode == 3 else 16)
 
 
 def main():
     ap = argparse.ArgumentParser()
     ap.add_argument("--jobs", type=int, default=4)
     ap.add_argument("--params", default=str(ROOT / "model" / "typical.txt"))
+    ap.add_argument("--mode-seeds", type=int, default=SEEDS,
+                    help="run the 11-bit, 12-bit and sub-ranged modes on this many of the seeds only")
+    ap.add_argument("--dnl-seeds", type=int, default=DNL_SEEDS, help="and their ramps on this many")
     a = ap.parse_args()
+    mode_seeds = min(a.mode_seeds, SEEDS)
+    dnl_seeds = min(a.dnl_seeds, mode_seeds)
     t0 = time.time()
     with concurrent.futures.ProcessPoolExecutor(a.jobs) as pool:
         found = list(pool.map(comparator_offset, range(1, OFFSET_SEEDS + 1)))
         offsets = [v for v in found if not isinstance(v, str)]
         failed = [(seed, v) for seed, v in enumerate(found, 1) if isinstance(v, str)]
         sigma = statistics.stdev(offsets)
-        jobs = [(avg, seed, a.params, sigma) for avg in PAIRS for seed in range(1, SEEDS + 1)]
+        jobs = [(0, avg, seed, a.params, sigma, RAMP_HITS if avg == RAMP_AVG else 0)
+                for avg in PAIRS for seed in range(1, SEEDS + 1)]
+        jobs += [(mode, RAMP_AVG, seed, a.params, sigma, DNL_HITS[mode] if seed <= dnl_seeds else 0)
+                 for mode in DNL_HITS for seed in range(1, mode_seeds + 1)]
+        # longest runs first, so the pool ends together
+        jobs.sort(key=cost, reverse=True)
         results = list(pool.map(converter, jobs))
     failures = [r for r in results if "failed" in r]
     results = [r for r in results if "failed" not in r]
@@ -86,7 +111,7 @@ def main():
           " beyond 0.5 LSB | cal_fail | walk (us) |")
     print("|---|---|---|---|---|---|---|---|")
     for avg, pairs in PAIRS.items():
-        rows = [r for r in results if r["avg"] == avg]
+        rows = [r for r in results if r["mode"] == 0 and r["avg"] == avg]
         sndr = [r["sndr"] for r in rows]
         beyond = sum(1 for r in rows if abs(r["refp2"]) > 0.5 or abs(r["refn2"]) > 0.5)
         print(f"| {pairs} | {min(sndr):.2f} | {statistics.median(sndr):.2f} |"
@@ -94,15 +119,52 @@ def main():
               f" {min(r['refn2'] for r in rows):+.3f} to {max(r['refn2'] for r in rows):+.3f} |"
               f" {beyond} of {len(rows)} seeds | {sum(r['cal_fail'] for r in rows)} |"
               f" {statistics.mean(r['us'] for r in rows):.0f} |")
-    dnl = [r["dnl"] for r in results if "dnl" in r]
     print()
-    print(f"DNL at cal_avg 8 over {len(dnl)} seeds: {min(d[0] for d in dnl):+.3f} to {max(d[1] for d in dnl):+.3f} LSB;"
-          f" {sum(1 for d in dnl if d[0] < -0.5 or d[1] > 0.5)} seeds beyond 0.5 LSB.")
+    print(f"In the 11-bit, 12-bit and sub-ranged modes the first {mode_seeds} seeds walk again with the same draws"
+          f" at cal_avg 8 and convert the same sine, one result a point and the noise on. The first {dnl_seeds}"
+          " of them also convert a ramp of each mode with the noise off, at the hits a code below. A 12-bit ramp"
+          " of 16 hits is 264,192 conversions, so the modes' ramps take the fewest hits whose step is within the"
+          " 10-bit ramp's 1/16 LSB, and at least 5, because adc.dnl wants 4 hits a code between the open ends."
+          " Their DNL in 10-bit LSB is therefore known to 1/16 LSB (11-bit) and"
+          " 1/20 LSB (12-bit and sub-ranged), in their own codes to 1/8 and 1/5 code. The 10-bit rows repeat"
+          " the table's cal_avg 8 seeds.")
+    if (mode_seeds, dnl_seeds) != (SEEDS, DNL_SEEDS):
+        print(f"This record was run with `--mode-seeds {mode_seeds} --dnl-seeds {dnl_seeds}` to fit the time at"
+              f" hand, against the script's defaults of {SEEDS} and {DNL_SEEDS} seeds.")
+    print()
+    print("| mode | seeds | SNDR min (dB) | SNDR median (dB) |")
+    print("|---|---|---|---|")
+    for mode, (name, _, _, _) in MODES.items():
+        rows = [r for r in results if r["mode"] == mode and r["avg"] == RAMP_AVG]
+        if not rows:
+            print(f"| {name} | 0 | failed | failed |")
+            continue
+        sndr = [r["sndr"] for r in rows]
+        print(f"| {name} | {len(rows)} | {min(sndr):.2f} | {statistics.median(sndr):.2f} |")
+    print()
+    print("| mode | seeds | hits a code | DNL min (code) | DNL max (code) | DNL in 10-bit LSB |"
+          " beyond 0.5 LSB of 10 bits | beyond 0.5 code | seeds with missing codes |")
+    print("|---|---|---|---|---|---|---|---|---|")
+    for mode, (name, _, _, per_lsb) in MODES.items():
+        dnl = [r["dnl"] for r in results if r["mode"] == mode and "dnl" in r]
+        hits = RAMP_HITS if mode == 0 else DNL_HITS[mode]
+        if not dnl:
+            print(f"| {name} | 0 | {hits} | failed | failed | | | | |")
+            continue
+        low, high = min(d[0] for d in dnl), max(d[1] for d in dnl)
+        print(f"| {name} | {len(dnl)} | {hits} | {low:+.3f} | {high:+.3f} |"
+              f" {low / per_lsb:+.3f} to {high / per_lsb:+.3f} |"
+              f" {sum(1 for d in dnl if d[0] < -0.5 * per_lsb or d[1] > 0.5 * per_lsb)} |"
+              f" {sum(1 for d in dnl if d[0] < -0.5 or d[1] > 0.5)} | {sum(1 for d in dnl if d[2])} |")
+    failures += [{**r, "failed": f"ramp: {r['dnl_failed']}"} for r in results if "dnl_failed" in r]
+    if failures:
+        print()
     for r in failures:
-        print(f"Failed: cal_avg {r['avg']}, seed {r['seed']}: {r['failed']}")
+        where = f"cal_avg {r['avg']}" if r["mode"] == 0 else f"{MODES[r['mode']][0]} mode"
+        print(f"Failed: {where}, seed {r['seed']}: {r['failed']}")
     print()
     print(f"Run time: {time.time() - t0:.0f} s on {a.jobs} workers.")
-    return 0
+    return 1 if failures or failed else 0
 
 
 if __name__ == "__main__":

@@ -11,6 +11,6 @@ Each mode walks cold from code 31 with cal_avg 8 and noise on (seed 1), then con
 | 12-bit | 9 | 16, 16 | 0 to 4092 | -0.375 (896) | +1.312 (2300) | -0.094 to +0.328 | none | 1.094 | 0.094 | 2031 |
 | 12-bit sub-ranged | 3 | 16, 16 | 0 to 4095 | -0.375 (896) | +1.000 (2303) | -0.094 to +0.250 | none | 1.094 | -0.656 | 570 |
 
-Every C0 shift of the sums is upward, so inputs within 7/8 LSB of VREFP1 clip in the last conversions: the 11-bit sums stop at 2046, 1 code short of the scale's 2047 and the 12-bit sums stop at 4092, 3 codes short of the scale's 4095. The sub-ranged mode reaches 4095.
+Every C0 shift of the sums is upward, so inputs within 7/8 LSB of VREFP1 clip in the last conversions: the 11-bit sums stop at 2046, 1 code short of the scale's 2047, and the 12-bit sums stop at 4092, 3 codes short of the scale's 4095. The sub-ranged mode reaches 4095.
 
 Run time: 799 s on 4 workers; the run times above add up each mode's runs.
