@@ -3,8 +3,9 @@ huisarcal design review
 
 The plan (a 10-bit two-step SAR with calibrated fine references) was reviewed by reading and
 arithmetic before design work: ordinary operation; limits, errors and mode changes; the budgets. A
-second reading of the plan and the specification added cases 7 and 8, and a review of the plan for the
-drawn core, the model and the controller's views added cases 9 to 11. Each finding below has its
+second reading of the plan and the specification added cases 7 and 8, a review of the plan for the
+drawn core, the model and the controller's views added cases 9 to 11, and a review of the 11- and 12-bit
+modes added cases 12 to 15. Each finding below has its
 failing case, severity, the fix built, and the run or test that covers it.
 
 .. list-table::
@@ -119,3 +120,43 @@ failing case, severity, the fix built, and the run or test that covers it.
      - The fault fails spec:sndr: the head of the VREFN2 string at half its length moves the window
        14 LSB up, beyond the trim range.
      - The [[fault]] entry tests/faults/vrefn2_window_head_halved.patch (model bench at every corner).
+   * - 12
+     - The mode budgets assumed that the shifted conversions interleave perfectly. Each conversion
+       carries about 151 uV rms of its own noise (0.26 LSB), as large as the quarter-LSB spacing, so the
+       sum acts as an average of N dithered 10-bit conversions: 113 uV of random error in 12-bit mode,
+       not 87 uV, and with the fixed C6 weight error and the trimmed reference sawtooth the 12-bit mode
+       reaches about 63.5 dB, below a 64 dB row.
+     - blocks a row
+     - Each mode budgeted as (1/sqrt N) sqrt(q^2/12 + sigma^2) plus the fixed terms; the project rows
+       sit about 2 dB under the budgets (59, 61.5 and 59 dB); the preamplifier sized for the modes from
+       the model's SNDR in each mode before it is drawn.
+     - sndr_11bit, sndr_12bit and sndr_12bit_subranged at every corner (model_modes bench); the sizing
+       comparison in runs/preamp_sizing.md.
+   * - 13
+     - The 12-bit transistor check and the per-mode ramps did not fit CI's CPU: sixteen inputs in
+       12-bit mode add 64 us of transient, about 1,300 s at tt, and a 12-bit ramp of 16 hits a code is
+       262,144 conversions.
+     - risk
+     - Four inputs in 12-bit mode at tt only, after the 16 ten-bit conversions of the same transient;
+       the mode sines in a bench of their own (model_modes), so the model-moving fault reruns only the
+       10-bit model bench; per-mode DNL as the recorded target `make model-dnl`.
+     - runs/cpu.md (core-seconds of every bench, the whole run under 3 core-hours); runs/model_dnl.md.
+   * - 14
+     - The 12-bit row's window did not fit its own reference: at a code centre x = c + 1/2 the ideal sum
+       is floor(4x + 1/2) = 4c + 2, not 4c, and an offset fitted on 10-bit codes is known only to a
+       whole code, so a perfect converter could sit at the edge of a 4-code window.
+     - minor
+     - Each sum is held to floor(4x + 1/2) after an offset fitted on the sums themselves
+       (measure/adc.py sum_error), within 4 codes; the model's sums are held to the transistors' within
+       4 codes. The four inputs straddle a code edge (tests/cases/dc_inputs_12bit.csv).
+     - function_12bit_tt and model_agreement_12bit (converter bench at tt); known-answer tests of
+       ideal_sum and sum_error (tests/test_measure.py).
+   * - 15
+     - A calibration request in the middle of a result split it: with START held in 12-bit mode and
+       cal_req in conversion 2, a request served at the end of the conversion runs the walk between
+       conversions 2 and 3, so the sum mixes two trim settings and sampling times up to 0.58 ms apart.
+     - minor
+     - cal_req waits for the end of the result: the conversions of a result follow each other without
+       returning to the idle choice (rtl/huisarcal_ctrl.sv), and only after the last one is a pending
+       calibration taken.
+     - controller_bench: a cal_req and a mode change at every conversion of 11- and 12-bit results.

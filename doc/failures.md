@@ -31,6 +31,12 @@ Each entry: what failed, where it was seen, its cause, and the fix now in the so
   array as above. Fix: the deck powers up from zero like the converter bench; its figures were unchanged
   (7.9 / 53.8 uV at tt, 35.4 / 133.7 uV at ss_cold, 7.7 / 6.1 uV at ff_hot) and the note is gone.
 
+- **cdac's ref_settling row stayed open in its analog configuration.** signoff/cdac.toml listed all seven
+  blocks in `cells`, and in kind analog a row passes only when every listed block is drawn, so the row
+  was held open although the extracted core met it (130 uV at tt). Fix: the configuration lists cdac
+  alone and brings the six other blocks in by `[spice] include` as their schematics with wire loads. The
+  row is met there at the three corners and the configuration signs off.
+
 - **.ci/run recorded 0 core-seconds for the whole run.** `times | tail -n 1` ran `times` in the
   pipeline's subshell, which has no children of its own. Fix: `times` writes a file from the script's
   own shell.
@@ -85,8 +91,12 @@ Each entry: what failed, where it was seen, its cause, and the fix now in the so
   code 31 at once and sets cal_fail (found with a separate model of the walk). Fix: agree when
   sum m(B) >= sum m(A), the plan's dout(B) >= dout(A).
 - **ngspice's d_cosim shim cannot take a port wider than 32 bits:** a single 127-bit output vector failed
-  to compile. Fix: the wrapper's outputs are four ports that together form dout[126:0]; rtl/build.sh
-  checks their order in the generated header.
+  to compile. Fix: the wrapper's outputs are ports of at most 32 bits that together form one vector;
+  rtl/build.sh checks their order in the generated header.
+- **With the modes the wrapper's outputs came out of order.** The 129-bit vector was first split into four
+  32-bit words and a 1-bit word, and Verilator declares ports of 8 bits or fewer ahead of the others, so
+  the 1-bit word came first in Vlng.h (caught by build.sh's order check). Fix: five words of 26, 26, 26,
+  26 and 25 bits, all in one width class.
 
 ## cdac layout
 
