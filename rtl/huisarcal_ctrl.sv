@@ -91,7 +91,6 @@ module huisarcal_ctrl #(
   logic [1:0]  result_mode_d;
   logic [14:0] sum_a_next;
   logic [11:0] sum_new;
-  logic [9:0]  conv_code;
   logic [11:0] m_code;       // 12-bit code of the 18-cycle conversion ending at this edge
   logic        code_load;    // a 16-cycle conversion's decisions end at this edge
   logic        partial_load; // and the result goes on
@@ -164,16 +163,20 @@ module huisarcal_ctrl #(
   // levels from the selects
   // The selects hold the coarse and fine levels of C6..C1 (1 = moved down) in every decision cycle, and
   // c0_h3 holds b12 in the last one, so neither needs a register. Both read zero outside the decision
-  // cycles, so every conversion starts from zero levels. The walk's copy of the levels is zero outside
-  // its update to keep the adders still.
+  // cycles, so every conversion starts from zero levels. The code's copy of the levels is zero outside
+  // the edge that reads the last decision, to keep the adders still. At that edge the last fine decision
+  // of a 16-cycle conversion is still on comp.
   logic [6:1] kc_sel, kf_sel, kc, kf;
-  logic       b12;
+  logic       b12, code_edge;
+  logic [9:0] code;
 
-  assign kc_sel = strobe_en ? (sel_n1 | sel_n2) : '0;
-  assign kf_sel = strobe_en ? (sel_p2 | sel_n2) : '0;
-  assign kc     = (is_long && at[16]) ? kc_sel : '0;
-  assign kf     = (is_long && at[16]) ? kf_sel : '0;
-  assign b12    = c0_h3;
+  assign kc_sel    = strobe_en ? (sel_n1 | sel_n2) : '0;
+  assign kf_sel    = strobe_en ? (sel_p2 | sel_n2) : '0;
+  assign code_edge = strobe_en && (is_long ? at[16] : at[14]);
+  assign kc        = code_edge ? kc_sel : '0;
+  assign kf        = code_edge ? {kf_sel[6:2], is_long ? kf_sel[1] : comp} : '0;
+  assign code      = code_of(kc, kf);
+  assign b12       = c0_h3;
 
   always @* begin
     logic [4:0] tcur, tnew;
@@ -262,7 +265,7 @@ module huisarcal_ctrl #(
               dvalid_d  = last_conv;
             end
             // 12-bit code (b13 = comp): m = 4*(1023 - n) + 3 - (2*b12 + b13)
-            if (is_long && at[16]) m_code = {code_of(kc, kf), 2'b11} - {10'd0, b12, comp};
+            if (is_long && at[16]) m_code = {code, 2'b11} - {10'd0, b12, comp};
             if (!is_cal && is_long && at[16]) begin
               long_done = 1'b1;
               dvalid_d  = 1'b1;
@@ -451,9 +454,10 @@ module huisarcal_ctrl #(
   end
 
   // result
-  // The adders see the levels only at the edge that loads a conversion's code.
-  assign conv_code = code_of(kc_d & {6{code_load}}, kf_d & {6{code_load}});
-  assign sum_new   = {2'b00, conv_code} + (partial & {12{code_load && index != 2'd0}});
+  // The first conversion of a result bypasses the adder, whose inputs then stay at zero, so it keeps
+  // still in 10-bit mode.
+  assign sum_new   = (index == 2'd0) ? {2'b00, code}
+                   : ({2'b00, code & {10{index != 2'd0}}} + (partial & {12{code_load && index != 2'd0}}));
   assign partial_load = code_load && !last_conv;
   assign sum_a_next   = partial_load ? {3'd0, sum_new} : sum_a_d;
   assign dout_d    = long_done ? m_code : sum_new;

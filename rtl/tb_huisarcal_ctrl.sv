@@ -1104,8 +1104,8 @@ module tb_huisarcal_ctrl;
     end
   endtask
 
-  // START held high in mode m1, mode set to m2 in cycle c of conversion k: the result in progress stays
-  // in m1, the next one is in m2
+  // mode changed mid-result, start held high
+  // The result in progress keeps m1 and the next one takes m2.
   task automatic mode_change(input int m1, input int k, input int c, input int m2, input real v);
     int code1, code2, mode1, mode2, expect1, expect2, results;
     string what;
@@ -1133,8 +1133,8 @@ module tb_huisarcal_ctrl;
           $sformatf("%s, expected %0d then %0d, %0d dvalid", what, expect1, expect2, n_results - results));
   endtask
 
-  // START held high in mode m, cal_req in cycle c of conversion k: the walk runs after the result's
-  // dvalid, and the result after the walk uses the new trims
+  // cal_req mid-result, start held high
+  // The walk must wait for the result's dvalid, and the result after it must use the new trims.
   task automatic cal_during(input int m, input int k, input int c, input real v);
     int code1, code2, mode2, expect1, expect2, results, count;
     bit early, late, valid_in_walk;
@@ -1190,7 +1190,7 @@ module tb_huisarcal_ctrl;
     cal_warm = 1'b0;
   endtask
 
-  // START held high in mode m for n results, the input changed at each dvalid
+  // results back to back, a new input at each dvalid
   task automatic held_results(input int m, input int n);
     int codes[$], expected[$], modes[$], results;
     real periods[$], t_prev;
@@ -1228,8 +1228,7 @@ module tb_huisarcal_ctrl;
                         list));
   endtask
 
-  // en low for a few cycles in cycle 8 of conversion k of a result: no dvalid, and the result that
-  // follows starts afresh
+  // en low mid-result
   task automatic en_drop(input int m, input int k);
     int code, expected, results;
     real v1, v2;
@@ -1257,7 +1256,7 @@ module tb_huisarcal_ctrl;
                     mode_name(m), k, code, expected, n_results - results));
   endtask
 
-  // reset between clock edges in cycle 8 of conversion k of a result
+  // reset mid-result, between clock edges
   task automatic reset_drop(input int m, input int k);
     int code, expected, results;
     real v1, v2;
