@@ -64,9 +64,10 @@ module activity_tb;
   time calibration_start, calibration_end;
 
   initial begin
-    // release the reset between clock edges
     // 10-bit results unless +mode asks for another mode
     if (!$value$plusargs("mode=%d", mode)) mode = 2'd0;
+
+    // release the reset between clock edges
     #(10 * HALF_PERIOD + 5.0);
     rst_n = 1'b1;
     if ($value$plusargs("vcd=%s", vcd_file)) begin
