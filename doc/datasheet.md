@@ -2,7 +2,9 @@
 
 huisarcal is a 10-bit, 1 MS/s two-step SAR analog-to-digital converter for one of the sixteen readout
 channels of an intraoral dental X-ray sensor, on IHP SG13G2 with sg13_lv devices at 1.2 V. The
-single-ended input spans VREFN1 to VREFP1 (0.35 to 0.95 V, VF = 0.6 V, 1 LSB = 0.586 mV).
+single-ended input spans VREFN1 to VREFP1 (0.35 to 0.95 V, VF = 0.6 V, 1 LSB = 0.586 mV). The same array
+also gives 11- and 12-bit results by pseudo-multiple sampling, and a 12-bit result from one sub-ranged
+conversion.
 
 A redundant array of 32 cap_cmim units, weighted 14, 7, 4, 3, 2, 1 plus C0, samples the input on its
 bottom plates. A coarse pass resolves steps of VF/32 by moving C6 to C1 from VREFP1 to VREFN1. A fine
@@ -59,9 +61,10 @@ trim code down from the largest fine step until the second code is no lower than
 | CAL_REQ | in | calibration request, taken on a rising level |
 | CAL_WARM | in | 1: walk from the stored trim codes + 2; 0: walk from code 31 |
 | CAL_AVG1, CAL_AVG0 | in | pairs summed before each walk comparison: 1, 2, 4, 8 for 0 to 3 |
+| MODE1, MODE0 | in | result mode, read as a result starts: 0 10-bit, 1 11-bit, 2 12-bit, 3 12-bit sub-ranged |
 | TSP4..TSP0, TSN4..TSN0 | in | stored trim codes of VREFP2 and VREFN2 (warm start, and the codes used before any calibration) |
-| D9..D0 | out | conversion result, valid while DVALID is high |
-| DVALID | out | high for one cycle when D9..D0 changes |
+| D11..D0 | out | result, right-aligned (a 10-bit result in D9..D0 with D11 and D10 low); it holds until the next result |
+| DVALID | out | high for one cycle when a result is delivered |
 | CAL_DONE | out | high once a calibration has finished |
 | CAL_FAIL | out | a walk reached an end of the trim range; the code stays at that end |
 | BUSY | out | calibration in progress |
@@ -79,15 +82,50 @@ and Ek+1.
 | 0 to 2 | every bottom plate tracks VIN, the top plate is held at VCM |
 | falling edge in cycle 2 | the top-plate reset opens: the sampling instant |
 | 3 to 14 | one decision a cycle: coarse on C6 to C1, then fine on C6 to C1; the comparator is strobed in the second half of each cycle and read at the next rising edge |
-| 15 | D9..D0 registered at E15, DVALID high for this cycle, plates back to VREFP1 |
+| 15 | D11..D0 registered at E15, DVALID high for this cycle, plates back to VREFP1 |
 
 A coarse trial moves a capacitor from VREFP1 to VREFN1, and a fine trial moves it one level down. A
 trial is kept while the comparator finds the top plate above VCM. With K and F the kept coarse and fine
-weights, n = 32 K + F (at most 1023) and the code is 1023 - n. C0 stays on VREFP1 throughout.
+weights, n = 32 K + F (at most 1023) and the code is 1023 - n. In 10-bit mode C0 stays on VREFP1
+throughout.
 
 START is a level sampled at each rising edge at which the plates are idle. Seen high at edge X, it
-starts a conversion at X + 1, whose sampling instant is 3.5 cycles after X (219 ns) and whose result is
-valid at X + 16. Held high, START gives back-to-back conversions at 1 MS/s.
+starts a result at X + 1, whose first sampling instant is 3.5 cycles after X (219 ns). Held high, START
+gives back-to-back results, at 1 MS/s in 10-bit mode.
+
+### Modes
+
+MODE1 and MODE0 are read at the edge that starts a result, so a change during a result takes effect at
+the next one. In the 11- and 12-bit modes a result is the sum of N ordinary conversions of the same
+input, each sampled afresh. C0 tracks VIN like the other capacitors, and in the 12 decisions of
+conversion k it rests on its own VH level instead of VREFP1. A C0 level dV below VREFP1 moves the input
+up by dV/32, so VH0 to VH3 (VF/256, 3 VF/256, 5 VF/256 and 7 VF/256 below VREFP1) shift it by 1/8, 3/8,
+5/8 and 7/8 LSB. The sub-ranged mode makes one 18-cycle conversion of the input with the two extra C0
+decisions of a calibration conversion.
+
+| mode | conversions of a result | C0 in the decisions | result | cycles a result | rate at 16 MHz |
+|---|---|---|---|---|---|
+| 0, 10-bit | 1 | VREFP1 | 1023 - n, 0 to 1023 | 16 | 1 MS/s |
+| 1, 11-bit | 2 | VH0, then VH2 | sum of the two codes, 0 to 2046 | 32 | 500 kS/s |
+| 2, 12-bit | 4 | VH0, VH1, VH2, VH3 | sum of the four codes, 0 to 4092 | 64 | 250 kS/s |
+| 3, 12-bit sub-ranged | 1 | VH0, then VH2 and VH3 or VH1 | 4 (1023 - n) + 3 - (2 b12 + b13), 0 to 4095 | 18 | 889 kS/s |
+
+For an ideal converter, with x the input in LSB above VREFN1, the 10-bit code is floor(x), the 11-bit
+sum floor(2x + 1/4), and the 12-bit sum and the sub-ranged result floor(4x + 1/2). Every conversion
+samples again, so kT/C and comparator noise fall by the square root of N in the sums, while a DNL error
+of e LSB in the 10-bit transfer becomes about 4e codes in 12-bit mode. The sub-ranged mode adds
+resolution without averaging.
+
+The conversions of a result follow each other without a request. Seen high at edge X, START gives
+sampling instants at X + 3.5, X + 19.5, X + 35.5 and X + 51.5 cycles in 12-bit mode, and DVALID rises at
+X + 16 N, in cycle 15 of the last conversion (X + 32 in 11-bit mode, X + 64 in 12-bit mode). A
+sub-ranged result is valid at X + 18, in cycle 17. DVALID pulses once a result, and D11..D0 hold the
+result until the next one. A calibration request during a result waits for its end, so no sum mixes
+two trim settings.
+
+Every shift is upward, so inputs within 7/8 LSB of VREFP1 clip in the last conversions of a sum: the
+11-bit sums stop at 2046 and the 12-bit sums at 4092. That is less than the span a 3 sigma comparator
+offset already gives up, so no conversion is spent to recover it.
 
 ### Calibration
 
@@ -125,12 +163,13 @@ The silicon default is P = 8, because comparator noise decides the quarter-LSB s
 
 ### Enable and reset
 
-With EN low no conversion or calibration starts, and one in progress is abandoned at the next rising
-edge (plates idle, no DVALID). An abandoned calibration leaves CAL_DONE low and stays requested, so it
+With EN low no result or calibration starts, and one in progress is abandoned at the next rising
+edge (plates idle, no DVALID). An abandoned result leaves nothing behind, and the next one starts its
+sum afresh. An abandoned calibration leaves CAL_DONE low and stays requested, so it
 runs again from the start once EN rises. While CAL_DONE is low and no calibration runs, the trim codes
 follow TSP and TSN.
 
-After reset the plates are idle on VREFP1, the top-plate reset is closed, D9..D0 are 0, DVALID,
+After reset the plates are idle on VREFP1, the top-plate reset is closed, D11..D0 are 0, DVALID,
 CAL_DONE, CAL_FAIL and BUSY are low, and the trim codes are 16 until the first rising edge, after which
 they follow TSP and TSN.
 
