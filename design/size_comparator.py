@@ -37,26 +37,20 @@ def rppd_ohm(l_um, w_um, corner):
 print("comparator sizing (tables: build/tables/gmid_*)")
 
 # tail current
-MIRROR = 12
+MIRROR = 4
 ITAIL = MIRROR * IBIAS
 ID = ITAIL / 2
-POWER_ROW = 500e-6
-POWER_OTHERS = 246e-6    # the converter at tt less the comparator's static 60 uW at a 40 uA tail
-power = (ITAIL + IBIAS) * 1.2
-print(f"tail: {MIRROR} x IBIAS = {ITAIL*1e6:.0f} uA from the preamp's own mirror, so IB_CMP and the bias block"
-      f" stay at 10 uA; gm for the 12-bit mode's noise; static power {power*1e6:.0f} uW at 1.2 V with the bias"
-      f" diode, {(POWER_OTHERS + power)*1e6:.0f} uW of the converter's {POWER_ROW*1e6:.0f} uW at tt")
-check(POWER_OTHERS + power < 0.85 * POWER_ROW, "comparator current leaves under 15% of the power row")
+print(f"tail: {MIRROR} x IBIAS = {ITAIL*1e6:.0f} uA (recovery from a 0.6 V overdrive within 31 ns, checked"
+      f" below); static power {(ITAIL+IBIAS)*1.2*1e6:.0f} uW at 1.2 V with the bias diode (budget 80 uW)")
 
 # input pair, offset first
-L_IN = 0.5
+L_IN = 1.0
 SIG_PAIR = 0.9e-3
 area_min = (PAIR * AVT / SIG_PAIR) ** 2 * 1e12
-W_IN = 120.0
-NG_IN = 12
+W_IN = 40.0
+NG_IN = 4
 pair = {c: nearest("nmos", c, L_IN, 0.3, "id_per_um", ID / W_IN) for c in TEMP}
-print(f"input pair M1/M2: W {W_IN:g} um ({NG_IN} fingers) L {L_IN:g} um = {W_IN*L_IN:g} um2 >= {area_min:.1f} um2,"
-      f" l 0.5 for gm/ID near weak inversion at a smaller gate area than l 1"
+print(f"input pair M1/M2: W {W_IN:g} um ({NG_IN} fingers) L {L_IN:g} um = {W_IN*L_IN:g} um2 >= {area_min:.1f} um2"
       f" (pair sigma {PAIR*AVT/math.sqrt(W_IN*L_IN*1e-12)*1e3:.2f} mV); {ID/W_IN*1e6:.2f} uA/um: gm/ID "
       + ", ".join(f"{c} {pair[c]['gm_id']:.1f}" for c in TEMP)
       + "; VGS " + ", ".join(f"{c} {pair[c]['vgs']:.2f} V" for c in TEMP))
@@ -94,29 +88,25 @@ check(tail_vds_ss > diode["ss_cold"]["vdsat"] + 0.05, "tail source out of satura
 # latch input pair
 SIG_LAT = 0.65e-3
 lat_area = (PAIR * AVT / (SIG_LAT * gain["ff_hot"])) ** 2 * 1e12
-W_LAT = 24.0
-print(f"latch pair: W {W_LAT:g} um L {L_LAT:g} um = {W_LAT*L_LAT:.1f} um2 >= {lat_area:.1f} um2, wide so that its"
-      f" noise over the preamp's gain stays well below the preamp's own"
+W_LAT = 8.0
+print(f"latch pair: W {W_LAT:g} um L {L_LAT:g} um = {W_LAT*L_LAT:.1f} um2 >= {lat_area:.1f} um2"
       f" (pair sigma {PAIR*AVT/math.sqrt(W_LAT*L_LAT*1e-12)*1e3:.1f} mV, {PAIR*AVT/math.sqrt(W_LAT*L_LAT*1e-12)/gain['ff_hot']*1e3:.2f} mV"
       f" at the input at ff_hot)")
 check(W_LAT * L_LAT >= lat_area, "latch pair area below its offset share")
 
-# output caps
-TAU_SS = 2.8e-9
-COV = 0.41e-15          # gate-drain overlap of sg13_lv_nmos a um of width (PSP cgdol at the pair's bias)
-cov = COV * W_IN
+# output caps for noise
+GAMMA = 0.7
+V_PRE = 110e-6
+c_need = 2 * K * TEMP["ff_hot"] * (1 + GAMMA * gain["ff_hot"]) / (gain["ff_hot"] ** 2 * V_PRE ** 2)
 cgg_lat = nearest("nmos", "ff_hot", L_LAT, 0.6, "vgs", 0.7)["cgg_per_um"]
-c_par = W_LAT * cgg_lat + 2e-15 + 0.1e-15 * W_IN + cov   # latch gate, wire, M1 drain, overlap
+c_par = W_LAT * cgg_lat + 2e-15 + 4e-15   # latch gate, wire, M1 drain
 side_g = math.ceil(math.sqrt(3 * W_LAT * cgg_lat / CMIM) * 2) / 2
 CG = side_g * side_g * CMIM
-c_side = TAU_SS / rout["ss_cold"]
-side = math.floor(math.sqrt((c_side - c_par - CG * CAP["ss_cold"]) / (2 * CAP["ss_cold"]) / CMIM) * 2) / 2
+side = math.ceil(math.sqrt((c_need - c_par - CG * CAP["ff_hot"]) / (2 * CAP["ff_hot"]) / CMIM) * 2) / 2
 CD = side * side * CMIM
-print(f"output caps: the largest C for tau {TAU_SS*1e9:.1f} ns at ss_cold, 10 time constants in the 29 ns after"
-      f" the input step ({c_side*1e15:.0f} fF a side); parasitic {c_par*1e15:.0f} fF; cap_cmim {side_g:g} x {side_g:g} um = {CG*1e15:.1f} fF from each output"
-      f" to VSS (3 x the latch gate {W_LAT*cgg_lat*1e15:.0f} fF, against its kick); cap_cmim {side:g} x {side:g} um ="
-      f" {CD*1e15:.1f} fF across them")
-GAMMA = 0.7
+print(f"noise: C per side for {V_PRE*1e6:.0f} uV at ff_hot (A {gain['ff_hot']:.1f}, gamma {GAMMA}) = {c_need*1e15:.0f} fF;"
+      f" parasitic {c_par*1e15:.0f} fF; cap_cmim {side_g:g} x {side_g:g} um = {CG*1e15:.1f} fF from each output to VSS"
+      f" (3 x the latch gate {W_LAT*cgg_lat*1e15:.0f} fF); cap_cmim {side:g} x {side:g} um = {CD*1e15:.1f} fF across them")
 for c in TEMP:
     ctot = (2 * CD + CG) * CAP[c] + c_par
     v = math.sqrt(2 * K * TEMP[c] * (1 + GAMMA * gain[c]) / ctot) / gain[c]
@@ -126,9 +116,8 @@ for c in TEMP:
           f" (31 ns less the input step), at the input: {resid*1e6:.0f} uV (the delay bench measures it)")
 
 # latch and sr latch
-print(f"latch tail MT: W {W_LAT/2:g} L 0.13 um, half the pair's width, a switch in triode while evaluating")
-print(f"cross-coupled MN3/MN4: W {W_LAT/4:g} L 0.13 um, a quarter of the pair's width; MP5/MP6: W 2 L 0.13 um"
-      " (regeneration, small load on the outputs)")
+print("latch tail MT: W 4 L 0.13 um, half the pair's width, a switch in triode while evaluating")
+print("cross-coupled MN3/MN4 and MP5/MP6: W 2 L 0.13 um (regeneration, small load on the outputs)")
 print("reset PMOS: X nodes W 0.5 um, outputs W 1 um (precharge in far less than the 31 ns reset)")
 print("inverters: PMOS W 0.5, NMOS W 1 um: threshold below VDD/2, so the outputs' common-mode dip at small"
       " overdrive sets neither S nor R; the SR latch sees a state-independent load")
@@ -141,9 +130,9 @@ sizes = {
     ("comparator_preamp", "XR1"): (W_R, l_r), ("comparator_preamp", "XR2"): (W_R, l_r),
     ("comparator_preamp", "XC1"): (side, side),
     ("comparator_preamp", "XC2"): (side_g, side_g), ("comparator_preamp", "XC3"): (side_g, side_g),
-    ("comparator_sapair", "XMT"): (W_LAT / 2, 0.13),
+    ("comparator_sapair", "XMT"): (4.0, 0.13),
     ("comparator_sapair", "XM1"): (W_LAT, L_LAT), ("comparator_sapair", "XM2"): (W_LAT, L_LAT),
-    ("comparator_latch", "XMN3"): (W_LAT / 4, 0.13), ("comparator_latch", "XMN4"): (W_LAT / 4, 0.13),
+    ("comparator_latch", "XMN3"): (2.0, 0.13), ("comparator_latch", "XMN4"): (2.0, 0.13),
     ("comparator_latch", "XMP5"): (2.0, 0.13), ("comparator_latch", "XMP6"): (2.0, 0.13),
     ("comparator_latch", "XMR1"): (0.5, 0.13), ("comparator_latch", "XMR2"): (0.5, 0.13),
     ("comparator_latch", "XMR3"): (1.0, 0.13), ("comparator_latch", "XMR4"): (1.0, 0.13),

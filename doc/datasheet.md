@@ -167,7 +167,8 @@ With EN low no result or calibration starts, and one in progress is abandoned at
 edge (plates idle, no DVALID). An abandoned result leaves nothing behind, and the next one starts its
 sum afresh. An abandoned calibration leaves CAL_DONE low and stays requested, so it
 runs again from the start once EN rises. While CAL_DONE is low and no calibration runs, the trim codes
-follow TSP and TSN.
+follow TSP and TSN. They are taken in the last cycle of every conversion, so TSP and TSN must change only
+between results, or an 11- or 12-bit result taken before the first calibration mixes two trim codes.
 
 After reset the plates are idle on VREFP1, the top-plate reset is closed, D11..D0 are 0, DVALID,
 CAL_DONE, CAL_FAIL and BUSY are low, and the trim codes are 16 until the first rising edge, after which
@@ -176,9 +177,10 @@ they follow TSP and TSN.
 ### Clocking
 
 Every register of the controller is clocked on the rising edge of CLK except one falling-edge register,
-which sets the sampling instant. The registers sit behind 25 latch-based clock gates (sg13g2_lgcp_1),
-each open only at the edges where one of its registers changes, and every gate is open while RST_N is
-low. The comparator strobe is ~CLK gated by a rising-edge register, so it cannot glitch. The tap selects
+which sets the sampling instant. The 120 flip-flops sit behind 26 latch-based clock gates
+(sg13g2_lgcp_1), each open only at the edges where one of its registers changes, and every gate is open
+while RST_N is low. A result keeps its conversion count and partial sum in two registers of the walk,
+which are idle outside calibration. The comparator strobe is ~CLK gated by a rising-edge register, so it cannot glitch. The tap selects
 are decoded from the trim registers, which change only in idle cycles.
 
 ## Electrical characteristics

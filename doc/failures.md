@@ -51,6 +51,26 @@ Each entry: what failed, where it was seen, its cause, and the fix now in the so
   not recover in the 31 ns reset. Fix: 40 uA tail and the output capacitance split into a differential
   part and parts to VSS: 18 uV or less at every corner.
 
+- **Scaling the preamplifier for the modes stalled at 74 to 83 uV at ff_hot.** The StrongARM pair's noise
+  over the preamplifier's gain, which the latch headroom at ss_cold holds near 6.4, set a floor of 52 to
+  55 uV. Fix in the candidates: a latch pair three times wider (W 24 um), 36 uV there
+  (runs/preamp_sizing.md).
+- **A wider input pair gave its gm back through TOP.** At W 120 and L 0.5 the gate-drain overlap,
+  multiplied by the preamplifier's gain, raised the comparator's input capacitance, and the attenuation
+  at ff_hot fell from 0.740 to 0.672. Fix in the candidates: L 0.5 for more gm per unit of gate area.
+- **The 120 uA preamplifier broke the converter bench at ss_cold.** The model's VREFN2 walk ended at
+  trim code 15 and the transistors' at 17 (the same code as with the 40 uA preamplifier), so the warm
+  walk from the answer + 2 agreed at its first code, restarted 4 codes higher, ran past the walk budget
+  of the bench and delayed every conversion past its sample instant (bad_codes 16). The model's end code
+  moves by one code for small changes of cp or of the trip point (15 at cp 440 fF, 16 at 373 or 530 fF),
+  because the walk stops on quarter-LSB comparisons. The transistors' VREFN2 walk ends at least one code
+  above the model's at ss_cold. The model's reference tables are DC levels with no kick recovery, which is
+  the likely cause (not verified). The two together reach the 2 codes that the answer + 2 start cannot
+  absorb.
+  A 80 uA preamplifier with neutralising caps passed, but with model agreement at -1 LSB at ss_cold.
+  Not fixed: the 40 uA preamplifier is kept, whose walks agree within one code at every corner, and the
+  12-bit mode gives 63.66 dB at ff_hot against a 64 dB aim (runs/preamp_sizing.md).
+
 ## ota_refp, ota_refn, bias
 
 - **Plain mirror-loaded first stage has no headroom for VREFP2 at ss_cold.** Its input-pair drains would

@@ -14,10 +14,12 @@ extracted cdac, the other blocks as schematics):
   benches/model.py --modes runs it (cold walk with 8 pairs and noise, seed 1, a -0.5 dBFS sine of 4096
   results).
 
-The chosen sizing was also run through the converter bench at tt and 30 comparator mismatch seeds at tt
-(the trip-point method of model/mc.py). The other sizings were not. The runs were made on 2026-12-20 on
-the branch that held each netlist (base: the comparator of commit fbb9466; t120: commit fb43f52 of that
-branch; t80n and t120n from copies of the tree that are not kept).
+Two of the quieter sizings, t120 and t80n, were then run through the
+converter bench at the three corners and t120 also through the calibration bench's 8 mismatch seeds at
+tt, and t120's comparator offset over 30 seeds at tt (the trip-point method of model/mc.py). t120n was
+not. The runs were made on 2026-12-20 from trees of this change (the controller with its modes) with
+only the comparator's netlist and sizing script replaced; t120 stood at commit e61ee5e and was reverted
+after these runs. The base rows at ss_cold and ff_hot are the clean-clone CI run at commit c9792a1.
 
 ## Sizings
 
@@ -47,17 +49,29 @@ gate-drain overlap.
 Comparator power is the tail (48.5, 96.9 and 145.3 uW for 40, 80 and 120 uA), the 12 uW of the bias
 diode and the latches (6.7 to 15.8 uW).
 
-t120, chosen: the converter bench at tt met every row with 405.2 uW (power row 500 uW, the controller's
-50 uW budget included), the comparator's offset is 0.94 mV sigma over 30 seeds at tt (mean -333 uV,
-base 1.12 mV), and the model gives 63.01 / 65.52 / 64.54 dB in the three modes at tt and 63.57 / 65.88 /
-65.24 dB at ss_cold.
+## Transistor checks
+
+| sizing | converter tt | converter ss_cold | converter ff_hot | calibration, 8 seeds at tt |
+|---|---|---|---|---|
+| base (landed) | every row met, model agreement 0, VREFN2 walk 16 against the model's 16 | every row met, VREFN2 -0.288 LSB | every row met | VREFN2 -0.282 to 0.000 LSB |
+| t80n | stopped unfinished | rows met, but model agreement -1 LSB (4 inputs one code above the model's) and static error +0.75 LSB; VREFN2 walk 17 against 16 | rows met, VREFN2 walk 18 against 17 | not run |
+| t120 | every row met, 405.2 uW, 12-bit sums within -0.75 to +0.25 codes; VREFN2 walk 17 against 16 | fails: the model's VREFN2 walk ends at 15 and the transistors' at 17, so the warm walk from the answer + 2 restarts and every conversion misses its sample instant (bad_codes 16) | every row met, VREFN2 walk 17 against 17 | VREFN2 -0.357 to 0.000 LSB, VREFP2 -0.109 to +0.229 LSB |
+
+The t120 comparator's offset is 0.94 mV sigma over 30 seeds at tt (mean -333 uV, base 1.12 mV). The model
+gives 63.01 / 65.52 / 64.54 dB in the three modes at tt and 63.57 / 65.88 / 65.24 dB at ss_cold with t120,
+and 62.44 / 64.85 / 63.72 dB at tt and 62.73 / 65.14 / 64.18 dB at ss_cold with base.
 
 ## Choice
 
-t120 gives the best 12-bit figure at ff_hot (64.83 dB against the 64 dB aim) within the power row. It
-keeps the plan's structure with no extra capacitance on TOP, and its kickback is lower than that of the
-neutralised sizings (4.4 mV at tt against 8.2 mV for t120n, at the delay bench's input of 1 kohm and
-1.2 pF). t80n is the alternative where power matters more: 64.66 dB for about 52 uW less.
+The base sizing is kept. t120 gives the best 12-bit figure at ff_hot (64.83 dB) within the power row, and
+t80n 64.66 dB for about 52 uW less, but neither keeps the margins of the transistor checks. With t120 the
+converter bench fails at ss_cold, and with t80n model agreement sits at the edge of its +/-1 LSB row.
+Both failures come from the model and the transistors disagreeing on the VREFN2 walk by one to two codes
+(doc/failures.md), which the bench's start at the model's answer + 2 absorbs only up to one code. The
+base sizing meets every mode row at every corner (61.29, 63.66 and 62.03 dB at ff_hot against 59, 61.5
+and 59 dB), and the aim of 64 dB in 12-bit mode at ff_hot is not met (63.66 dB). A quieter preamplifier
+needs the model's walk to follow the transistors' to within a code first, for example with the
+followers' kick recovery in the model's reference levels.
 
 Two limits of the scaling were met on the way. Scaling the preamplifier alone stalled at 74 to 83 uV at
 ff_hot, because the StrongARM pair's noise over the preamplifier's gain (which the latch headroom at
