@@ -4,7 +4,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 KLAYOUT_KIT := KLAYOUT_PATH=$$PDK_ROOT/ihp-sg13g2/libs.tech/klayout
 
 .PHONY: all tables size build layout layout-png extract rtl-test measure-test demo demo-model model-params signoff test \
-	crossed full-calibration model-mc model-dnl plots clean
+	crossed full-calibration model-mc model-dnl model-mc-modes plots clean
 
 all: build
 
@@ -64,6 +64,10 @@ model-mc:
 
 model-dnl:
 	$(PYTHON) model/dnl.py --jobs 4 > runs/model_dnl.md
+
+# the modes' spread on fewer seeds than model-mc, which takes 2 to 3 hours on 6 workers with the modes
+model-mc-modes:
+	$(PYTHON) model/mc.py --jobs 4 --modes-only --mode-seeds 20 --dnl-seeds 3 > runs/model_mc_modes.md
 
 plots:
 	$(PYTHON) doc/plots.py

@@ -216,6 +216,11 @@ def read_phase2(path: pathlib.Path, vdd: float):
     return rows
 
 
+def at_instants(got, instants):
+    """The result whose (last) sampling instant lies within half a cycle of each planned one, or None."""
+    return [next((c for ts, c in got if abs(ts - s) < T / 2), None) for s in instants]
+
+
 def model_answer(corner, vin, vin12):
     """Block simulations at the corner, then the model's cold walk (its answer), the same warm walk the
     transistors make from answer + 2, and the 16 inputs (noise off, no unit mismatch); the 12-bit inputs
@@ -339,10 +344,7 @@ def main() -> int:
                     j += 1
                 code = sum(rows[j][idx[f"d{b}"]] << b for b in range(12))
                 got.append((t - 12.5 * T, code))
-        codes_out = []
-        for s in plan["samples"]:
-            match = [c for (ts, c) in got if abs(ts - s) < T / 2]
-            codes_out.append(match[0] if match else None)
+        codes_out = at_instants(got, plan["samples"])
         print("codes: " + " ".join(f"{c}->{o}" for c, o in zip(codes, codes_out)))
         print("model: " + " ".join(f"{c}->{m}" for c, m in zip(codes, model_codes)))
         n_bad, worst_err = adc.bad_codes(codes_out, plan["vin"])
@@ -361,10 +363,7 @@ def main() -> int:
         for m, o in zip(model_codes, codes_out):
             print(f"model_error_lsb = {m - o if o is not None else 1023}")
         if codes12:
-            sums_out = []
-            for s in plan["last12"]:
-                match = [c for (ts, c) in got if abs(ts - s) < T / 2]
-                sums_out.append(match[0] if match else None)
+            sums_out = at_instants(got, plan["last12"])
             print("codes_12bit: " + " ".join(f"{c}->{o}" for c, o in zip(codes12, sums_out)))
             print("model_12bit: " + " ".join(f"{c}->{m}" for c, m in zip(codes12, model_sums)))
             delivered = [(o, v) for o, v in zip(sums_out, plan["vin12"]) if o is not None]

@@ -9,6 +9,18 @@ the controller trims both fine references by bottom-plate-sampling reference cal
 the coarse-LSB code and the fine reference itself, and walks a 5-bit trim code down from the largest
 fine step until the two codes agree.
 
+The same array gives 11- and 12-bit results by pseudo-multiple sampling: a result is the sum of two or
+four conversions of the same input, each sampled afresh with C0 resting on its own VH level in the
+decisions, so that the conversions are shifted by 1/8, 3/8, 5/8 and 7/8 LSB. A fourth mode makes a
+12-bit result from one 18-cycle sub-ranged conversion, the conversion that calibration already uses.
+
+| mode (MODE1, MODE0) | result | rate at 16 MHz |
+|---|---|---|
+| 10-bit (0) | one conversion, 0 to 1023 | 1 MS/s |
+| 11-bit (1) | sum of two conversions, 0 to 2046 | 500 kS/s |
+| 12-bit (2) | sum of four conversions, 0 to 4092 | 250 kS/s |
+| 12-bit sub-ranged (3) | one conversion with two more C0 decisions, 0 to 4095 | 889 kS/s |
+
 ## Block diagram
 
 ```
@@ -122,15 +134,15 @@ installed here):
 
 - `make demo`: builds the controller and runs the whole converter at typical on transistors, with every
   block from its schematic: the block simulations and the model's walk that give the trim answer, the
-  transistor walk from the answer + 2 (its trim codes are printed) and the 16 DC inputs (the
-  transistors' and the model's codes are printed). It takes about 12 minutes of one core (build/demo/
-  holds the decks and logs).
+  transistor walk from the answer + 2 (its trim codes are printed), the 16 DC inputs and four of them
+  in 12-bit mode (the transistors' and the model's codes and sums are printed). It takes about 25
+  minutes of one core (build/demo/ holds the decks and logs).
 - `make test`: what CI runs (`.ci/run` installs pytest, numpy and gdstk first): the gm/ID and switch
   tables, every sizing script, the controller build, the drawn core (`make layout`), the measures' and
   the reset test's tests, then `signoff run` on each configuration in signoff/.
 
 `make demo-model` converts a -0.5 dBFS sine with the model at typical (model/typical.txt) after the
-8-pair cold walk and prints its SNDR, in about 10 seconds.
+8-pair cold walk and prints its SNDR, in about 30 seconds.
 
 Other targets: `make layout` draws build/layout/cdac.gds and `make layout-png` redraws
 doc/cdac_layout.png; `make model-params` regenerates model/typical.txt, the controller bench's typical
@@ -138,7 +150,8 @@ parameters, from block simulations with the extracted core; `make plots` redraws
 from the last `signoff run` (it imports matplotlib). Records outside CI, each written to runs/:
 `make crossed` (each block's shortest bench at the crossed corners, about 1,000 core-seconds),
 `make full-calibration` (the cold walk from code 31 on transistors at typical, about 30 minutes of one
-core) and `make model-mc` (100 seeds of the model for each walk setting, about 23 minutes on 4 cores).
+core), `make model-mc` (100 seeds of the model for each walk setting and the modes' spread) and
+`make model-dnl` (the DNL of each mode at typical, about 15 minutes on 4 cores).
 
 The project needs the sign-off command `signoff` (installed on this machine kind). Its last line is the
 verdict; only SIGNOFF PASS is signed off. SIGNOFF OPEN means that all that failed stands in
@@ -164,11 +177,14 @@ signoff/pending, which lists every unmet row with its figure and every part not 
   scripts, crossed.py (`make crossed`) and the decks.
 - measure/: code error with one fitted offset, DNL and SNDR, with known-answer tests in tests/.
 - signoff/: huisarcal.toml (the whole converter, kind models) and cdac.toml (the drawn core, kind
-  analog), the locked limits of each (copies, unchanged) and the pending list.
+  analog), the locked limits of each and of the blocks still to be drawn (copies, unchanged) and the
+  pending list.
 - tests/faults/: the planted faults, each a patch that signoff applies to a copy, and the reset test's
   own deliberate bug.
 - doc/: datasheet.md with its plots (doc/plots.py), design_review.rst (the review table) and
   failures.md (design failures met).
 - runs/: cpu.md (run times, made by runs/cpu_table.py from signoff runs), crossed.md (made by
-  benches/crossed.py), cdac_extraction.md (made by layout/weights.py), model_mc.md (model/mc.py) and the
-  full-calibration records (benches/converter.py through runs/record.py).
+  benches/crossed.py), cdac_extraction.md (made by layout/weights.py), model_mc.md (model/mc.py),
+  model_dnl.md (model/dnl.py), preamp_sizing.md (the comparison of preamplifier sizings for the modes,
+  from the signoff runs it names) and the full-calibration records (benches/converter.py through
+  runs/record.py).

@@ -194,12 +194,20 @@ other blocks as schematics).
 
 | parameter | min | typ | max | unit | source, bench or record |
 |---|---|---|---|---|---|
-| resolution | | 10 | | bits | |
-| conversion rate (16 MHz clock, 16 cycles) | | 1 | | MS/s | |
+| resolution | | 10 | | bits | 11 and 12 in the modes |
+| conversion rate (16 MHz clock, 16 cycles) | | 1 | | MS/s | 500, 250 and 889 kS/s in the modes |
 | input range, VREFN1 to VREFP1 | 0.35 | | 0.95 | V | |
 | SNDR, -0.5 dBFS, 4096 points, after the 8-pair walk | 58.36 | 59.44 | 59.61 | dB | model, model |
 | SNDR with unit mismatch, comparator offset and noise, 100 seeds at tt | 57.60 | 59.00 (median) | | dB | model, runs/model_mc.md |
 | DNL, no mismatch | -0.062 | | +0.375 | LSB | model, model (16 hits a code) |
+| SNDR, 11-bit mode, -0.5 dBFS, 4096 results | 61.29 | 62.44 | 62.73 | dB | model, model_modes |
+| SNDR, 12-bit mode | 63.66 | 64.85 | 65.14 | dB | model, model_modes |
+| SNDR, 12-bit sub-ranged mode | 62.03 | 63.72 | 64.18 | dB | model, model_modes |
+| DNL of the 11-bit sums at tt, no mismatch | -0.188 | | +0.625 | codes | model, runs/model_dnl.md |
+| DNL of the 12-bit sums at tt, no mismatch | -0.375 | | +1.312 | codes | model, runs/model_dnl.md |
+| DNL of the sub-ranged mode at tt, no mismatch | -0.375 | | +1.000 | codes | model, runs/model_dnl.md |
+| 12-bit sums at 4 inputs against floor(4x + 1/2), one fitted offset removed, tt | | 0.00 | | codes | extracted, converter |
+| model sum minus transistor sum, 4 inputs in 12-bit mode, tt | 0 | | 1 | codes | model and extracted, converter |
 | DNL with unit mismatch, 100 seeds at tt | -1.000 | | +0.938 | LSB | model, runs/model_mc.md |
 | static error at 16 inputs after calibration, one fitted offset removed | 0.00 | 0.00 | 0.00 | LSB | extracted, converter |
 | fitted offset (every code is its ideal code minus 1) | -1.00 | -1.00 | -1.00 | LSB | extracted, converter |
