@@ -128,8 +128,10 @@ failing case, severity, the fix built, and the run or test that covers it.
        reaches about 63.5 dB, below a 64 dB row.
      - blocks a row
      - Each mode budgeted as (1/sqrt N) sqrt(q^2/12 + sigma^2) plus the fixed terms; the project rows
-       sit about 2 dB under the budgets (59, 61.5 and 59 dB); the preamplifier sized for the modes from
-       the model's SNDR in each mode before it is drawn.
+       sit about 2 dB under the budgets (59, 61.5 and 59 dB); four preamplifier sizings compared on the
+       model's SNDR in each mode before it is drawn. The 40 uA preamplifier is kept (63.66 dB in 12-bit
+       mode at ff_hot), because the quieter ones moved the model's calibration walk against the
+       transistors' by up to two codes.
      - sndr_11bit, sndr_12bit and sndr_12bit_subranged at every corner (model_modes bench); the sizing
        comparison in runs/preamp_sizing.md.
    * - 13

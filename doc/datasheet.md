@@ -127,6 +127,18 @@ Every shift is upward, so inputs within 7/8 LSB of VREFP1 clip in the last conve
 11-bit sums stop at 2046 and the 12-bit sums at 4092. That is less than the span a 3 sigma comparator
 offset already gives up, so no conversion is spent to recover it.
 
+| mode | result | rate | code edges of an ideal converter, LSB above VREFN1 | SNDR, worst corner | DNL at tt, no mismatch |
+|---|---|---|---|---|---|
+| 10-bit | 0 to 1023 | 1 MS/s | 1 to 1023 | 58.36 dB, ff_hot (model, model) | -0.062 to +0.375 LSB (model, model) |
+| 11-bit | 0 to 2046 | 500 kS/s | 3/8 to 1022 7/8, every 1/2 | 61.29 dB, ff_hot (model, model_modes) | -0.188 to +0.625 codes (model, runs/model_dnl.md) |
+| 12-bit | 0 to 4092 | 250 kS/s | 1/8 to 1022 7/8, every 1/4 | 63.66 dB, ff_hot (model, model_modes) | -0.375 to +1.312 codes (model, runs/model_dnl.md) |
+| 12-bit sub-ranged | 0 to 4095 | 889 kS/s | 1/8 to 1023 5/8, every 1/4 | 62.03 dB, ff_hot (model, model_modes) | -0.375 to +1.000 codes (model, runs/model_dnl.md) |
+
+The SNDR figures are from the `signoff run` named under the electrical characteristics. The DNL of every
+mode is largest at the C6 transition, where a DNL error of e LSB in the 10-bit transfer becomes about 2e
+codes of the 11-bit sums and 4e codes of the 12-bit results. The front end's
+offset of about -1 LSB moves every edge by the same amount in every mode.
+
 ### Calibration
 
 A rising level on CAL_REQ requests one calibration. The request is remembered and is taken when the
@@ -187,7 +199,7 @@ are decoded from the trim registers, which change only in idle cycles.
 
 Minimum, typical and maximum are taken over the corners tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, 0 C,
 resistors and capacitors wcs) and ff_hot (ff, 1.32 V, 85 C, bcs); typical is tt. Every figure comes from
-the `signoff run` of `.ci/run` at commit c9792a1 unless the row names a record in runs/. The source
+the `signoff run` of `.ci/run` at commit 77fb371 unless the row names a record in runs/. The source
 says what was simulated: the model (model/huisarcal_analog.sv with block figures from the same corner),
 the schematic (transistor netlists with estimated wire loads) or extracted (the drawn cdac with the
 other blocks as schematics).
@@ -203,9 +215,11 @@ other blocks as schematics).
 | SNDR, 11-bit mode, -0.5 dBFS, 4096 results | 61.29 | 62.44 | 62.73 | dB | model, model_modes |
 | SNDR, 12-bit mode | 63.66 | 64.85 | 65.14 | dB | model, model_modes |
 | SNDR, 12-bit sub-ranged mode | 62.03 | 63.72 | 64.18 | dB | model, model_modes |
+| SNDR in the 11-bit, 12-bit and sub-ranged modes with unit mismatch, comparator offset and noise, 20 seeds at tt (minimum) | 60.65, 62.22, 61.50 | 61.74, 63.76, 62.68 (median) | | dB | model, runs/model_mc_modes.md |
 | DNL of the 11-bit sums at tt, no mismatch | -0.188 | | +0.625 | codes | model, runs/model_dnl.md |
 | DNL of the 12-bit sums at tt, no mismatch | -0.375 | | +1.312 | codes | model, runs/model_dnl.md |
 | DNL of the sub-ranged mode at tt, no mismatch | -0.375 | | +1.000 | codes | model, runs/model_dnl.md |
+| DNL of the 12-bit sums with unit mismatch, 3 seeds at tt (5 hits a code) | -1.000 | | +3.202 | codes | model, runs/model_mc_modes.md |
 | 12-bit sums at 4 inputs against floor(4x + 1/2), one fitted offset removed, tt | | 0.00 | | codes | extracted, converter |
 | model sum minus transistor sum, 4 inputs in 12-bit mode, tt | 0 | | 1 | codes | model and extracted, converter |
 | DNL with unit mismatch, 100 seeds at tt | -1.000 | | +0.938 | LSB | model, runs/model_mc.md |
@@ -224,8 +238,9 @@ other blocks as schematics).
 | front-end offset at the input, no mismatch | -1.13 | -1.03 | -0.88 | LSB | schematic and extracted, model bench's block simulations |
 | bias start-up from EN | 0.25 | 0.30 | 0.42 | us | schematic, bias_startup |
 | power at 1 MS/s, transistors and the controller's 50 uW budget | 222.7 | 306.0 | 451.2 | uW | extracted, converter |
-| controller power at typical, routed | | 48.09 | | uW | routed netlist, controller_flow |
-| controller setup and hold slack, slow and fast, 5 % derate | 0.117 | | | ns | routed netlist, controller_flow |
+| controller power at typical, routed, 10-bit conversions | | 49.73 | | uW | routed netlist, controller_flow |
+| controller power at typical, routed, 12-bit results | | 56.54 | | uW | routed netlist, a one-off run of flow/activity_tb.sv with +mode=2 (not in CI) |
+| controller setup and hold slack, slow and fast, 5 % derate | 0.110 | | | ns | routed netlist, controller_flow |
 
 Noise figures are estimates from .noise, because ngspice has no periodic noise analysis and its
 devices are silent in a transient. The transistor benches run without mismatch and without noise, so
@@ -240,7 +255,7 @@ stock flow (controller):
 |---|---|---|
 | bias, trim ladder and both followers, static | 191.6 uW | schematic, the model bench's reference tables at tt |
 | comparator, select drivers and array switching | 64.4 uW | extracted, converter (the rest of the transistors' 256.0 uW) |
-| controller, routed, at typical | 48.1 uW | routed netlist, controller_flow |
+| controller, routed, at typical | 49.7 uW | routed netlist, controller_flow |
 | total with the controller's 50 uW budget | 306.0 uW | converter, the power row |
 
 ### Input span after comparator offset

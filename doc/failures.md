@@ -138,6 +138,17 @@ Each entry: what failed, where it was seen, its cause, and the fix now in the so
   a bisection of five probes held 0.5 us each in the same transient, and the calibration run stops
   1.6 us after cal_done (about 350 s a seed of ngspice CPU at tt).
 
+- **`make test` took 12,886 core-seconds (3.58 core-hours) in the clean-clone run at 77fb371**, over the
+  3 core-hours that fit 120 minutes on a 2-core machine. The modes add about 1,450 core-seconds: the
+  model_modes bench (about 250 s a corner), the 12-bit part of the converter's tt transient (16 us of
+  60 us), a fifth fault that reruns controller_bench, and the larger controller bench. The rest is the
+  machine: the calibration seeds, whose circuits and 10-bit logic did not change, took 459 to 703 s each
+  against 345 to 451 s in the runs of the last landing (7,512 core-seconds then), and the same benches
+  ran 10 to 45 % faster in an earlier clean-clone run on the same day with a Monte Carlo beside it.
+  Not fixed. The model benches spend most of their time in Icarus on the clock-gated controller (a
+  Verilator build of the model run is the likely cure), and the block simulations repeat in every
+  command bench of a corner.
+
 ## model
 
 - **A comparator mismatch seed stopped with 'timestep too small'** (seed 27 of `make model-mc`, at 4.7 us
