@@ -26,26 +26,26 @@ def chunks(inputs, mode):
 
 
 def convert(job):
-    mode, index, inputs, params_file, options = job
+    mode, index, inputs, params_file = job
     workdir = ROOT / "build" / "model_dnl" / f"mode{mode}_{index}"
     workdir.mkdir(parents=True, exist_ok=True)
     t0 = time.time()
     # noise goes off once the first result is delivered, so each run starts with one result to throw away
     try:
         walks, codes = simulate(workdir, params_file, inputs[:1] + inputs, "+noise", f"+seed={SEED}",
-                                "+cal_avg=3", f"+mode={mode}", "+quiet_from=1", *options)
+                                "+cal_avg=3", f"+mode={mode}", "+quiet_from=1")
     except RuntimeError as e:
         return {"mode": mode, "index": index, "failed": str(e), "seconds": time.time() - t0}
     return {"mode": mode, "index": index, "walk": walks[0], "codes": codes[1:], "seconds": time.time() - t0}
 
 
-def ramp_runs(pool, params_file, modes, hits, options=()):
+def ramp_runs(pool, params_file, modes, hits):
     """Each mode's ramp over as many runs as it needs; returns {mode: (walks, codes, seconds, failures)}."""
     p = blocks.read(params_file)
     jobs = []
     for mode in modes:
         for index, piece in enumerate(chunks(ramp(p, mode, hits), mode)):
-            jobs.append((mode, index, piece, str(params_file), tuple(options)))
+            jobs.append((mode, index, piece, str(params_file)))
     # longest runs first
     jobs.sort(key=lambda j: -len(j[2]) * MODES[j[0]][1])
     done = sorted(pool.map(convert, jobs), key=lambda r: (r["mode"], r["index"]))

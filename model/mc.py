@@ -121,15 +121,15 @@ def main():
         print("| pairs a code | SNDR min (dB) | SNDR median (dB) | VREFP2 error (LSB) | VREFN2 error (LSB) |"
               " beyond 0.5 LSB | cal_fail | walk (us) |")
         print("|---|---|---|---|---|---|---|---|")
-    for avg, pairs in ({} if a.modes_only else PAIRS).items():
-        rows = [r for r in results if r["mode"] == 0 and r["avg"] == avg]
-        sndr = [r["sndr"] for r in rows]
-        beyond = sum(1 for r in rows if abs(r["refp2"]) > 0.5 or abs(r["refn2"]) > 0.5)
-        print(f"| {pairs} | {min(sndr):.2f} | {statistics.median(sndr):.2f} |"
-              f" {min(r['refp2'] for r in rows):+.3f} to {max(r['refp2'] for r in rows):+.3f} |"
-              f" {min(r['refn2'] for r in rows):+.3f} to {max(r['refn2'] for r in rows):+.3f} |"
-              f" {beyond} of {len(rows)} seeds | {sum(r['cal_fail'] for r in rows)} |"
-              f" {statistics.mean(r['us'] for r in rows):.0f} |")
+        for avg, pairs in PAIRS.items():
+            rows = [r for r in results if r["mode"] == 0 and r["avg"] == avg]
+            sndr = [r["sndr"] for r in rows]
+            beyond = sum(1 for r in rows if abs(r["refp2"]) > 0.5 or abs(r["refn2"]) > 0.5)
+            print(f"| {pairs} | {min(sndr):.2f} | {statistics.median(sndr):.2f} |"
+                  f" {min(r['refp2'] for r in rows):+.3f} to {max(r['refp2'] for r in rows):+.3f} |"
+                  f" {min(r['refn2'] for r in rows):+.3f} to {max(r['refn2'] for r in rows):+.3f} |"
+                  f" {beyond} of {len(rows)} seeds | {sum(r['cal_fail'] for r in rows)} |"
+                  f" {statistics.mean(r['us'] for r in rows):.0f} |")
     print()
     print(f"In the 11-bit, 12-bit and sub-ranged modes the first {mode_seeds} seeds walk again with the same draws"
           f" at cal_avg 8 and convert the same sine, one result a point and the noise on. The first {dnl_seeds}"
