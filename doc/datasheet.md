@@ -136,8 +136,8 @@ offset already gives up, so no conversion is spent to recover it.
 
 The SNDR figures are from the `signoff run` named under the electrical characteristics. The DNL of every
 mode is largest at the C6 transition, where a DNL error of e LSB in the 10-bit transfer becomes about 2e
-codes of the 11-bit sums and 4e codes of the 12-bit results. The front end's
-offset of about -1 LSB moves every edge by the same amount in every mode.
+codes of the 11-bit sums and 4e codes of the 12-bit results. The front end's offset of about -1 LSB moves
+every edge by the same amount in every mode.
 
 ### Calibration
 
@@ -192,8 +192,8 @@ Every register of the controller is clocked on the rising edge of CLK except one
 which sets the sampling instant. The 120 flip-flops sit behind 26 latch-based clock gates
 (sg13g2_lgcp_1), each open only at the edges where one of its registers changes, and every gate is open
 while RST_N is low. A result keeps its conversion count and partial sum in two registers of the walk,
-which are idle outside calibration. The comparator strobe is ~CLK gated by a rising-edge register, so it cannot glitch. The tap selects
-are decoded from the trim registers, which change only in idle cycles.
+which are idle outside calibration. The comparator strobe is ~CLK gated by a rising-edge register, so it
+cannot glitch. The tap selects are decoded from the trim registers, which change only in idle cycles.
 
 ## Electrical characteristics
 
