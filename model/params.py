@@ -5,6 +5,7 @@ import pathlib
 import re
 import subprocess
 import sys
+import tomllib
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 PDK = os.environ.get("PDK_ROOT", "/opt/pdk") + "/ihp-sg13g2"
@@ -24,6 +25,13 @@ CODE_HOLD = 0.5e-6
 # trip point staircase, one strobe a level
 TRIP_SPAN, TRIP_STEP = 2e-3, 50e-6
 
+# front end in place: cycles a sample, plate steps searched either side of zero, bisections, and the
+# step above the turn that gives the top plate's capacitance (about 3 LSB at TOP)
+FRONT_FRAME = 5
+FRONT_SPAN = 6e-3
+FRONT_BISECTIONS = 12
+FRONT_STEP = 4 * 0.6 / 1024
+
 
 class SimulationError(RuntimeError):
     pass
@@ -37,19 +45,27 @@ def spiceinit(workdir):
         + f"setcs sourcepath = ( $sourcepath '{ROOT}' )\n")
 
 
-def demo_corner(workdir, cells, replace=None, seed=None):
+def demo_corner(workdir, cells, replace=None, seed=None, name="tt"):
+    """A corner of the locked limits file outside signoff, with the [spice] options of huisarcal.toml."""
+    with open(ROOT / "signoff" / "huisarcal.limits.toml", "rb") as f:
+        corners = {c["name"]: c for c in tomllib.load(f)["corner"]}
+    if name not in corners:
+        raise SimulationError(f"no corner {name} in signoff/huisarcal.limits.toml")
+    corner = corners[name]
     m = PDK + "/libs.tech/ngspice/models"
     header = workdir / "header.spice"
     mismatch = "" if seed is None else "_mismatch"
-    header.write_text(f"* tt (demo)\n.lib {m}/cornerMOSlv.lib mos_tt{mismatch}\n.lib {m}/cornerRES.lib res_typ\n"
-                      f".lib {m}/cornerCAP.lib cap_typ\n.temp 27\n.param vdd=1.2\n"
-                      # the [spice] options of signoff/huisarcal.toml
+    header.write_text(f"* {name} (demo)\n.lib {m}/cornerMOSlv.lib mos_{corner['process']}{mismatch}\n"
+                      f".lib {m}/cornerRES.lib res_{corner.get('res', 'typ')}\n"
+                      f".lib {m}/cornerCAP.lib cap_{corner.get('cap', 'typ')}\n"
+                      f".temp {corner['temp']}\n.param vdd={corner['vdd']}\n"
                       f".option method=gear reltol=1e-4" + ("" if seed is None else f" seed={seed}") + "\n")
     netlist = workdir / "cells.spice"
     replace = replace or {}
     netlist.write_text("".join(pathlib.Path(replace.get(c, ROOT / "circuits" / f"{c}.spice")).read_text()
                                for c in cells))
-    return {"header": header, "netlist": netlist, "vdd": 1.2, "temp": 27.0, "dir": workdir}
+    return {"header": header, "netlist": netlist, "vdd": float(corner["vdd"]), "temp": float(corner["temp"]),
+            "dir": workdir}
 
 
 def signoff_corner():
@@ -199,28 +215,34 @@ def capacitors(netlist):
     return groups
 
 
-def front_end(corner, c):
-    """The reset gate's step on TOP with the plates at VIN = VCM, and the attenuation of a step of
-    every plate, which gives the top plate's capacitance to ground, the comparator's input included."""
+def front_end(corner, c, steps=(FRONT_STEP,), span=FRONT_SPAN):
+    """The front end in place, as a conversion's last decisions see it. The array samples VIN with TOP
+    reset to VCM, every plate then moves to VREFP1 and the comparator is strobed once. A bisection on
+    VIN finds the plate step at which the decision turns. Samples at the turn and at each of `steps`
+    above it give the top plate's capacitance to ground with the comparator's input over that step;
+    the first step's is the model's."""
     vdd = corner["vdd"]
-    t_open = 2e-6                  # rst_top falls
-    t_move = t_open + T / 2        # plates leave VIN for VREFP1
-    settled = t_move + 2 * T
+    t0 = 1.5e-6
+    frame = FRONT_FRAME * T
+    frames = 2 + FRONT_BISECTIONS + 1 + len(steps)
+    t_end = t0 + frames * frame
 
-    def pwl(points):
-        return "PWL(" + " ".join(f"{t:.6e} {v}" for t, v in points) + ")"
+    def at(k, cycles):
+        return t0 + k * frame + cycles * T
 
-    up = [(0, 0), (100e-9, vdd)]
-    track = up + [(t_move, vdd), (t_move + 0.1e-9, 0)]
-    refp1 = [(0, 0), (t_move, 0), (t_move + 0.1e-9, vdd)]
-    select = {"sin": track, "sp1": refp1}
     body = [bench_sources(vdd),
             # the fine references and VH levels are not used in this sequence
             "VRP2 vrefp2 0 0.93125", "VRN2 vrefn2 0 0.33125",
             "VH0 vh0 0 0.94766", "VH1 vh1 0 0.94180", "VH2 vh2 0 0.93594", "VH3 vh3 0 0.93008",
-            f"VIN vins 0 PWL(0 0 100n {VCM})", "RIN vins vin 1k",
-            f"VSIN sin 0 {pwl(select['sin'])}", f"VSP1 sp1 0 {pwl(select['sp1'])}",
-            f"VRST rst 0 {pwl(up + [(t_open, vdd), (t_open + 0.1e-9, 0)])}",
+            f"VIN vins 0 {VREFP1 + span:.9f}", "RIN vins vin 1k",
+            # each frame: TOP reset and plates on VIN, reset opens at 2.5 cycles, plates to VREFP1 at 3,
+            # one strobe in the second half of cycle 3
+            f"VRST rst 0 PULSE({vdd} 0 {at(0, 2.5):.6e} 0.1n 0.1n {2.5 * T - 0.1e-9:.6e} {frame:.6e})",
+            f"VSIN sin 0 PULSE({vdd} 0 {at(0, 3):.6e} 0.1n 0.1n {2 * T - 0.1e-9:.6e} {frame:.6e})",
+            f"VSP1 sp1 0 PULSE(0 {vdd} {at(0, 3):.6e} 0.1n 0.1n {2 * T - 0.1e-9:.6e} {frame:.6e})",
+            f"VST stbs 0 PULSE(0 {vdd} {at(0, 3.5):.6e} 100p 100p {T / 2 - 100e-12:.6e} {frame:.6e})",
+            "RST stbs strobe 100",
+            "XCST strobe 0 cparasitic c=5f",
             "XDRV vdd 0",
             "+ sin sp1 0 0 0 sin sp1 0 0 0 sin sp1 0 0 0",
             "+ sin sp1 0 0 0 sin sp1 0 0 0 sin sp1 0 0 0",
@@ -236,27 +258,87 @@ def front_end(corner, c):
             "+ cdac",
             # the top level's wire estimate from the array to the comparator
             "XCPT top 0 cparasitic c=10f",
-            "XCMP vdd 0 top vcm 0 ib_cmp cmpout comparator",
+            "XCMP vdd 0 top vcm strobe ib_cmp cmpout comparator",
             "XCPO cmpout 0 cparasitic c=5f",
             ".control",
-            "save v(top) v(vcm) v(vin) v(vrefp1)",
-            f"tran 0.2n {settled + 10e-9:.6e}",
-            f"meas tran m_before avg v(top) from={t_open - 20e-9:.6e} to={t_open - 2e-9:.6e}",
-            f"meas tran m_open avg v(top) from={t_move - 12e-9:.6e} to={t_move - 2e-9:.6e}",
-            f"meas tran m_vcm avg v(vcm) from={t_move - 12e-9:.6e} to={t_move - 2e-9:.6e}",
-            f"meas tran m_vin avg v(vin) from={t_move - 12e-9:.6e} to={t_move - 2e-9:.6e}",
-            f"meas tran m_moved avg v(top) from={settled - 10e-9:.6e} to={settled:.6e}",
-            f"meas tran m_vrefp1 avg v(vrefp1) from={settled - 10e-9:.6e} to={settled:.6e}",
-            "echo params front $&m_before $&m_open $&m_vcm $&m_vin $&m_moved $&m_vrefp1",
+            "save v(top) v(vcm) v(vin) v(vrefp1) v(cmpout)",
+            f"let lo = {-span:.9e}", f"let hi = {span:.9e}", f"let d = {-span:.9e}",
+            "let k = 0",
+            f"stop when time > {at(1, 0):.6e}",
+            f"tran 5n {t_end:.6e}",
+            f"repeat {frames}",
+            f"  let tb0 = {at(0, 3):.6e} + k * {frame:.6e}",
+            "  let ta = tb0 - 12n", "  let tb = tb0 - 2n",
+            "  let tc = tb0 + 20n", f"  let td = tb0 + {T / 2 - 1e-9:.6e}",
+            f"  let tr = tb0 + {T - 2e-9:.6e}",
+            "  let ti = tb0 - 31n",
+            "  meas tran m_before avg v(top) from=$&ta to=$&tb",
+            "  meas tran m_after avg v(top) from=$&tc to=$&td",
+            "  meas tran m_vin avg v(vin) from=$&ti to=$&tb",
+            "  meas tran m_vcm avg v(vcm) from=$&ta to=$&td",
+            "  meas tran m_vrefp1 avg v(vrefp1) from=$&tc to=$&td",
+            "  meas tran m_out find v(cmpout) at=$&tr",
+            # small differences, since echo prints six digits
+            "  let before = m_before - m_vcm", "  let after = m_after - m_vcm", "  let plates = m_vrefp1 - m_vin",
+            "  echo frame $&k $&d $&m_out $&before $&after $&plates >> front_end.txt",
+            # frames 0 and 1 are the ends of the span, then the bisection, the turn and the steps above it
+            f"  if k > 1 & k < {2 + FRONT_BISECTIONS}",
+            f"    if m_out > {vdd / 2}", "      let hi = d", "    else", "      let lo = d", "    end",
+            "  end",
+            "  let k = k + 1",
+            "  if k = 1", "    let d = hi", "  else",
+            f"    let d = (lo + hi) / 2",
+            "  end",
+            "  let turn = (lo + hi) / 2"] + [
+            f"  if k = {3 + FRONT_BISECTIONS + j}\n    let d = turn + {v:.9e}\n  end" for j, v in enumerate(steps)] + [
+            f"  if k < {frames}",
+            f"    let vnext = {VREFP1:.6f} - d",
+            "    alter VIN dc = $&vnext",
+            "    delete all",
+            f"    let tnext = {at(1, 0):.6e} + k * {frame:.6e}",
+            "    stop when time > $&tnext",
+            "    resume",
+            "  end",
+            "end",
             "echo params done", "quit 0", ".endc", ".end", ""]
-    lines = run(corner, "front_end", "\n".join(body))
-    before, opened, vcm, vin, moved, vrefp1 = single("front_end", lines, "front", 6)
-    v_step = opened - vcm
-    # every plate steps from VIN to VREFP1: top moves by that times csum / (csum + cp)
-    attenuation = (moved - opened) / (vrefp1 - vin)
+    table = corner["dir"] / "front_end.txt"
+    table.unlink(missing_ok=True)
+    run(corner, "front_end", "\n".join(body))
+    rows = []
+    for line in (table.read_text().splitlines() if table.exists() else []):
+        words = line.split()
+        try:
+            rows.append([float(w) for w in words[1:]])
+        except ValueError:
+            raise SimulationError(f"front_end: unparsed line '{line}' in {table}") from None
+        if words[0] != "frame" or len(rows[-1]) != 6:
+            raise SimulationError(f"front_end: unparsed line '{line}' in {table}")
+    if len(rows) != frames or [int(r[0]) for r in rows] != list(range(frames)):
+        raise SimulationError(f"front_end: {len(rows)} frames measured, expected {frames}")
+    high = [r[2] > vdd / 2 for r in rows]
+    if high[0] or not high[1]:
+        raise SimulationError(f"front_end: the decision does not turn within +-{span * 1e3:.1f} mV of plate step")
+    # frame: index, nominal step, decision, TOP - VCM before and after the move, plate step
+    v_step = sum(r[3] for r in rows) / frames
+    turn = rows[2:2 + FRONT_BISECTIONS]
+    below = [r for r in turn if r[2] < vdd / 2]
+    above = [r for r in turn if r[2] > vdd / 2]
+    if not below or not above:
+        raise SimulationError("front_end: the bisection did not bracket the turn")
+    lo, hi = max(below, key=lambda r: r[1]), min(above, key=lambda r: r[1])
+    top_at_turn = (lo[4] + hi[4]) / 2
     csum = sum(c)
-    cp = csum * (1.0 / attenuation - 1.0)
-    return {"v_step": v_step, "cp": cp, "attenuation": attenuation, "reset_level": before - vcm}
+    at_turn = rows[2 + FRONT_BISECTIONS]
+    chords = []
+    for step, b in zip(steps, rows[3 + FRONT_BISECTIONS:]):
+        attenuation = ((b[4] - b[3]) - (at_turn[4] - at_turn[3])) / (b[5] - at_turn[5])
+        chords.append((step, attenuation, csum * (1.0 / attenuation - 1.0)))
+    _, attenuation, cp = chords[0]
+    # the turn as a plate step from VIN to VREFP1, the input-referred offset of the front end
+    threshold = (lo[5] + hi[5]) / 2
+    # the model's trip point turns its linear top plate at the measured plate step
+    return {"v_step": v_step, "v_trip": v_step + attenuation * threshold, "cp": cp, "attenuation": attenuation,
+            "threshold": threshold, "top_at_turn": top_at_turn, "chords": chords}
 
 
 def trip_point(corner, span=TRIP_SPAN, step=TRIP_STEP):
@@ -314,10 +396,9 @@ def measure(corner):
     refs = references(corner)
     c = capacitors(corner["netlist"])
     front = front_end(corner, c)
-    trip = trip_point(corner)
     noise = comparator_noise(corner)
     params = {"vrefp1": refs["vrefp1"], "vrefn1": refs["vrefn1"], "vcm": refs["vcm"],
-              "cp": front["cp"], "v_step": front["v_step"], "v_trip": trip, "noise_rms": noise,
+              "cp": front["cp"], "v_step": front["v_step"], "v_trip": front["v_trip"], "noise_rms": noise,
               "unit_sigma": UNIT_SIGMA, "temp_k": corner["temp"] + 273.15}
     for k in range(32):
         params[f"vp2_{k}"] = refs["vp2"][k]
@@ -349,8 +430,8 @@ def summary(params, front):
     lsb = (params["vrefp1"] - params["vrefn1"]) / 1024
     csum = sum(params[f"c{k}"] for k in range(7))
     return (f"model: reset step {front['v_step'] * 1e6:+.1f} uV, trip point {params['v_trip'] * 1e6:+.1f} uV,"
-            f" front-end offset {(params['v_trip'] - params['v_step']) / front['attenuation'] / lsb:+.2f} LSB"
-            f" at the input;"
+            f" front-end offset {front['threshold'] / lsb:+.2f} LSB at the input, attenuation"
+            f" {front['attenuation']:.3f};"
             f" array {csum * 1e15:.1f} fF, top plate to ground {params['cp'] * 1e15:.1f} fF;"
             f" comparator noise {params['noise_rms'] * 1e6:.1f} uV (estimate from .noise);"
             f" bias, ladder and followers {front['static_power'] * 1e6:.1f} uW")
