@@ -4,7 +4,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 KLAYOUT_KIT := KLAYOUT_PATH=$$PDK_ROOT/ihp-sg13g2/libs.tech/klayout
 
 .PHONY: all tables size build layout layout-png extract rtl-test measure-test demo demo-model model-params signoff test \
-	crossed full-calibration model-mc model-dnl model-mc-modes plots clean
+	crossed full-calibration model-mc model-dnl model-mc-modes preamp-sizing plots clean
 
 all: build
 
@@ -68,6 +68,17 @@ model-dnl:
 # the modes' spread on fewer seeds than model-mc, which takes 2 to 3 hours on 6 workers with the modes
 model-mc-modes:
 	$(PYTHON) model/mc.py --jobs 4 --modes-only --mode-seeds 20 --dnl-seeds 3 > runs/model_mc_modes.md
+
+# every comparator sizing of design/preamp in its own copy, about 8 core-hours; the record is written
+# even when a step fails, and the target fails after it. Finished runs are kept, so after a change to the
+# project run `design/preamp/compare.py run --fresh --benches comparator_noise` first to copy it again.
+preamp-sizing:
+	@status=0; \
+	$(PYTHON) design/preamp/compare.py run --benches comparator_noise,comparator_delay,converter,model,model_modes \
+	  --corners tt,ss_cold,ff_hot -j 4 || status=1; \
+	$(PYTHON) design/preamp/compare.py run --kept --benches calibration --corners tt --samples 8 -j 4 || status=1; \
+	$(PYTHON) design/preamp/compare.py offset --kept --seeds 30 -j 4 || status=1; \
+	$(PYTHON) design/preamp/compare.py report --out runs/preamp_sizing.md && exit $$status
 
 plots:
 	$(PYTHON) doc/plots.py
