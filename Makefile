@@ -4,7 +4,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 KLAYOUT_KIT := KLAYOUT_PATH=$$PDK_ROOT/ihp-sg13g2/libs.tech/klayout
 
 .PHONY: all tables size build layout layout-png extract rtl-test measure-test demo demo-model model-params signoff test \
-	crossed full-calibration model-mc model-dnl model-mc-modes preamp-sizing plots clean
+	crossed full-calibration model-mc model-dnl model-mc-modes preamp-sizing model-front-end plots clean
 
 all: build
 
@@ -79,6 +79,12 @@ preamp-sizing:
 	$(PYTHON) design/preamp/compare.py run --kept --benches calibration --corners tt --samples 8 -j 4 || status=1; \
 	$(PYTHON) design/preamp/compare.py offset --kept --seeds 30 -j 4 || status=1; \
 	$(PYTHON) design/preamp/compare.py report --out runs/preamp_sizing.md && exit $$status
+
+# the model's walk against the transistors' for the front end measured over several steps, about 20 minutes
+# of a core for each comparator
+model-front-end: extract
+	$(PYTHON) model/front_end_study.py --comparator base=circuits/comparator.spice \
+	  --comparator t120=design/preamp/comparator_t120.spice --jobs 3 > runs/model_front_end.md
 
 plots:
 	$(PYTHON) doc/plots.py

@@ -72,8 +72,8 @@ def main():
                   f" results {min(codes)} to {max(codes)}")
             print(f"{figure} = {adc.sndr_db(codes):.2f}")
         usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-        print(f"model: cpu {usage.ru_utime + usage.ru_stime:.0f} s of ngspice and Icarus; wall: block simulations"
-              f" {t1 - t0:.0f} s, Icarus {time.time() - t1:.0f} s")
+        print(f"model: cpu {usage.ru_utime + usage.ru_stime:.0f} s of ngspice and Verilator; wall: block simulations"
+              f" {t1 - t0:.0f} s, Verilator {time.time() - t1:.0f} s")
         return 0
     report_walk(walks[0])
     sndr = adc.sndr_db(codes[:len(signal)])
@@ -85,8 +85,8 @@ def main():
         print(f"dnl_lsb = {dnl.max():.3f}")
         print(f"dnl_lsb = {dnl.min():.3f}")
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"model: cpu {usage.ru_utime + usage.ru_stime:.0f} s of ngspice and Icarus; wall: block simulations"
-          f" {t1 - t0:.0f} s, Icarus {time.time() - t1:.0f} s")
+    print(f"model: cpu {usage.ru_utime + usage.ru_stime:.0f} s of ngspice and Verilator; wall: block simulations"
+          f" {t1 - t0:.0f} s, Verilator {time.time() - t1:.0f} s")
     return 0
 
 

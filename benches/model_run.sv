@@ -92,7 +92,7 @@ module model_run;
 
   initial begin
     string path, line;
-    int fd, avg, from, result_mode;
+    int fd, avg, from, result_mode, seed_before;
     real value;
     bit warm;
 
@@ -119,12 +119,17 @@ module model_run;
     rst_n = 1'b1;
     en = 1'b1;
     repeat (2) @(negedge clk);
+    seed_before = analog.seed;
 
     // start-up walk, then an optional second walk from its answer + 2
     calibrate(warm, avg[1:0], from[4:0], from[4:0]);
     if ($test$plusargs("rewalk")) calibrate(1'b1, avg[1:0], trim_p, trim_n);
 
     convert_all();
+
+    // a noisy run whose seed never moved has drawn one value throughout
+    if ($test$plusargs("noise") && analog.seed == seed_before)
+      $fatal(1, "model_run: +noise given, but the model's seed never moved");
     $fdisplay(out, "done");
     $fclose(out);
     $finish;

@@ -21,6 +21,9 @@ TRANSISTORS = {
     ("base", "tt"): ((17, 16), "clean-clone CI at 58aa74b"),
     ("base", "ss_cold"): ((16, 17), "clean-clone CI at 58aa74b"),
     ("base", "ff_hot"): ((18, 18), "clean-clone CI at 58aa74b"),
+    ("t120", "tt"): ((16, 17), "signoff sim at 58aa74b with design/preamp/comparator_t120.spice"),
+    ("t120", "ss_cold"): ((16, 17), "signoff sim at 58aa74b with design/preamp/comparator_t120.spice"),
+    ("t120", "ff_hot"): ((18, 18), "signoff sim at 58aa74b with design/preamp/comparator_t120.spice"),
 }
 
 
@@ -29,7 +32,7 @@ def walk(workdir, params, name):
     blocks.write(params, path, f"front-end study: {name}")
     run = workdir / name
     run.mkdir(exist_ok=True)
-    walks, _ = simulate(run, path, [], "+cal_avg=0")
+    walks, _ = simulate(run, path, [], "+cal_avg=0", simulator="icarus")
     return walks[0]["trim_p"], walks[0]["trim_n"]
 
 

@@ -1,5 +1,7 @@
 import math
 import pathlib
+import re
+import shutil
 import subprocess
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
@@ -11,28 +13,77 @@ RAMP_HITS, RAMP_OVERDRIVE = 16, 4
 MODES = {0: ("10-bit", 1, 1024, 1), 1: ("11-bit", 2, 2047, 2), 2: ("12-bit", 4, 4093, 4),
          3: ("12-bit sub-ranged", 1, 4096, 4)}
 
+# -Og gave the least CPU for a model bench's build and run (about 12 s and 2 s). -O0 runs five times
+# slower, and -O1 takes 4 s more to compile.
+VERILATOR_OPT = "-Og"
 
-def compile_run(workdir):
+# executables built by this process, by workdir and simulator
+built = {}
+
+
+def build_verilator(workdir):
+    objdir = workdir / "model_run_obj"
+    shutil.rmtree(objdir, ignore_errors=True)
+    r = subprocess.run(["verilator", "--cc", "--exe", "--main", "--timing", "--top-module", "model_run",
+                        "--Mdir", str(objdir), "-o", "model_run", str(ROOT / "benches" / "model_run.vlt")]
+                       + [str(ROOT / s) for s in SOURCES], capture_output=True, text=True)
+    if r.returncode != 0:
+        raise RuntimeError(f"verilator failed:\n{r.stderr}")
+
+    # Verilator's makefile compiles its runtime as five more units that parse the same headers again.
+    # Listing the runtime with the model's own files puts everything in one unit, at half the CPU.
+    classes = (objdir / "Vmodel_run_classes.mk").read_text()
+    names = []
+    for group in ("VM_SUPPORT_FAST", "VM_GLOBAL_FAST", "VM_GLOBAL_SLOW"):
+        for block in re.findall(rf"^{group} \+= \\\n((?:[ \t]+\S+ \\\n)*)", classes, re.M):
+            names += block.replace("\\", " ").split()
+    if "verilated" not in names:
+        raise RuntimeError(f"no runtime sources found in {objdir / 'Vmodel_run_classes.mk'}")
+    r = subprocess.run(["make", "-s", "-C", str(objdir), "-f", "Vmodel_run.mk", "VM_GLOBAL_FAST=",
+                        "VM_GLOBAL_SLOW=", f"VM_SUPPORT_FAST={' '.join(names)}", f"OPT_FAST={VERILATOR_OPT}"],
+                       capture_output=True, text=True)
+    binary = objdir / "model_run"
+    if r.returncode != 0 or not binary.exists():
+        raise RuntimeError(f"C++ build of the model run failed:\n{r.stdout}{r.stderr}")
+    return [str(binary)]
+
+
+def build_icarus(workdir):
     vvp = workdir / "model_run.vvp"
     r = subprocess.run(["iverilog", "-g2012", "-o", str(vvp), "-s", "model_run"]
                        + [str(ROOT / s) for s in SOURCES], capture_output=True, text=True)
     if r.returncode != 0:
         raise RuntimeError(f"iverilog failed:\n{r.stderr}")
-    return vvp
+    return ["vvp", "-n", str(vvp)]
 
 
-def simulate(workdir, params_file, inputs, *options):
-    """Controller and model in one Icarus run; returns the walks and the codes in input order."""
-    vvp = compile_run(workdir)
+def compile_run(workdir, simulator="verilator"):
+    """The command that runs the model in workdir, built once a process."""
+    key = (pathlib.Path(workdir).resolve(), simulator)
+    if key not in built or not pathlib.Path(built[key][-1]).exists():
+        if simulator == "verilator":
+            built[key] = build_verilator(key[0])
+        elif simulator == "icarus":
+            built[key] = build_icarus(key[0])
+        else:
+            raise ValueError(f"unknown simulator {simulator}")
+    return built[key]
+
+
+def simulate(workdir, params_file, inputs, *options, simulator="verilator"):
+    """Controller and model in one run (Verilator, or Icarus on request); returns the walks and the codes
+    in input order."""
+    command = compile_run(workdir, simulator)
     inputs_file = workdir / "model_inputs.txt"
     inputs_file.write_text("".join(f"{v:.9f}\n" for v in inputs))
     out = workdir / "model_codes.txt"
     out.unlink(missing_ok=True)
-    r = subprocess.run(["vvp", "-n", str(vvp), f"+params={params_file}", f"+inputs={inputs_file}",
-                        f"+out={out}"] + list(options), capture_output=True, text=True, cwd=workdir)
-    (workdir / "model_run.log").write_text(r.stdout + r.stderr)
+    r = subprocess.run(command + [f"+params={params_file}", f"+inputs={inputs_file}", f"+out={out}"]
+                       + list(options), capture_output=True, text=True, cwd=workdir)
+    log = r.stdout + r.stderr
+    (workdir / "model_run.log").write_text(log)
     text = out.read_text() if out.exists() else ""
-    if r.returncode != 0 or "FATAL" in r.stdout + r.stderr or not text.rstrip().endswith("done"):
+    if r.returncode != 0 or re.search(r"FATAL|%Fatal|%Error", log) or not text.rstrip().endswith("done"):
         raise RuntimeError(f"model run failed (exit {r.returncode}), see {workdir / 'model_run.log'}")
     walks, codes = [], []
     for line in text.splitlines():
