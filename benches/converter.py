@@ -24,7 +24,8 @@ START_HOLD = 6e-6            # start-up of bias and followers before the first p
 ANSWER_HOLD = 2e-6 - 10e-9   # start-up before cal_req, which rises 10 ns before a clock edge
 PROBE_HOLD = 0.5e-6          # four follower-input time constants of 120 ns
 PROBES = 5                   # bisection of the 32 trim codes
-WALK_CODES_MAX = 4           # codes a walk may take per reference before the conversions (ans+2 .. ans-1)
+WALK_CODES_MAX = 4           # codes of a walk from the model's answer + 2 (ans+2 .. ans-1)
+RESTART_CODES = 4            # a start code that already agrees restarts the walk 4 codes higher
 CONTROLLER_UW = 50.0         # controller's power budget, held by the row controller_power
 OUTS = "d11 d10 d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 dvalid cal_done cal_fail busy trp4 trp3 trp2 trp1 trp0 trn4 trn3 trn2 trn1 trn0"
 
@@ -38,7 +39,57 @@ def read_inputs(name="dc_inputs.csv", count=16):
 
 
 def pwl(points):
-    return "PWL(" + " ".join(f"{t:.6e} {v:.6e}" for t, v in points) + ")"
+    return "PWL(" + " ".join(f"{t:.9e} {v:.6e}" for t, v in points) + ")"
+
+
+def schedule(vin, vin12):
+    """Conversions after the walk, in times from the first clock edge after cal_done. The 16 inputs in
+    10-bit mode, then at tt the 12-bit inputs in 12-bit mode and again in the sub-ranged mode."""
+    e0 = 2                                                     # start is seen at edge 1, E0 follows
+    samples = [(e0 + 16 * k + 2.5) * T for k in range(16)]    # falling edge of cycle 2
+    starts = [((e0 - 1) * T - 10e-9, (e0 + 16 * 15 + 8) * T - 10e-9)]
+    end = (e0 + 16 * 16) * T
+    plan = {"samples": samples, "power": (e0 * T, end), "last12": [], "subranged": [],
+            "mode1": [], "mode0": []}
+    if vin12:
+        # 12-bit results: mode 2 set between results, start held through four of them
+        n = len(vin12)
+        e12 = e0 + 16 * 16 + 5
+        plan["mode1"] = [(e0 + 16 * 16 + 1.5) * T]
+        starts.append(((e12 - 1) * T - 10e-9, (e12 + 64 * (n - 1) + 8) * T - 10e-9))
+        plan["last12"] = [(e12 + 64 * r + 48 + 2.5) * T for r in range(n)]
+
+        # sub-ranged results: mode 3, one 18-cycle conversion each
+        es = e12 + 64 * n + 5
+        plan["mode0"] = [(e12 + 64 * n + 1.5) * T]
+        starts.append(((es - 1) * T - 10e-9, (es + 18 * (n - 1) + 8) * T - 10e-9))
+        plan["subranged"] = [(es + 18 * r + 2.5) * T for r in range(n)]
+        end = (es + 18 * n) * T
+    plan["starts"], plan["stop"] = starts, end + 1.6e-6
+
+    # VIN steps to the next input 8 cycles after each (last) sampling instant, through the 1 kohm source
+    levels = vin + vin12 + vin12
+    instants = samples + plan["last12"] + plan["subranged"]
+    steps = []
+    for k, t in enumerate(instants[:-1], 1):
+        steps += [(t + 8 * T, levels[k - 1]), (t + 8 * T + 1e-9, levels[k])]
+    plan["vin_steps"] = steps
+    return plan
+
+
+def shifted(name, fixed, events, t_far):
+    """A PWL source whose events are placed after the transient's end, and the control lines that move
+    them to the first clock edge after cal_done (t0). The number of points stays the same."""
+    source = f"{name} {pwl(fixed + [(t_far + t, v) for t, v in events])}"
+    if not events:
+        return source, []
+    base = [x for t, v in fixed for x in (t, v)] + [x for t, v in events for x in (t, v)]
+    mask = [0] * 2 * len(fixed) + [1, 0] * len(events)
+    key = name.split()[0].lower()
+    return source, [f"compose {key}_base values " + " ".join(f"{x:.9e}" for x in base),
+                    f"compose {key}_mask values " + " ".join(map(str, mask)),
+                    f"let {key}_pwl = {key}_base + t0 * {key}_mask",
+                    f"alter @{key}[pwl] = {key}_pwl"]
 
 
 def deck(bench: str, header, netlist, vdd: float, codes: list[int], answer=None, codes12=()) -> tuple[str, dict]:
@@ -47,38 +98,19 @@ def deck(bench: str, header, netlist, vdd: float, codes: list[int], answer=None,
         sys.exit(f"{so} missing: run `make build`")
     probe_times = [START_HOLD + k * PROBE_HOLD for k in range(PROBES)]
     t_cal = probe_times[-1] + 0.1e-6 if answer is None else ANSWER_HOLD
-    walk_cycles = CAL_WAIT + 2 * WALK_CODES_MAX * 2 * 18 + 8
-    e_start = int((t_cal + walk_cycles * T) / T) + 1          # clock edge index at which start is seen
-    t_start = e_start * T - 10e-9                              # start rises 10 ns before that edge
-    e0 = e_start + 1                                           # first conversion's E0
-    samples = [(e0 + 16 * k) * T + 2.5 * T for k in range(16)]  # sampling instants (falling edge, cycle 2)
-    t_conv_end = (e0 + 16 * 16) * T
-    t_stop_start = (e0 + 16 * 15 + 8) * T - 10e-9              # start low once the 16th conversion runs
-    # 12-bit results after the 16 conversions: mode 2 set between results, start held for four of them
-    e0_12 = e0 + 16 * 16 + 5
-    t_mode12 = (e0 + 16 * 16 + 1.5) * T
-    t_start12 = (e0_12 - 1) * T - 10e-9
-    last12 = [(e0_12 + 64 * r + 48) * T + 2.5 * T for r in range(len(codes12))]  # last sampling instants
-    t_stop12 = (e0_12 + 64 * (len(codes12) - 1) + 8) * T - 10e-9
-    if codes12:
-        t_conv_end12 = (e0_12 + 64 * len(codes12)) * T
+    # longest walk of both references, with one restart each
+    t_walk = (CAL_WAIT + 2 * (WALK_CODES_MAX + RESTART_CODES) * 2 * 18) * T
+    vin = [VREFN1 + (c + 0.5) * LSB for c in codes]
+    vin12 = [VREFN1 + (c + 0.5) * LSB for c in codes12]
+    plan = schedule(vin, vin12) if bench == "converter" else {}
     if bench == "converter":
-        t_end = (t_conv_end12 if codes12 else t_conv_end) + 1.6e-6
+        t_end = t_cal + t_walk + 8 * T + plan["stop"]
     elif bench == "full":
         # two cold walks from code 31 with room for restarts; the run stops 1.6 us after cal_done
         t_end = t_cal + (CAL_WAIT + 2 * 40 * 2 * 18) * T
     else:
-        # room for a restart; the run stops 1.6 us after cal_done
-        t_end = t_cal + (CAL_WAIT + 2 * 2 * WALK_CODES_MAX * 2 * 18) * T + 1.6e-6
-    vin = [VREFN1 + (c + 0.5) * LSB for c in codes]
-    vin12 = [VREFN1 + (c + 0.5) * LSB for c in codes12]
-    # VIN steps to the next value 8 cycles after each (last) sampling instant, through the 1 kohm source
-    levels = vin + vin12
-    steps = samples[:15] + ([samples[15]] + last12[:-1] if codes12 else [])
-    vin_pts = [(0.0, levels[0])]
-    for k, t in enumerate(steps, 1):
-        t_k = t + 8 * T
-        vin_pts += [(t_k, levels[k - 1]), (t_k + 1e-9, levels[k])]
+        # the run stops 1.6 us after cal_done
+        t_end = t_cal + t_walk + 1.6e-6
 
     lines = [f"huisarcal {bench} bench (generated by benches/converter.py)",
              f".include {header}", f".include {netlist}", f".include {ROOT}/circuits/huisarcal.spice",
@@ -87,23 +119,31 @@ def deck(bench: str, header, netlist, vdd: float, codes: list[int], answer=None,
              "VDD vdd 0 PWL(0 0 100n {vdd})",
              f"VRP1 rp1s 0 PWL(0 0 100n {VREFP1})", "RRP1 rp1s vrefp1 50", "CRP1 vrefp1 0 100p",
              f"VRN1 rn1s 0 PWL(0 0 100n {VREFN1})", "RRN1 rn1s vrefn1 50", "CRN1 vrefn1 0 100p",
-             f"VVCM vcms 0 PWL(0 0 100n {VCM})", "RVCM vcms vcm 50", "CVCM vcm 0 100p",
-             f"VIN vins 0 {pwl([(0.0, 0.0)] + [(max(t, 100e-9), v) for t, v in vin_pts])}", "RIN vins vin 1k",
-             f"VCLK clk 0 PULSE(0 {vdd} 0 100p 100p {T / 2 - 100e-12:.4e} {T:.4e})",
-             f"VRST rst_n 0 PULSE(0 {vdd} 0.2u 100p 100p 1 2)",
-             f"VEN ens 0 PULSE(0 {vdd} 0.15u 100p 100p 1 2)", "REN ens en 1k",
-             f"VREQ cal_req 0 PULSE(0 {vdd} {t_cal:.4e} 100p 100p 1 2)",
-             f"VWARM cal_warm 0 {0 if bench == 'full' else vdd}", "VAVG1 cal_avg1 0 0", "VAVG0 cal_avg0 0 0"]
+             f"VVCM vcms 0 PWL(0 0 100n {VCM})", "RVCM vcms vcm 50", "CVCM vcm 0 100p"]
+
+    # conversion sources: until cal_done START is low, the mode 0 and VIN at its first input
+    moves = []
     if bench == "converter":
-        edges = [(0.0, 0.0), (t_start, 0.0), (t_start + 100e-12, vdd), (t_stop_start, vdd),
-                 (t_stop_start + 100e-12, 0.0)]
-        if codes12:
-            edges += [(t_start12, 0.0), (t_start12 + 100e-12, vdd), (t_stop12, vdd), (t_stop12 + 100e-12, 0.0)]
-        lines.append(f"VSTART start 0 {pwl(edges)}")
+        t_far = t_end + 1e-6
+        rise = lambda t: [(t, 0.0), (t + 100e-12, vdd)]
+        fall = lambda t: [(t, vdd), (t + 100e-12, 0.0)]
+        sources = [("VIN vins 0", [(0.0, 0.0), (100e-9, vin[0])], plan["vin_steps"]),
+                   ("VSTART start 0", [(0.0, 0.0)], [p for a, b in plan["starts"] for p in rise(a) + fall(b)]),
+                   ("VMODE1 mode1 0", [(0.0, 0.0)], [p for t in plan["mode1"] for p in rise(t)]),
+                   ("VMODE0 mode0 0", [(0.0, 0.0)], [p for t in plan["mode0"] for p in rise(t)])]
+        for name, fixed, events in sources:
+            source, alters = shifted(name, fixed, events, t_far)
+            lines.append(source)
+            moves += alters
     else:
-        lines.append("VSTART start 0 0")
-    mode1 = [(0.0, 0.0)] + ([(t_mode12, 0.0), (t_mode12 + 100e-12, vdd)] if codes12 else [])
-    lines += [f"VMODE1 mode1 0 {pwl(mode1)}", "VMODE0 mode0 0 0"]
+        lines += [f"VIN vins 0 {pwl([(0.0, 0.0), (100e-9, vin[0])])}", "VSTART start 0 0",
+                  "VMODE1 mode1 0 0", "VMODE0 mode0 0 0"]
+    lines += ["RIN vins vin 1k",
+              f"VCLK clk 0 PULSE(0 {vdd} 0 100p 100p {T / 2 - 100e-12:.4e} {T:.4e})",
+              f"VRST rst_n 0 PULSE(0 {vdd} 0.2u 100p 100p 1 2)",
+              f"VEN ens 0 PULSE(0 {vdd} 0.15u 100p 100p 1 2)", "REN ens en 1k",
+              f"VREQ cal_req 0 PULSE(0 {vdd} {t_cal:.4e} 100p 100p 1 2)",
+              f"VWARM cal_warm 0 {0 if bench == 'full' else vdd}", "VAVG1 cal_avg1 0 0", "VAVG0 cal_avg0 0 0"]
     # trim_start pins: the model's answer, or code 16 to begin with and each probe alters them
     start_p, start_n = answer if answer else (16, 16)
     for b in range(5):
@@ -129,12 +169,23 @@ def deck(bench: str, header, netlist, vdd: float, codes: list[int], answer=None,
         # steps of at most 2 ns: the first run with the gated controller stopped on 'timestep too small'
         c += [f"stop when v(cal_done) > {vdd / 2}", f"tran 5n {t_end:.4e} 0 2n",
               "let tdone = time[length(time) - 1]", "echo tdone $&tdone > tdone.txt", "delete all",
-              "let tstop = tdone + 1.6u", "stop when time > $&tstop", "resume"] + tail(bench, outs, e0, t_conv_end)
+              "let tstop = tdone + 1.6u", "stop when time > $&tstop", "resume"] + tail(bench, outs)
     if answer and bench == "converter":
-        c += [f"tran 5n {t_end:.4e}", f"let tstop = {t_end:.4e}"] + tail(bench, outs, e0, t_conv_end)
+        # The conversions follow cal_done. A walk that never sets it runs to the end with START low.
+        pa, pb = plan["power"]
+        c += [f"stop when v(cal_done) > {vdd / 2}", f"tran 5n {t_end:.4e}",
+              "let tdone = time[length(time) - 1]", "let level = v(cal_done)[length(time) - 1]",
+              "let done = 0", f"if level > {vdd / 2}",
+              "  let done = 1", "  delete all",
+              f"  let edge = floor(tdone / {T:.4e}) + 1", f"  let t0 = edge * {T:.4e}",
+              "  echo tdone $&tdone $&edge > tdone.txt"]
+        c += ["  " + l for l in moves]
+        c += [f"  let pa = t0 + {pa:.9e}", f"  let pb = t0 + {pb:.9e}",
+              f"  let tstop = t0 + {plan['stop']:.9e}", "  stop when time > $&tstop", "  resume",
+              "else", "  echo tdone none > tdone.txt", "end",
+              "let tstop = time[length(time) - 1]"] + tail(bench, outs)
     if answer:
-        plan = {"samples": samples, "vin": vin, "t_end": t_end, "vdd": vdd, "t_start": t_start,
-                "last12": last12, "vin12": vin12}
+        plan.update({"vin": vin, "t_end": t_end, "vdd": vdd, "vin12": vin12})
         return "\n".join(lines + c) + "\n", plan
 
     # bisection of the trim codes in the same transient: both references fall as the code rises, so
@@ -179,13 +230,12 @@ def deck(bench: str, header, netlist, vdd: float, codes: list[int], answer=None,
               "let tstop = tdone + 1.6u", "stop when time > $&tstop"]
     else:
         c += ["let tstop = " + f"{t_end:.4e}"]
-    c += ["resume"] + tail(bench, outs, e0, t_conv_end)
-    plan = {"samples": samples, "vin": vin, "t_end": t_end, "vdd": vdd, "t_start": t_start,
-            "last12": last12, "vin12": vin12}
+    c += ["resume"] + tail(bench, outs)
+    plan.update({"vin": vin, "t_end": t_end, "vdd": vdd, "vin12": vin12})
     return "\n".join(lines + c) + "\n", plan
 
 
-def tail(bench, outs, e0, t_conv_end):
+def tail(bench, outs):
     c = ["wrdata phase2.txt " + " ".join(f"v({o})" for o in outs.split()),
          "let ma = tstop - 0.5u", "let mb = tstop - 0.01u",
          "meas tran m_p2 avg v(xdut.vrefp2) from=$&ma to=$&mb",
@@ -194,12 +244,13 @@ def tail(bench, outs, e0, t_conv_end):
          "meas tran m_n1 avg v(vrefn1) from=$&ma to=$&mb",
          "echo refs $&m_p2 $&m_n2 $&m_p1 $&m_n1 > result.txt"]
     if bench == "converter":
-        t0, t1 = e0 * T, t_conv_end
-        c += [f"meas tran m_ivdd avg i(VDD) from={t0:.4e} to={t1:.4e}",
-              f"meas tran m_irp1 avg i(VRP1) from={t0:.4e} to={t1:.4e}",
-              f"meas tran m_irn1 avg i(VRN1) from={t0:.4e} to={t1:.4e}",
-              f"meas tran m_ivcm avg i(VVCM) from={t0:.4e} to={t1:.4e}",
-              "echo power $&m_ivdd $&m_irp1 $&m_irn1 $&m_ivcm >> result.txt"]
+        # power over the 16 ten-bit conversions, once they have run
+        c += ["if done > 0",
+              "  meas tran m_ivdd avg i(VDD) from=$&pa to=$&pb",
+              "  meas tran m_irp1 avg i(VRP1) from=$&pa to=$&pb",
+              "  meas tran m_irn1 avg i(VRN1) from=$&pa to=$&pb",
+              "  meas tran m_ivcm avg i(VVCM) from=$&pa to=$&pb",
+              "  echo power $&m_ivdd $&m_irp1 $&m_irn1 $&m_ivcm >> result.txt", "end"]
     return c + ["echo done >> result.txt", "quit 0", ".endc", ".end"]
 
 
@@ -216,26 +267,30 @@ def read_phase2(path: pathlib.Path, vdd: float):
     return rows
 
 
-def at_instants(got, instants):
-    """The result whose (last) sampling instant lies within half a cycle of each planned one, or None."""
-    return [next((c for ts, c in got if abs(ts - s) < T / 2), None) for s in instants]
+def at_instants(got, instants, latency):
+    """The result whose dvalid edge comes `latency` after each planned (last) sampling instant, within half
+    a cycle, or None."""
+    return [next((c for t, c in got if abs(t - latency - s) < T / 2), None) for s in instants]
 
 
 def model_answer(corner, vin, vin12):
     """Block simulations at the corner, then the model's cold walk (its answer), the same warm walk the
     transistors make from answer + 2, and the 16 inputs (noise off, no unit mismatch); the 12-bit inputs
-    in a second run after the same walks."""
+    in a second run and in the sub-ranged mode in a third, each after the same walks."""
     p, front = blocks.measure(corner)
     params_file = corner["dir"] / "model_params.txt"
     blocks.write(p, params_file, "generated by model/params.py for the converter bench")
     print(blocks.summary(p, front))
     walks, codes = simulate(corner["dir"], params_file, vin, "+cal_avg=0", "+rewalk")
-    sums = []
-    if vin12:
-        walks12, sums = simulate(corner["dir"], params_file, vin12, "+cal_avg=0", "+rewalk", "+mode=2")
-        if [(w["trim_p"], w["trim_n"]) for w in walks12] != [(w["trim_p"], w["trim_n"]) for w in walks]:
-            raise RuntimeError("the 12-bit run walked to other trim codes than the 10-bit run")
-    return walks, codes, sums
+    results = {}
+    for mode, name in ((2, "12-bit"), (3, "sub-ranged")):
+        if not vin12:
+            break
+        walks_mode, results[mode] = simulate(corner["dir"], params_file, vin12, "+cal_avg=0", "+rewalk",
+                                             f"+mode={mode}")
+        if [(w["trim_p"], w["trim_n"]) for w in walks_mode] != [(w["trim_p"], w["trim_n"]) for w in walks]:
+            raise RuntimeError(f"the {name} run walked to other trim codes than the 10-bit run")
+    return walks, codes, results
 
 
 def main() -> int:
@@ -243,7 +298,11 @@ def main() -> int:
     ap.add_argument("bench", choices=["converter", "calibration", "full"])
     ap.add_argument("--demo", action="store_true", help="typical corner outside signoff, in build/demo/")
     ap.add_argument("--extracted", help="with --demo: the cdac netlist to use in place of its schematic")
+    # moves the trim_start pins off the model's answer, to see a restarted walk; demo runs only
+    ap.add_argument("--trim-start-shift", type=int, default=0, help=argparse.SUPPRESS)
     a = ap.parse_args()
+    if a.trim_start_shift and not (a.demo and a.bench == "converter"):
+        ap.error("--trim-start-shift is for the converter bench with --demo")
     if a.demo:
         workdir = ROOT / "build" / ("demo" if a.bench != "full" else "full_calibration")
         workdir.mkdir(parents=True, exist_ok=True)
@@ -270,21 +329,25 @@ def main() -> int:
         sys.exit("tests/cases/dc_inputs_12bit.csv: every code must be one of the 16 DC inputs")
     vin12 = [VREFN1 + (c + 0.5) * LSB for c in codes12]
 
-    answer = model_codes = None
+    answer = pins = model_codes = None
     if a.bench != "calibration":
         try:
-            walks, model_codes, model_sums = model_answer(corner, vin, vin12)
+            walks, model_codes, model_results = model_answer(corner, vin, vin12)
         except (blocks.SimulationError, RuntimeError) as e:
             sys.exit(f"model: {e}")
         answer = (walks[0]["trim_p"], walks[0]["trim_n"])
         print(f"model: cold walk ends at trim_p {answer[0]}, trim_n {answer[1]}"
               f" (VREFP2 {walks[0]['refp2']:+.3f}, VREFN2 {walks[0]['refn2']:+.3f} LSB);"
               f" warm walk from answer + 2 ends at {walks[1]['trim_p']}, {walks[1]['trim_n']}")
+        pins = answer
+        if a.trim_start_shift:
+            pins = tuple(min(max(c + a.trim_start_shift, 0), 31) for c in answer)
+            print(f"walk: trim_start pins moved {a.trim_start_shift:+d} codes to {pins[0]}, {pins[1]}")
 
     blocks.spiceinit(workdir)
-    body, plan = deck(a.bench, header, netlist, vdd, codes, answer, codes12)
+    body, plan = deck(a.bench, header, netlist, vdd, codes, pins, codes12)
     (workdir / f"{a.bench}.sp").write_text(body)
-    for f in ("result.txt", "search.txt", "phase2.txt"):
+    for f in ("result.txt", "search.txt", "phase2.txt", "tdone.txt"):
         (workdir / f).unlink(missing_ok=True)
     t0 = time.time()
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
@@ -317,7 +380,7 @@ def main() -> int:
         ans = [l for l in search if l.startswith("answer")][0].split()[1:]
         start = f"search answer VREFP2 code {int(float(ans[0]))}, VREFN2 code {int(float(ans[1]))}"
     elif a.bench == "converter":
-        start = f"walk from the model's answer + 2 ({answer[0]}, {answer[1]})"
+        start = f"walk from the trim_start pins + 2 ({pins[0]}, {pins[1]})"
     else:
         start = "cold walk from code 31 with cal_avg 1"
     print(f"walk: {start}; ended at trim_p {trp}, trim_n {trn}; cal_done {cal_done}, cal_fail {cal_fail}")
@@ -333,7 +396,28 @@ def main() -> int:
         print(f"trim_step_error = {trp - answer[0]}")
         print(f"trim_step_error = {trn - answer[1]}")
     if a.bench == "converter":
-        # codes at each rising edge of dvalid, matched to the sample instant 12.5 cycles before it
+        # the end codes against the model's answer; a walk that never ended is as far off as a walk can be
+        print(f"walk: VREFP2 ends at code {trp} on transistors and {answer[0]} in the model's cold walk,"
+              f" VREFN2 at {trn} and {answer[1]}")
+        for end, model in ((trp, answer[0]), (trn, answer[1])):
+            print(f"walk_error_codes = {end - model if cal_done else 32}")
+
+        # the conversions' times follow the first clock edge after cal_done, as the deck placed them
+        done = (workdir / "tdone.txt").read_text().split() if (workdir / "tdone.txt").exists() else []
+        if len(done) == 3:
+            t_done, t_edge = float(done[1]), int(float(done[2])) * T
+            print(f"walk: cal_done at {t_done * 1e6:.3f} us, {(t_done - ANSWER_HOLD) * 1e6:.3f} us after cal_req;"
+                  f" conversions from the clock edge at {t_edge * 1e6:.4f} us")
+        elif done == ["tdone", "none"]:
+            print("walk: cal_done never rose, so no conversion was requested", file=sys.stderr)
+            t_edge = None
+        else:
+            sys.exit(f"{workdir / 'tdone.txt'}: missing or unread")
+        if t_edge is not None and not cal_done:
+            sys.exit("walk: cal_done rose and fell again")
+        moved = lambda instants: [t_edge + t if t_edge is not None else float("inf") for t in instants]
+
+        # codes at each rising edge of dvalid
         got = []
         for i in range(1, len(rows)):
             if rows[i][idx["dvalid"]] and not rows[i - 1][idx["dvalid"]]:
@@ -343,8 +427,8 @@ def main() -> int:
                 while j < len(rows) - 1 and rows[j][0] < t + 5e-9:
                     j += 1
                 code = sum(rows[j][idx[f"d{b}"]] << b for b in range(12))
-                got.append((t - 12.5 * T, code))
-        codes_out = at_instants(got, plan["samples"])
+                got.append((t, code))
+        codes_out = at_instants(got, moved(plan["samples"]), 12.5 * T)
         print("codes: " + " ".join(f"{c}->{o}" for c, o in zip(codes, codes_out)))
         print("model: " + " ".join(f"{c}->{m}" for c, m in zip(codes, model_codes)))
         n_bad, worst_err = adc.bad_codes(codes_out, plan["vin"])
@@ -362,27 +446,36 @@ def main() -> int:
         # a transistor code that never came is as far off as a code can be
         for m, o in zip(model_codes, codes_out):
             print(f"model_error_lsb = {m - o if o is not None else 1023}")
-        if codes12:
-            sums_out = at_instants(got, plan["last12"])
-            print("codes_12bit: " + " ".join(f"{c}->{o}" for c, o in zip(codes12, sums_out)))
-            print("model_12bit: " + " ".join(f"{c}->{m}" for c, m in zip(codes12, model_sums)))
-            delivered = [(o, v) for o, v in zip(sums_out, plan["vin12"]) if o is not None]
+
+        # 12-bit results: the sums of four conversions, read at the last one's dvalid, then the
+        # sub-ranged results, each one 18-cycle conversion
+        parts = [("12bit", "12-bit sums", plan["last12"], 12.5 * T, 2),
+                 ("12bit_subranged", "sub-ranged results", plan["subranged"], 14.5 * T, 3)] if codes12 else []
+        for suffix, label, instants, latency, mode in parts:
+            results = at_instants(got, moved(instants), latency)
+            print(f"codes_{suffix}: " + " ".join(f"{c}->{o}" for c, o in zip(codes12, results)))
+            print(f"model_{suffix}: " + " ".join(f"{c}->{m}" for c, m in zip(codes12, model_results[mode])))
+            delivered = [(o, v) for o, v in zip(results, plan["vin12"]) if o is not None]
             errors = iter([])
             if len(delivered) >= 2 and not cal_fail and cal_done:
                 err, off = adc.sum_error([o for o, _ in delivered], [v for _, v in delivered], 4)
-                print(f"walk: 12-bit sums against floor(4x + 1/2), fitted offset {off:+.2f} codes")
+                print(f"walk: {label} against floor(4x + 1/2), fitted offset {off:+.2f} codes")
                 errors = iter(err)
             # a result that never came is as far off as a result can be
-            for o in sums_out:
-                print(f"sum_error_12bit = {next(errors, 4095.0) if o is not None else 4095.0:.3f}")
-            for m, o in zip(model_sums, sums_out):
-                print(f"model_error_12bit = {m - o if o is not None else 4095}")
-        ivdd, irp1, irn1, ivcm = res["power"]
-        # ngspice source currents flow into the + node: delivered power is -V*I
-        p_uw = (-vdd * ivdd - VREFP1 * irp1 - VREFN1 * irn1 - VCM * ivcm) * 1e6
-        print(f"walk: power of the transistors {p_uw:.1f} uW (VDD and the bench references);"
-              f" plus the controller's {CONTROLLER_UW:.0f} uW budget")
-        print(f"power_uw = {p_uw + CONTROLLER_UW:.2f}")
+            for o in results:
+                print(f"sum_error_{suffix} = {next(errors, 4095.0) if o is not None else 4095.0:.3f}")
+            for m, o in zip(model_results[mode], results):
+                print(f"model_error_{suffix} = {m - o if o is not None else 4095}")
+        if "power" not in res:
+            print("walk: no conversion ran, so no power figure", file=sys.stderr)
+            ok = False
+        else:
+            ivdd, irp1, irn1, ivcm = res["power"]
+            # ngspice source currents flow into the + node: delivered power is -V*I
+            p_uw = (-vdd * ivdd - VREFP1 * irp1 - VREFN1 * irn1 - VCM * ivcm) * 1e6
+            print(f"walk: power of the transistors {p_uw:.1f} uW (VDD and the bench references);"
+                  f" plus the controller's {CONTROLLER_UW:.0f} uW budget")
+            print(f"power_uw = {p_uw + CONTROLLER_UW:.2f}")
     print(f"refp2_error_lsb = {refp2:.4f}")
     print(f"refn2_error_lsb = {refn2:.4f}")
     total = usage.ru_utime + usage.ru_stime
