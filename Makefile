@@ -74,7 +74,7 @@ model-mc-modes:
 # project run `design/preamp/compare.py run --fresh --benches comparator_noise` first to copy it again.
 preamp-sizing:
 	@status=0; \
-	$(PYTHON) design/preamp/compare.py run --benches comparator_noise,comparator_delay,converter,model,model_modes \
+	$(PYTHON) design/preamp/compare.py run --benches comparator_noise,comparator_delay,converter,model \
 	  --corners tt,ss_cold,ff_hot -j 4 || status=1; \
 	$(PYTHON) design/preamp/compare.py run --kept --benches calibration --corners tt --samples 8 -j 4 || status=1; \
 	$(PYTHON) design/preamp/compare.py offset --kept --seeds 30 -j 4 || status=1; \

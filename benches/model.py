@@ -27,8 +27,7 @@ def main():
     ap = argparse.ArgumentParser()
     ap.add_argument("--demo", action="store_true", help="typical corner outside signoff, in build/params/")
     ap.add_argument("--params", help="use this parameter file instead of block simulations")
-    ap.add_argument("--sine", action="store_true", help="the walk and the sine only")
-    ap.add_argument("--modes", action="store_true", help="a sine in the 11-bit, 12-bit and sub-ranged modes")
+    ap.add_argument("--sine", action="store_true", help="the walk and the 10-bit sine only")
     a = ap.parse_args()
     cells = ["bias", "trim_ladder", "ota_refp", "ota_refn", "cdac_drv", "cdac", "comparator"]
     t0 = time.time()
@@ -49,41 +48,33 @@ def main():
             print(blocks.summary(p, front))
         p = blocks.read(params_file)
         t1 = time.time()
-        signal, sweep = sine(p), [] if a.sine or a.modes else ramp(p)
-        if a.modes:
-            # each mode walks afresh with the same seed, so every run ends at the same trim codes
-            results = {}
-            for mode in FIGURES:
-                walks, codes = simulate(workdir, params_file, signal, "+noise", f"+seed={SEED}", "+cal_avg=3",
-                                        f"+mode={mode}")
-                results[mode] = (walks[0], codes)
-        else:
-            walks, codes = simulate(workdir, params_file, signal + sweep, "+noise", f"+seed={SEED}", "+cal_avg=3",
-                                    f"+quiet_from={len(signal)}")
+        signal, sweep = sine(p), [] if a.sine else ramp(p)
+        walks, codes = simulate(workdir, params_file, signal + sweep, "+noise", f"+seed={SEED}", "+cal_avg=3",
+                                f"+quiet_from={len(signal)}")
+
+        # each mode walks afresh with the same seed, so every run ends at the same trim codes
+        results = {}
+        for mode in ([] if a.sine else FIGURES):
+            results[mode] = simulate(workdir, params_file, signal, "+noise", f"+seed={SEED}", "+cal_avg=3",
+                                     f"+mode={mode}")
     except (blocks.SimulationError, RuntimeError) as e:
         sys.exit(f"model: {e}")
-    if a.modes:
-        for mode, figure in FIGURES.items():
-            walk, codes = results[mode]
-            name, conversions, _, _ = MODES[mode]
-            report_walk(walk)
-            print(f"model: {name} mode, {conversions} conversion{'s' if conversions > 1 else ''} a result;"
-                  f" sine of {SINE_POINTS} results, {SINE_CYCLES} cycles, {SINE_DBFS} dBFS, noise on;"
-                  f" results {min(codes)} to {max(codes)}")
-            print(f"{figure} = {adc.sndr_db(codes):.2f}")
-        usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-        print(f"model: cpu {usage.ru_utime + usage.ru_stime:.0f} s of ngspice and Verilator; wall: block simulations"
-              f" {t1 - t0:.0f} s, Verilator {time.time() - t1:.0f} s")
-        return 0
+
     report_walk(walks[0])
-    sndr = adc.sndr_db(codes[:len(signal)])
     print(f"model: sine of {SINE_POINTS} conversions, {SINE_CYCLES} cycles, {SINE_DBFS} dBFS, noise on")
-    print(f"sndr_db = {sndr:.2f}")
+    print(f"sndr_db = {adc.sndr_db(codes[:len(signal)]):.2f}")
     if sweep:
         dnl = adc.dnl(codes[len(signal):])
         print(f"model: ramp of {len(sweep)} conversions ({RAMP_HITS} a code), noise off")
         print(f"dnl_lsb = {dnl.max():.3f}")
         print(f"dnl_lsb = {dnl.min():.3f}")
+    for mode, (walks, codes) in results.items():
+        name, conversions, _, _ = MODES[mode]
+        report_walk(walks[0])
+        print(f"model: {name} mode, {conversions} conversion{'s' if conversions > 1 else ''} a result;"
+              f" sine of {SINE_POINTS} results, {SINE_CYCLES} cycles, {SINE_DBFS} dBFS, noise on;"
+              f" results {min(codes)} to {max(codes)}")
+        print(f"{FIGURES[mode]} = {adc.sndr_db(codes):.2f}")
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"model: cpu {usage.ru_utime + usage.ru_stime:.0f} s of ngspice and Verilator; wall: block simulations"
           f" {t1 - t0:.0f} s, Verilator {time.time() - t1:.0f} s")
