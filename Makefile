@@ -80,11 +80,12 @@ preamp-sizing:
 	$(PYTHON) design/preamp/compare.py offset --kept --seeds 30 -j 4 || status=1; \
 	$(PYTHON) design/preamp/compare.py report --out runs/preamp_sizing.md && exit $$status
 
-# the model's walk against the transistors' for the front end measured over several steps, about 20 minutes
+# the model's walk against the transistors' for the front end measured over several steps, about 10 minutes
 # of a core for each comparator
 model-front-end: extract
-	$(PYTHON) model/front_end_study.py --comparator base=circuits/comparator.spice \
-	  --comparator t120=design/preamp/comparator_t120.spice --jobs 3 > runs/model_front_end.md
+	$(PYTHON) model/front_end_study.py --comparator base=design/preamp/comparator_base.spice \
+	  --comparator t80n=circuits/comparator.spice --comparator t120=design/preamp/comparator_t120.spice \
+	  --jobs 3 > runs/model_front_end.md
 
 plots:
 	$(PYTHON) doc/plots.py

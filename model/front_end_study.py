@@ -18,9 +18,12 @@ STEPS = (4 * LSB, 1 * LSB, 16 * LSB, 64 * LSB, 0.3)
 
 # the transistors' end codes (trim_p, trim_n) of the converter bench's walk, with the run that gave them
 TRANSISTORS = {
-    ("base", "tt"): ((17, 16), "clean-clone CI at 58aa74b"),
-    ("base", "ss_cold"): ((16, 17), "clean-clone CI at 58aa74b"),
-    ("base", "ff_hot"): ((18, 18), "clean-clone CI at 58aa74b"),
+    ("base", "tt"): ((17, 16), "design/preamp/compare.py at f461893"),
+    ("base", "ss_cold"): ((16, 17), "design/preamp/compare.py at f461893"),
+    ("base", "ff_hot"): ((18, 18), "design/preamp/compare.py at f461893"),
+    ("t80n", "tt"): ((17, 16), "design/preamp/compare.py at f461893"),
+    ("t80n", "ss_cold"): ((16, 17), "design/preamp/compare.py at f461893"),
+    ("t80n", "ff_hot"): ((18, 18), "design/preamp/compare.py at f461893"),
     ("t120", "tt"): ((16, 17), "signoff sim at 58aa74b with design/preamp/comparator_t120.spice"),
     ("t120", "ss_cold"): ((16, 17), "signoff sim at 58aa74b with design/preamp/comparator_t120.spice"),
     ("t120", "ff_hot"): ((18, 18), "signoff sim at 58aa74b with design/preamp/comparator_t120.spice"),

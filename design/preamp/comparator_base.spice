@@ -2,21 +2,18 @@
 .subckt comparator_preamp VDD VSS INP INN IBIAS PP PM
 * bias diode, l 1 like the tail
 XMB0 IBIAS IBIAS VSS VSS sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-* 80 uA from the preamp's own mirror, IB_CMP stays 10 uA
-XMB1 TAIL IBIAS VSS VSS sg13_lv_nmos w=32u l=1u ng=8 as=6.68p ad=6.68p ps=39.34u pd=39.34u
-* input pair, 40 um2 each: 0.87 mV pair offset; l 0.5 for gm/id near weak inversion
-XM1 PM INP TAIL VSS sg13_lv_nmos w=80u l=0.5u ng=8 as=16.7p ad=16.7p ps=93.34u pd=93.34u
-XM2 PP INN TAIL VSS sg13_lv_nmos w=80u l=0.5u ng=8 as=16.7p ad=16.7p ps=93.34u pd=93.34u
-* 11.2 kohm, the largest drop that keeps latch headroom at ss_cold
-XR1 VDD PM VSS rppd w=0.5u l=21.5u
-XR2 VDD PP VSS rppd w=0.5u l=21.5u
-* largest caps for a 2.8 ns tau at ss_cold with XC4/XC5; the caps to VSS hold the common mode against kickback
-XC1 PP PM cap_cmim w=4u l=4u
-XC2 PP VSS cap_cmim w=10u l=10u
-XC3 PM VSS cap_cmim w=10u l=10u
-* neutralise about 1.5 times the pair's gate-drain overlap, which the preamp gain multiplies onto TOP
-XC4 INP PP cap_cmim w=5.5u l=5.5u
-XC5 INN PM cap_cmim w=5.5u l=5.5u
+* 40 uA for reset recovery
+XMB1 TAIL IBIAS VSS VSS sg13_lv_nmos w=16u l=1u ng=4 as=3.64p ad=3.64p ps=21.82u pd=21.82u
+* input pair, 40 um2 each: 0.87 mV pair offset
+XM1 PM INP TAIL VSS sg13_lv_nmos w=40u l=1u ng=4 as=9.1p ad=9.1p ps=51.82u pd=51.82u
+XM2 PP INN TAIL VSS sg13_lv_nmos w=40u l=1u ng=4 as=9.1p ad=9.1p ps=51.82u pd=51.82u
+* 22.7 kohm, the largest drop that keeps latch headroom at ss_cold
+XR1 VDD PM VSS rppd w=0.5u l=44u
+XR2 VDD PP VSS rppd w=0.5u l=44u
+* about 80 uV of preamp noise at tt; the caps to VSS hold the common mode against kickback
+XC1 PP PM cap_cmim w=5u l=5u
+XC2 PP VSS cap_cmim w=6u l=6u
+XC3 PM VSS cap_cmim w=6u l=6u
 * wire load estimates
 XW1 PP VSS cparasitic c=2f
 XW2 PM VSS cparasitic c=2f
@@ -26,20 +23,19 @@ XW3 TAIL VSS cparasitic c=1f
 * strongarm input pair, also used by the noise bench
 .subckt comparator_sapair VSS GP GM CLK X1 X2
 * tail switch, half the pair's width
-XMT TL CLK VSS VSS sg13_lv_nmos w=12u l=0.13u ng=2 as=3.18p ad=3.18p ps=19.06u pd=19.06u
-* l 0.3 for the lowest vth at ss_cold; w 24 keeps its noise over the preamp gain below the preamp's own
-XM1 X1 GP TL VSS sg13_lv_nmos w=24u l=0.3u ng=4 as=5.46p ad=5.46p ps=31.82u pd=31.82u
-XM2 X2 GM TL VSS sg13_lv_nmos w=24u l=0.3u ng=4 as=5.46p ad=5.46p ps=31.82u pd=31.82u
+XMT TL CLK VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* l 0.3 for the lowest vth at ss_cold; 0.6 mV input offset at ff_hot
+XM1 X1 GP TL VSS sg13_lv_nmos w=8u l=0.3u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XM2 X2 GM TL VSS sg13_lv_nmos w=8u l=0.3u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
 XW1 TL VSS cparasitic c=1f
 .ends comparator_sapair
 
 * strongarm latch
 .subckt comparator_latch VDD VSS GP GM CLK SP SN
 XPAIR VSS GP GM CLK X1 X2 comparator_sapair
-* regeneration, a quarter of the pair's width
-XMN3 SN SP X1 VSS sg13_lv_nmos w=6u l=0.13u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
-XMN4 SP SN X2 VSS sg13_lv_nmos w=6u l=0.13u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
-* small load on the outputs
+* regeneration, small load on the outputs
+XMN3 SN SP X1 VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMN4 SP SN X2 VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMP5 SN SP VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMP6 SP SN VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 * precharge, well inside the 31 ns reset
