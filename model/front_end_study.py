@@ -50,17 +50,7 @@ def study(job):
     front = blocks.front_end(corner, c, STEPS)
     staircase = blocks.trip_point(corner)
     noise = blocks.comparator_noise(corner)
-    base = {"vrefp1": refs["vrefp1"], "vrefn1": refs["vrefn1"], "vcm": refs["vcm"], "cp": 0.0,
-            "v_step": front["v_step"], "v_trip": 0.0, "noise_rms": noise, "unit_sigma": blocks.UNIT_SIGMA,
-            "temp_k": corner["temp"] + 273.15}
-    for k in range(32):
-        base[f"vp2_{k}"] = refs["vp2"][k]
-    for k in range(32):
-        base[f"vn2_{k}"] = refs["vn2"][k]
-    for k in range(4):
-        base[f"vh{k}"] = refs[f"vh{k}"]
-    for k in range(7):
-        base[f"c{k}"] = c[k]
+    base = blocks.assemble(refs, c, front, noise, corner["temp"])
     rows = []
     for step, attenuation, cp in front["chords"]:
         # the trip point in place: the model turns at the measured plate step whatever its cp

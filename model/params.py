@@ -392,14 +392,11 @@ def comparator_noise(corner):
     return single("comparator_noise", lines, "noise", 1)[0] * 1e-6
 
 
-def measure(corner):
-    refs = references(corner)
-    c = capacitors(corner["netlist"])
-    front = front_end(corner, c)
-    noise = comparator_noise(corner)
+def assemble(refs, c, front, noise, temp):
+    """The model's parameters from the block simulations."""
     params = {"vrefp1": refs["vrefp1"], "vrefn1": refs["vrefn1"], "vcm": refs["vcm"],
               "cp": front["cp"], "v_step": front["v_step"], "v_trip": front["v_trip"], "noise_rms": noise,
-              "unit_sigma": UNIT_SIGMA, "temp_k": corner["temp"] + 273.15}
+              "unit_sigma": UNIT_SIGMA, "temp_k": temp + 273.15}
     for k in range(32):
         params[f"vp2_{k}"] = refs["vp2"][k]
     for k in range(32):
@@ -408,6 +405,14 @@ def measure(corner):
         params[f"vh{k}"] = refs[f"vh{k}"]
     for k in range(7):
         params[f"c{k}"] = c[k]
+    return params
+
+
+def measure(corner):
+    refs = references(corner)
+    c = capacitors(corner["netlist"])
+    front = front_end(corner, c)
+    params = assemble(refs, c, front, comparator_noise(corner), corner["temp"])
     front["static_power"] = refs["power"]
     return params, front
 

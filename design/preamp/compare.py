@@ -25,6 +25,17 @@ BENCH_ORDER = ["comparator_noise", "comparator_delay", "model", "model_modes", "
 # core-seconds a corner or sample, from runs/cpu.md, to start the longest runs first
 COST = {"converter": 1400, "calibration": 600, "model_modes": 250, "model": 210}
 IBIAS = 10e-6
+# the first comparison, on the model whose front end came from a 0.22 V step and a staircase trip point
+# (runs/preamp_sizing.md at commit 58aa74b): model SNDR at ff_hot in the 10-bit, 11-bit, 12-bit and
+# sub-ranged modes, attenuation and cp at ff_hot, and the converter bench on transistors
+FORMER = {
+    "base": ("58.36 / 61.29 / 63.66 / 62.03", "0.740, 455 fF", "every row met at the three corners"),
+    "t80n": ("59.30 / 62.38 / 64.66 / 63.60", "0.745, 444 fF",
+             "tt stopped unfinished; model agreement -1 LSB at ss_cold; VREFN2 walk 17 against the model's 16"),
+    "t120": ("59.42 / 62.59 / 64.83 / 63.56", "0.672, 632 fF",
+             "failed at ss_cold: the model's VREFN2 walk ended at 15 and the transistors' at 17 (bad_codes 16)"),
+    "t120n": ("59.36 / 62.56 / 64.76 / 63.46", "0.673, 628 fF", "not run"),
+}
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
 
@@ -601,6 +612,17 @@ def command_report(a):
         out.append(f"### {bench}")
         out.append("")
         out.append(table(["figure", "corner"] + names, lines))
+
+    out.append("")
+    out.append("## The first comparison")
+    out.append("")
+    out.append("The same sizings were first compared on the model whose cp came from a 0.22 V step of TOP and whose"
+               " trip point came from the comparator alone, stepped in 50 uV through 1 kohm (runs/preamp_sizing.md"
+               " at commit 58aa74b). Its walk missed the transistors' by up to two codes, so the 40 uA sizing was"
+               " kept then.")
+    out.append("")
+    out.append(table(["sizing", "SNDR at ff_hot: 10-bit / 11-bit / 12-bit / sub-ranged (dB)", "attenuation, cp at ff_hot",
+                      "converter bench"], [[n, *FORMER[n]] for n in names if n in FORMER]))
 
     out.append("")
     out.append("## Comparator offset")
