@@ -5,7 +5,9 @@ The plan (a 10-bit two-step SAR with calibrated fine references) was reviewed by
 arithmetic before design work: ordinary operation; limits, errors and mode changes; the budgets. A
 second reading of the plan and the specification added cases 7 and 8, a review of the plan for the
 drawn core, the model and the controller's views added cases 9 to 11, and a review of the 11- and 12-bit
-modes added cases 12 to 15. Each finding below has its
+modes added cases 12 to 15, and a review of the model's front end, the quieter preamplifier and the
+capacitor-weight measurement added cases 16 and 17 (the weight measurement's own cases wait for it to be
+built). Each finding below has its
 failing case, severity, the fix built, and the run or test that covers it.
 
 .. list-table::
@@ -129,10 +131,10 @@ failing case, severity, the fix built, and the run or test that covers it.
      - blocks a row
      - Each mode budgeted as (1/sqrt N) sqrt(q^2/12 + sigma^2) plus the fixed terms; the project rows
        sit about 2 dB under the budgets (59, 61.5 and 59 dB); four preamplifier sizings compared on the
-       model's SNDR in each mode before it is drawn. The 40 uA preamplifier is kept (63.66 dB in 12-bit
-       mode at ff_hot), because the quieter ones moved the model's calibration walk against the
-       transistors' by up to two codes.
-     - sndr_11bit, sndr_12bit and sndr_12bit_subranged at every corner (model_modes bench); the sizing
+       model's SNDR in each mode before it is drawn. The first comparison kept the 40 uA preamplifier,
+       because the quieter ones moved the model's calibration walk against the transistors' by up to two
+       codes; with the model's front end corrected (case 17) the 80 uA preamplifier is kept.
+     - sndr_11bit, sndr_12bit and sndr_12bit_subranged at every corner (model bench); the sizing
        comparison in runs/preamp_sizing.md.
    * - 13
      - The 12-bit transistor check and the per-mode ramps did not fit CI's CPU: sixteen inputs in
@@ -140,8 +142,8 @@ failing case, severity, the fix built, and the run or test that covers it.
        262,144 conversions.
      - risk
      - Four inputs in 12-bit mode at tt only, after the 16 ten-bit conversions of the same transient;
-       the mode sines in a bench of their own (model_modes), so the model-moving fault reruns only the
-       10-bit model bench; per-mode DNL as the recorded target `make model-dnl`.
+       the mode sines first in a bench of their own, then, with the model in Verilator, in the model bench
+       (seconds a corner); per-mode DNL as the recorded target `make model-dnl`.
      - runs/cpu.md (core-seconds of every bench, the whole run under 3 core-hours); runs/model_dnl.md.
    * - 14
      - The 12-bit row's window did not fit its own reference: at a code centre x = c + 1/2 the ideal sum
@@ -162,3 +164,28 @@ failing case, severity, the fix built, and the run or test that covers it.
        returning to the idle choice (rtl/huisarcal_ctrl.sv), and only after the last one is a pending
        calibration taken.
      - controller_bench: a cal_req and a mode change at every conversion of 11- and 12-bit results.
+   * - 16
+     - A reservoir capacitor on each fine reference, meant to absorb the fine kick and let the followers
+       run at a third of their current, does not absorb it without a fast loop: the kick charge is 6.6 fC
+       on VREFP2 and 13.4 fC on VREFN2, a 0.26 mV step at once on 50 pF, and a loop slow enough to save
+       power (tau 0.35 us) recovers 7 % in 25 ns, so ref_settling fails at ss_cold.
+     - blocks a row
+     - The reservoir is dropped. The followers keep their loops and output capacitors, unchanged.
+     - ref_settling and ref_settling_slow_crossed, unchanged (extracted cdac, every corner and the four
+       slow-device crossings).
+   * - 17
+     - The walk gap that blocked the quieter preamplifier is not the kick. With the 120 uA preamplifier
+       the model's VREFN2 walk ended at 15 and the transistors' at 17 at ss_cold, so the converter's start
+       at the answer + 2 agreed at once, restarted, and every conversion missed its sample instant.
+     - blocks a goal
+     - The model's front end is measured in place (model/params.py): the array samples, every plate steps
+       to VREFP1 and the comparator is strobed as in a conversion's last decisions; a bisection finds the
+       plate step at which the decision turns, the trip point makes the model turn there, and cp comes
+       from a 4 LSB step above the turn. The former trip point (the comparator alone, 50 uV steps through
+       1 kohm) with the former cp put the model's turn 30 to 80 uV off the turn in place, which moved the
+       walk by a code; cp alone changes no end code once the turn is right (runs/model_front_end.md). The
+       converter's conversions follow cal_done, so a restarted walk is still read. The 80 uA preamplifier
+       with neutralising caps is then kept.
+     - walk_agreement (converter bench, every corner: the transistors' end codes within one code of the
+       model's answer); runs/model_front_end.md (`make model-front-end`); the sizing comparison repeated
+       on the corrected model (runs/preamp_sizing.md).

@@ -150,15 +150,16 @@ installed here):
 
 - `make demo`: builds the controller and runs the whole converter at typical on transistors, with every
   block from its schematic: the block simulations and the model's walk that give the trim answer, the
-  transistor walk from the answer + 2 (its trim codes are printed), the 16 DC inputs and four of them
-  in 12-bit mode (the transistors' and the model's codes and sums are printed). It takes about 25
-  minutes of one core (build/demo/ holds the decks and logs).
+  transistor walk from the answer + 2 (its trim codes are printed), then, from the first clock edge
+  after cal_done, the 16 DC inputs and four of them in 12-bit and in sub-ranged mode (the transistors'
+  and the model's codes and results are printed). It takes about 30 minutes of one core (build/demo/
+  holds the decks and logs).
 - `make test`: what CI runs (`.ci/run` installs pytest, numpy and gdstk first): the gm/ID and switch
   tables, every sizing script, the controller build, the drawn core (`make layout`), the measures' and
   the reset test's tests, then `signoff run` on each configuration in signoff/.
 
 `make demo-model` converts a -0.5 dBFS sine with the model at typical (model/typical.txt) after the
-8-pair cold walk and prints its SNDR, in about 30 seconds.
+8-pair cold walk and prints its SNDR, in about 15 seconds (the model runs in Verilator).
 
 Other targets: `make layout` draws build/layout/cdac.gds and `make layout-png` redraws
 doc/cdac_layout.png; `make model-params` regenerates model/typical.txt, the controller bench's typical
@@ -166,8 +167,11 @@ parameters, from block simulations with the extracted core; `make plots` redraws
 from the last `signoff run` (it imports matplotlib). Records outside CI, each written to runs/:
 `make crossed` (each block's shortest bench at the crossed corners, about 1,000 core-seconds),
 `make full-calibration` (the cold walk from code 31 on transistors at typical, about 30 minutes of one
-core), `make model-mc` (100 seeds of the model for each walk setting and the modes' spread) and
-`make model-dnl` (the DNL of each mode at typical, about 15 minutes on 4 cores).
+core), `make model-mc` (100 seeds of the model for each walk setting and the modes' spread),
+`make model-dnl` (the DNL of each mode at typical), `make model-front-end` (the model's walk against the
+transistors' for the front end measured over several steps, runs/model_front_end.md) and
+`make preamp-sizing` (every comparator sizing of design/preamp/ in its own copy of the project, about
+8 core-hours, runs/preamp_sizing.md).
 
 The project needs the sign-off command `signoff` (installed on this machine kind). Its last line is the
 verdict; only SIGNOFF PASS is signed off. SIGNOFF OPEN means that all that failed stands in
@@ -182,14 +186,17 @@ signoff/pending, which lists every unmet row with its figure and every part not 
 - rtl/: the controller, its d_cosim wrapper and bit table, its testbench around the model, its reset
   test and the build script.
 - model/: the real-number model of the analog side (huisarcal_analog.sv), params.py (its parameters
-  from block simulations at a corner), run.py (the controller and the model in one Icarus run), mc.py
-  (`make model-mc`) and typical.txt.
+  from block simulations at a corner), run.py (the controller and the model in one Verilator run),
+  mc.py (`make model-mc`), dnl.py (`make model-dnl`), front_end_study.py (`make model-front-end`) and
+  typical.txt.
 - flow/: the controller through the stock OpenROAD flow (config.mk, constraint.sdc, run.sh), timing at
   the slow and fast corners and power from simulated activity.
 - design/: tables.py sweeps the kit's devices in ngspice (build/tables/); size_*.py print each size and
-  its reason.
+  its reason; preamp/ holds the comparator sizings not kept, kept.txt naming the one in circuits/, and
+  compare.py, which runs and reports the sizing comparison.
 - benches/: converter.py (the `converter`, `calibration` and full-calibration command benches),
-  model.py (the `model` bench), model_run.sv (its Icarus top level), the controller's bench and reset
+  model.py (the `model` bench), model_run.sv and model_run.vlt (its top level and Verilator
+  configuration), the controller's bench and reset
   scripts, crossed.py (`make crossed`) and the decks.
 - measure/: code error with one fitted offset, DNL and SNDR, with known-answer tests in tests/.
 - signoff/: huisarcal.toml (the whole converter, kind models) and cdac.toml (the drawn core, kind
@@ -201,6 +208,6 @@ signoff/pending, which lists every unmet row with its figure and every part not 
   failures.md (design failures met).
 - runs/: cpu.md (run times, made by runs/cpu_table.py from signoff runs), crossed.md (made by
   benches/crossed.py), cdac_extraction.md (made by layout/weights.py), model_mc.md (model/mc.py),
-  model_dnl.md (model/dnl.py), preamp_sizing.md (the comparison of preamplifier sizings for the modes,
-  from the signoff runs it names) and the full-calibration records (benches/converter.py through
-  runs/record.py).
+  model_dnl.md (model/dnl.py), model_front_end.md (model/front_end_study.py), preamp_sizing.md (the
+  comparison of preamplifier sizings, made by design/preamp/compare.py) and the full-calibration records
+  (benches/converter.py through runs/record.py).

@@ -261,11 +261,12 @@ stock flow (controller):
 ### Input span after comparator offset
 
 The comparator's offset is not trimmed, and is removed with the rest of the front end's offset as one
-fitted offset. At tt the array's attenuation is 1295.4 / (1295.4 + 373.1) = 0.776, so
-the comparator's 1.12 mV sigma (30 mismatch seeds) is 1.44 mV, or 2.45 LSB, at the input, and 3 sigma is
-7.4 LSB. With the front end's own offset of -0.88 to -1.13 LSB over the corners, a part at 3 sigma loses
-at most 8.5 LSB at the bottom of the range and 6.5 LSB at the top. The span that every such part
-converts without clipping is therefore 0.355 to 0.946 V (codes 9 to 1017 of an ideal converter). The
+fitted offset. At tt the array's attenuation for the last decisions is 1295.4 / (1295.4 + 175.2) = 0.881
+(the top plate's capacitance to ground from a 4 LSB step, model/params.py), so the comparator's 1.08 mV
+sigma (30 mismatch seeds, runs/preamp_sizing.md) is 1.23 mV, or 2.09 LSB, at the input, and 3 sigma is
+6.3 LSB. With the front end's own offset of -0.69 to -0.93 LSB over the corners, a part at 3 sigma loses
+at most 7.2 LSB at the bottom of the range and 5.6 LSB at the top. The span that every such part
+converts without clipping is therefore 0.354 to 0.947 V (codes 8 to 1018 of an ideal converter). The
 16 DC inputs of the converter bench lie from code 24 to 999, inside it.
 
 ## Layout

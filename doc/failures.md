@@ -61,15 +61,18 @@ Each entry: what failed, where it was seen, its cause, and the fix now in the so
 - **The 120 uA preamplifier broke the converter bench at ss_cold.** The model's VREFN2 walk ended at
   trim code 15 and the transistors' at 17 (the same code as with the 40 uA preamplifier), so the warm
   walk from the answer + 2 agreed at its first code, restarted 4 codes higher, ran past the walk budget
-  of the bench and delayed every conversion past its sample instant (bad_codes 16). The model's end code
-  moves by one code for small changes of cp or of the trip point (15 at cp 440 fF, 16 at 373 or 530 fF),
-  because the walk stops on quarter-LSB comparisons. The transistors' VREFN2 walk ends at least one code
-  above the model's at ss_cold. The model's reference tables are DC levels with no kick recovery, which is
-  the likely cause (not verified). The two together reach the 2 codes that the answer + 2 start cannot
-  absorb.
-  A 80 uA preamplifier with neutralising caps passed, but with model agreement at -1 LSB at ss_cold.
-  Not fixed: the 40 uA preamplifier is kept, whose walks agree within one code at every corner, and the
-  12-bit mode gives 63.66 dB at ff_hot against a 64 dB aim (runs/preamp_sizing.md).
+  of the bench and delayed every conversion past its sample instant (bad_codes 16). Cause, found on the
+  model (runs/model_front_end.md): the model's decision threshold. Its trip point came from the
+  comparator alone, driven through 1 kohm in 50 uV steps (it read -25 or -75 uV), and its cp from a
+  0.22 V step of TOP that saturates the preamplifier (373 fF at tt against 232 fF for steps of 1 to
+  64 LSB). Together they put the model's turn 30 to 80 uV off the turn of the front end in place, with
+  TOP floating and the comparator strobed as in a conversion, and the walk's quarter-LSB comparisons move
+  a code for such a shift. Once the turn is right, cp changes no end code. Fix: model/params.py measures
+  the front end in place (a bisection of sampled plate steps finds the turn, the trip point makes the
+  model turn at the same plate step, and cp comes from a 4 LSB step above it), and the converter's
+  conversions follow cal_done, so a restarted walk is still read. The model's walk now ends within one
+  code of the transistors' for the 40, 80 and 120 uA preamplifiers at every corner. The VREFN2 walk on
+  transistors still ends one code above the model's in most cases (not explained).
 
 ## ota_refp, ota_refn, bias
 
@@ -166,6 +169,13 @@ Each entry: what failed, where it was seen, its cause, and the fix now in the so
   on after an aborted transient. Fix: converter.py fails on an aborted transient and prints no figure,
   and the full-calibration transient takes steps of at most 2 ns. The rerun at 3f18145 finished, at
   trim codes 17 and 16 (runs/full_calibration.md).
+
+- **Under Verilator the model's noise repeated one value.** Verilator 5.046 takes the seed argument of
+  $dist_normal as an output only and made the model's seed a fresh local in every process that draws, so
+  each draw returned the same 0.446 sigma: an offset, not noise. The walk moved by a code and no check
+  failed. Fix: benches/model_run.vlt makes the seed public, which keeps it one shared variable, and a
+  noisy model run whose seed never moved stops with an error. Icarus and Verilator then give the same
+  walks and codes, byte for byte, in every case compared (sine, ramp, modes, mismatch seeds, rewalks).
 
 ## controller power
 
