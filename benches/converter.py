@@ -287,7 +287,7 @@ def model_answer(corner, vin, vin12):
         if not vin12:
             break
         walks_mode, results[mode] = simulate(corner["dir"], params_file, vin12, "+cal_avg=0", "+rewalk",
-                                             f"+mode={mode}")
+                                             f"+mode={mode}", tag=f"_mode{mode}")
         if [(w["trim_p"], w["trim_n"]) for w in walks_mode] != [(w["trim_p"], w["trim_n"]) for w in walks]:
             raise RuntimeError(f"the {name} run walked to other trim codes than the 10-bit run")
     return walks, codes, results

@@ -56,7 +56,7 @@ def main():
         results = {}
         for mode in ([] if a.sine else FIGURES):
             results[mode] = simulate(workdir, params_file, signal, "+noise", f"+seed={SEED}", "+cal_avg=3",
-                                     f"+mode={mode}")
+                                     f"+mode={mode}", tag=f"_mode{mode}")
     except (blocks.SimulationError, RuntimeError) as e:
         sys.exit(f"model: {e}")
 

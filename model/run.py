@@ -70,21 +70,21 @@ def compile_run(workdir, simulator="verilator"):
     return built[key]
 
 
-def simulate(workdir, params_file, inputs, *options, simulator="verilator"):
+def simulate(workdir, params_file, inputs, *options, simulator="verilator", tag=""):
     """Controller and model in one run (Verilator, or Icarus on request); returns the walks and the codes
-    in input order."""
+    in input order. The run's files in workdir carry the tag, so that runs of one bench keep their own."""
     command = compile_run(workdir, simulator)
-    inputs_file = workdir / "model_inputs.txt"
+    inputs_file = workdir / f"model_inputs{tag}.txt"
     inputs_file.write_text("".join(f"{v:.9f}\n" for v in inputs))
-    out = workdir / "model_codes.txt"
+    out = workdir / f"model_codes{tag}.txt"
     out.unlink(missing_ok=True)
     r = subprocess.run(command + [f"+params={params_file}", f"+inputs={inputs_file}", f"+out={out}"]
                        + list(options), capture_output=True, text=True, cwd=workdir)
     log = r.stdout + r.stderr
-    (workdir / "model_run.log").write_text(log)
+    (workdir / f"model_run{tag}.log").write_text(log)
     text = out.read_text() if out.exists() else ""
     if r.returncode != 0 or re.search(r"FATAL|%Fatal|%Error", log) or not text.rstrip().endswith("done"):
-        raise RuntimeError(f"model run failed (exit {r.returncode}), see {workdir / 'model_run.log'}")
+        raise RuntimeError(f"model run failed (exit {r.returncode}), see {workdir / f'model_run{tag}.log'}")
     walks, codes = [], []
     for line in text.splitlines():
         words = line.split()
