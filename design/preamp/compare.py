@@ -156,14 +156,14 @@ def sampled_benches():
     return found
 
 
-def config(path=CONFIG):
+def config(path=CONFIG, root=ROOT):
     """Rows and benches of the configuration, the included limits' rows first."""
-    with open(ROOT / path, "rb") as f:
+    with open(root / path, "rb") as f:
         data = tomllib.load(f)
     found = {"spec": [], "bench": []}
     included = data.get("include", [])
     for name in [included] if isinstance(included, str) else included:
-        for key, entries in config(name).items():
+        for key, entries in config(name, root).items():
             found[key] += entries
     for key in found:
         found[key] += data.get(key, [])
@@ -411,10 +411,13 @@ EXPECTED = {"comparator_delay": ["comparator power (uW)"],
 
 def collect(names):
     """Every finished run: {(sizing, bench, corner): {"marker", "rows", "figures"}}."""
-    # signoff keeps a deck's output in run.log and a command's in command.log
-    kinds = {b["name"]: "command.log" if "command" in b else "run.log" for b in config()["bench"]}
     runs = {}
     for name in names:
+        # the benches of the copy that made the runs, which may be older than the project's
+        tree = BUILD / name / "tree"
+        benches = config(root=tree if (tree / CONFIG).exists() else ROOT)["bench"]
+        # signoff keeps a deck's output in run.log and a command's in command.log
+        kinds = {b["name"]: "command.log" if "command" in b else "run.log" for b in benches}
         for marker in sorted((BUILD / name).glob("*/*/finished.json")):
             folder = marker.parent
             bench, corner = folder.parent.name, folder.name

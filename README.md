@@ -115,11 +115,25 @@ nominal model's DNL is -0.188 to +0.625 codes of the 11-bit sums, -0.375 to +1.3
 sums and -0.375 to +1.000 codes of the sub-ranged result, the largest at the C6 transition
 (runs/model_dnl.md). doc/datasheet.md has the characteristics and plots.
 
-The preamplifier was sized for the modes from a recorded comparison of four sizings (runs/preamp_sizing.md).
-A 120 uA preamplifier gives 64.83 dB in 12-bit mode at ff_hot against 63.66 dB today, but with it the
-model's VREFN2 walk ends two codes from the transistors' at ss_cold, more than the converter bench's start
-at the model's answer + 2 absorbs, and the bench fails there. The 40 uA preamplifier is kept, and the
-aim of 64 dB in 12-bit mode at ff_hot is not met.
+### The comparator's preamplifier and the model's walk
+
+The model's calibration walk follows the transistors' within one code at every corner (the project row
+walk_agreement). Its front end is measured in place (model/params.py): the array samples, every plate
+steps to VREFP1 and the comparator is strobed as in a conversion's last decisions, a bisection finds the
+plate step at which the decision turns, the model's trip point makes it turn at the same step, and the
+top plate's capacitance comes from a 4 LSB step above the turn. The former front end, with a trip point
+from the comparator alone and cp from a 0.22 V step that saturates the preamplifier, put the model's turn
+30 to 80 uV off and its walk up to two codes off (runs/model_front_end.md, doc/failures.md). The
+transistors' VREFN2 walk still ends one code above the model's at ss_cold and ff_hot, so the row holds
+there with no code to spare.
+
+The preamplifier was then chosen from a comparison of four sizings repeated on the corrected model
+(design/preamp/, runs/preamp_sizing.md). The 80 uA preamplifier with caps that neutralise its input
+pair's gate-drain overlap (t80n) is kept: it is the quietest sizing whose converter bench passes at every
+corner with the walk within one code of the model's and whose converter stays under 400 uW at typical
+(356 uW). Its noise is 59.2 uV at tt and 74.7 uV at ff_hot (schematic, comparator_noise), against 83.4 and
+108.9 uV for the 40 uA preamplifier, and the 12-bit mode gives 65.05 dB at ff_hot on the model against
+64.06 dB. The two 120 uA sizings gain 0.06 to 0.16 dB more and take 405 uW.
 
 ### The drawn core
 

@@ -6,11 +6,11 @@ Each mode walks cold from code 31 with cal_avg 8 and noise on (seed 1), then con
 
 | mode | runs | trim_p, trim_n | results | DNL min (code) | DNL max (code) | DNL in 10-bit LSB | missing codes | bottom result to (LSB above VREFN1) | top result from (LSB below VREFP1) | run time (s) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| 10-bit | 1 | 16, 16 | 0 to 1023 | -0.062 (32) | +0.312 (575) | -0.062 to +0.312 | none | 1.938 | -0.062 | 63 |
-| 11-bit | 3 | 16, 16 | 0 to 2046 | -0.188 (448) | +0.625 (1150) | -0.094 to +0.312 | none | 1.344 | 0.094 | 257 |
-| 12-bit | 9 | 16, 16 | 0 to 4092 | -0.375 (896) | +1.312 (2300) | -0.094 to +0.328 | none | 1.094 | 0.094 | 1067 |
-| 12-bit sub-ranged | 3 | 16, 16 | 0 to 4095 | -0.375 (896) | +1.000 (2303) | -0.094 to +0.250 | none | 1.094 | -0.656 | 320 |
+| 10-bit | 1 | 15, 15 | 0 to 1023 | -0.062 (9) | +0.313 (575) | -0.062 to +0.313 | none | 2.000 | 0.125 | 13 |
+| 11-bit | 3 | 15, 15 | 0 to 2046 | -0.062 (8) | +0.625 (1150) | -0.031 to +0.313 | none | 1.406 | 0.250 | 45 |
+| 12-bit | 9 | 15, 15 | 0 to 4092 | -0.187 (2376) | +1.313 (2300) | -0.047 to +0.328 | none | 1.172 | 0.250 | 122 |
+| 12-bit sub-ranged | 3 | 15, 15 | 0 to 4095 | -0.187 (2376) | +1.188 (3840) | -0.047 to +0.297 | none | 1.172 | -0.500 | 48 |
 
 Every C0 shift of the sums is upward, so inputs within 7/8 LSB of VREFP1 clip in the last conversions: the 11-bit sums stop at 2046, 1 code short of the scale's 2047, and the 12-bit sums stop at 4092, 3 codes short of the scale's 4095. The sub-ranged mode reaches 4095.
 
-Run time: 442 s on 4 workers; the run times above add up each mode's runs.
+Run time: 115 s on 2 workers; the run times above add up each mode's runs.

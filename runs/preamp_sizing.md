@@ -1,85 +1,187 @@
 # Preamplifier sizing for the modes
 
-The comparator's noise sets the SNDR of every mode, so the preamplifier was sized for the modes before it
-is drawn. Four sizings were simulated with the project's benches through `signoff sim` on
-signoff/huisarcal.toml, each with its own comparator netlist and every other block as built (the
-extracted cdac, the other blocks as schematics):
+The comparator's noise sets the SNDR of every mode, so the preamplifier and latch were compared in 4 sizings before they are drawn. The kept sizing, t80n, is circuits/comparator.spice; the others are design/preamp/comparator_NAME.spice (base, t120, t120n). Each sizing runs in its own copy of the project's tracked files (build/preamp/NAME/tree) with circuits/comparator.spice replaced, built by `make build layout` and simulated by `signoff sim` on signoff/huisarcal.toml, one run a bench and corner, with every other block as built (the extracted cdac, the other blocks as schematics).
 
-- comparator_noise at tt, ss_cold and ff_hot (the .noise estimate at the comparator's input);
-- comparator_delay at ss_cold (1 mV overdrive), which also prints the comparator's power with a strobe
-  every 16 MHz cycle (taken at tt);
-- the model bench at ff_hot, whose block simulations give the array's attenuation and the top plate's
-  capacitance with the comparator's input (cp), and its 10-bit SNDR;
-- the model's SNDR in the 11-bit, 12-bit and sub-ranged modes at ff_hot from the same parameter file, as
-  benches/model.py --modes runs it (cold walk with 8 pairs and noise, seed 1, a -0.5 dBFS sine of 4096
-  results).
-
-Two of the quieter sizings, t120 and t80n, were then run through the
-converter bench at the three corners and t120 also through the calibration bench's 8 mismatch seeds at
-tt, and t120's comparator offset over 30 seeds at tt (the trip-point method of model/mc.py). t120n was
-not. The runs were made on 2026-12-20 from trees of this change (the controller with its modes) with
-only the comparator's netlist and sizing script replaced; t120 stood at commit e61ee5e and was reverted
-after these runs. The base rows at ss_cold and ff_hot are the clean-clone CI run at commit c9792a1.
+This record was printed by `design/preamp/compare.py report` on 2026-12-21 (`make preamp-sizing` runs every bench and then the report).
+Every copy was made on 2026-12-21 from commit f461893 of 2026-12-21, with no tracked file changed (content hash 0a1ebe90bc74).
 
 ## Sizings
 
-The tail current comes from the preamplifier's own mirror (XMB1 a multiple of the bias diode XMB0), so
-IB_CMP and the bias block stay at 10 uA. Every sizing keeps the output common mode, the latch headroom
-at ss_cold and a settling time constant of about 2.8 ns at ss_cold.
+The tail current comes from the preamplifier's own mirror (XMB1 a multiple of the bias diode XMB0 on IB_CMP, 10 uA). Loads are rppd at its typical sheet resistance, caps are cap_cmim (sides in um), and the last column gives the widths of the latch pair, its tail switch and MN3/MN4 in um.
 
-| sizing | tail | input pair, each | loads (typical) | caps (cap_cmim, um) | latch pair, tail switch, MN3/MN4 (um) |
+| sizing | netlist | tail | input pair, each (um) | loads (typical) | caps (um) | latch pair, tail switch, MN3/MN4 |
+|---|---|---|---|---|---|---|
+| t80n | circuits/comparator.spice | 80 uA | W 80 L 0.5 | 11.2 kohm | across 4 x 4, to VSS 10 x 10, input to opposite output 5.5 x 5.5 | 24, 12, 6 |
+| base | design/preamp/comparator_base.spice | 40 uA | W 40 L 1 | 22.7 kohm | across 5 x 5, to VSS 6 x 6 | 8, 4, 2 |
+| t120 | design/preamp/comparator_t120.spice | 120 uA | W 120 L 0.5 | 7.6 kohm | across 9 x 9, to VSS 10 x 10 | 24, 12, 6 |
+| t120n | design/preamp/comparator_t120n.spice | 120 uA | W 120 L 0.5 | 7.6 kohm | across 7.5 x 7.5, to VSS 10 x 10, input to opposite output 7 x 7 | 24, 12, 6 |
+
+## Runs
+
+Each cell gives the exit status of `signoff sim` and its wall time (a run exits 1 when a row of its bench prints no value at that corner).
+
+| bench | corner | t80n | base | t120 | t120n |
 |---|---|---|---|---|---|
-| base | 40 uA | W 40 L 1 | 22.7 kohm | across 5 x 5, to VSS 6 x 6 | 8, 4, 2 |
-| t80n | 80 uA | W 80 L 0.5 | 11.2 kohm | across 4 x 4, to VSS 10 x 10, input-to-opposite-output 5.5 x 5.5 | 24, 12, 6 |
-| t120 | 120 uA | W 120 L 0.5 | 7.6 kohm | across 9 x 9, to VSS 10 x 10 | 24, 12, 6 |
-| t120n | 120 uA | W 120 L 0.5 | 7.6 kohm | across 7.5 x 7.5, to VSS 10 x 10, input-to-opposite-output 7 x 7 | 24, 12, 6 |
-
-The caps from each input to the opposite output (t80n, t120n) neutralise about 1.5 times the pair's
-gate-drain overlap.
+| comparator_noise | tt | exit 0, 8 s | exit 0, 8 s | exit 0, 8 s | exit 0, 8 s |
+| comparator_noise | ss_cold | exit 0, 7 s | exit 0, 9 s | exit 0, 8 s | exit 0, 5 s |
+| comparator_noise | ff_hot | exit 0, 8 s | exit 0, 7 s | exit 0, 7 s | exit 0, 6 s |
+| comparator_delay | tt | exit 0, 41 s | exit 0, 37 s | exit 0, 41 s | exit 0, 36 s |
+| comparator_delay | ss_cold | exit 0, 34 s | exit 0, 35 s | exit 0, 33 s | exit 0, 37 s |
+| comparator_delay | ff_hot | exit 0, 39 s | exit 0, 31 s | exit 0, 35 s | exit 0, 38 s |
+| model | tt | exit 0, 314 s | exit 0, 294 s | exit 0, 287 s | exit 0, 269 s |
+| model | ss_cold | exit 0, 331 s | exit 0, 302 s | exit 0, 284 s | exit 0, 149 s |
+| model | ff_hot | exit 0, 321 s | exit 0, 301 s | exit 0, 261 s | exit 0, 150 s |
+| model_modes | tt | exit 0, 289 s | exit 0, 241 s | exit 0, 487 s | exit 0, 389 s |
+| model_modes | ss_cold | exit 0, 300 s | exit 0, 231 s | exit 0, 448 s | exit 0, 421 s |
+| model_modes | ff_hot | exit 0, 329 s | exit 0, 283 s | exit 0, 358 s | exit 0, 407 s |
+| converter | tt | exit 0, 2033 s | exit 0, 1982 s | exit 0, 2901 s | exit 0, 2806 s |
+| converter | ss_cold | exit 1, 1435 s | exit 1, 1276 s | exit 1, 2238 s | exit 1, 1158 s |
+| converter | ff_hot | exit 1, 1387 s | exit 1, 1282 s | exit 1, 2199 s | exit 1, 1393 s |
+| calibration | tt | not run | not run | not run | not run |
 
 ## Results
 
-| sizing | noise tt / ss_cold / ff_hot (uV) | attenuation, cp at ff_hot | decision at ss_cold | comparator power at tt | SNDR at ff_hot: 10-bit / 11-bit / 12-bit / sub-ranged (dB) |
+Rows are the sign-off rows of each bench (signoff/huisarcal.toml and its limits) as `signoff sim` wrote them to spec/values.csv, at each corner that was run; a row with several values at a corner gives their range. The other lines are read from the benches' logs.
+
+### comparator_noise
+
+| figure | corner | t80n | base | t120 | t120n |
 |---|---|---|---|---|---|
-| base | 83.4 / 71.9 / 108.9 | 0.740, 455 fF | 0.778 ns | 67.2 uW | 58.36 / 61.29 / 63.66 / 62.03 |
-| t80n | 59.2 / 52.1 / 74.7 | 0.745, 444 fF | 0.670 ns | 121.0 uW | 59.30 / 62.38 / 64.66 / 63.60 |
-| t120 | 49.0 / 42.4 / 62.6 | 0.672, 632 fF | 0.669 ns | 173.1 uW | 59.42 / 62.59 / 64.83 / 63.56 |
-| t120n | 51.0 / 44.9 / 64.5 | 0.673, 628 fF | 0.665 ns | 173.0 uW | 59.36 / 62.56 / 64.76 / 63.46 |
+| comparator_noise (uV) | tt | 59.22 | 83.43 | 49.03 | 51.01 |
+| comparator_noise (uV) | ss_cold | 52.07 | 71.91 | 42.39 | 44.86 |
+| comparator_noise (uV) | ff_hot | 74.69 | 108.9 | 62.62 | 64.48 |
+| preamplifier share (uV) | tt | 53.16 | 74.72 | 41.43 | 43.88 |
+| preamplifier share (uV) | ss_cold | 47.23 | 65.39 | 36.72 | 39.14 |
+| preamplifier share (uV) | ff_hot | 65.36 | 94.22 | 51.15 | 53.57 |
+| latch pair share (uV) | tt | 26.11 | 37.11 | 26.22 | 26.01 |
+| latch pair share (uV) | ss_cold | 21.93 | 29.93 | 21.18 | 21.93 |
+| latch pair share (uV) | ff_hot | 36.16 | 54.56 | 36.12 | 35.90 |
 
-Comparator power is the tail (48.5, 96.9 and 145.3 uW for 40, 80 and 120 uA), the 12 uW of the bias
-diode and the latches (6.7 to 15.8 uW).
+### comparator_delay
 
-## Transistor checks
+| figure | corner | t80n | base | t120 | t120n |
+|---|---|---|---|---|---|
+| decision_time (ns) | tt | 0.303 to 0.369 | 0.342 to 0.409 | 0.303 to 0.367 | 0.301 to 0.367 |
+| decision_time (ns) | ss_cold | 0.557 to 0.670 | 0.650 to 0.778 | 0.559 to 0.669 | 0.551 to 0.665 |
+| decision_time (ns) | ff_hot | 0.208 to 0.252 | 0.241 to 0.283 | 0.209 to 0.250 | 0.207 to 0.251 |
+| comparator power (uW) | tt | 121.0 | 67.18 | 173.1 | 173.0 |
+| comparator power (uW) | ss_cold | 100.5 | 56.39 | 143.7 | 143.7 |
+| comparator power (uW) | ff_hot | 144.5 | 79.42 | 206.8 | 206.7 |
 
-| sizing | converter tt | converter ss_cold | converter ff_hot | calibration, 8 seeds at tt |
+### model
+
+| figure | corner | t80n | base | t120 | t120n |
+|---|---|---|---|---|---|
+| sndr (dB) | tt | 59.90 | 59.60 | 60.04 | 59.99 |
+| sndr (dB) | ss_cold | 60.20 | 59.79 | 60.11 | 60.32 |
+| sndr (dB) | ff_hot | 59.61 | 58.81 | 59.65 | 59.79 |
+| dnl (LSB) | tt | -0.062 to 0.313 | -0.062 to 0.313 | -0.062 to 0.313 | -0.062 to 0.313 |
+| dnl (LSB) | ss_cold | -0.125 to 0.312 | -0.062 to 0.313 | -0.062 to 0.313 | -0.062 to 0.313 |
+| dnl (LSB) | ff_hot | -0.062 to 0.313 | -0.062 to 0.313 | -0.062 to 0.313 | -0.188 to 0.312 |
+| sndr_11bit (dB) | tt | no value | no value | no value | no value |
+| sndr_11bit (dB) | ss_cold | no value | no value | no value | no value |
+| sndr_11bit (dB) | ff_hot | no value | no value | no value | no value |
+| sndr_12bit (dB) | tt | no value | no value | no value | no value |
+| sndr_12bit (dB) | ss_cold | no value | no value | no value | no value |
+| sndr_12bit (dB) | ff_hot | no value | no value | no value | no value |
+| sndr_12bit_subranged (dB) | tt | no value | no value | no value | no value |
+| sndr_12bit_subranged (dB) | ss_cold | no value | no value | no value | no value |
+| sndr_12bit_subranged (dB) | ff_hot | no value | no value | no value | no value |
+| attenuation, cp | tt | 0.881, 175 fF | 0.848, 232 fF | 0.758, 413 fF | 0.853, 224 fF |
+| attenuation, cp | ss_cold | 0.902, 141 fF | 0.866, 200 fF | 0.783, 360 fF | 0.881, 174 fF |
+| attenuation, cp | ff_hot | 0.851, 227 fF | 0.826, 273 fF | 0.732, 473 fF | 0.811, 302 fF |
+| model's cold walk ends (trim_p, trim_n) | tt | 15, 15 | 15, 15 | 15, 15 | 15, 15 |
+| model's cold walk ends (trim_p, trim_n) | ss_cold | 15, 16 | 15, 15 | 15, 15 | 15, 15 |
+| model's cold walk ends (trim_p, trim_n) | ff_hot | 17, 16 | 17, 16 | 17, 16 | 17, 18 |
+
+### model_modes
+
+| figure | corner | t80n | base | t120 | t120n |
+|---|---|---|---|---|---|
+| sndr_11bit (dB) | tt | 63.31 | 62.50 | 63.33 | 63.46 |
+| sndr_11bit (dB) | ss_cold | 63.97 | 62.89 | 63.57 | 63.95 |
+| sndr_11bit (dB) | ff_hot | 62.69 | 61.82 | 62.86 | 62.94 |
+| sndr_12bit (dB) | tt | 65.56 | 65.01 | 65.71 | 65.71 |
+| sndr_12bit (dB) | ss_cold | 66.09 | 65.36 | 65.96 | 66.16 |
+| sndr_12bit (dB) | ff_hot | 65.05 | 64.06 | 65.11 | 65.21 |
+| sndr_12bit_subranged (dB) | tt | 64.84 | 63.74 | 64.75 | 65.14 |
+| sndr_12bit_subranged (dB) | ss_cold | 65.58 | 64.43 | 65.35 | 65.61 |
+| sndr_12bit_subranged (dB) | ff_hot | 64.06 | 62.53 | 63.77 | 64.34 |
+| attenuation, cp | tt | 0.881, 175 fF | 0.848, 232 fF | 0.758, 413 fF | 0.853, 224 fF |
+| attenuation, cp | ss_cold | 0.902, 141 fF | 0.866, 200 fF | 0.783, 360 fF | 0.881, 174 fF |
+| attenuation, cp | ff_hot | 0.851, 227 fF | 0.826, 273 fF | 0.732, 473 fF | 0.811, 302 fF |
+| model's cold walk ends (trim_p, trim_n) | tt | 15, 15 | 15, 15 | 15, 15 | 15, 15 |
+| model's cold walk ends (trim_p, trim_n) | ss_cold | 15, 16 | 15, 15 | 15, 15 | 15, 15 |
+| model's cold walk ends (trim_p, trim_n) | ff_hot | 17, 16 | 17, 16 | 17, 16 | 17, 18 |
+
+### converter
+
+| figure | corner | t80n | base | t120 | t120n |
+|---|---|---|---|---|---|
+| function_tt (codes) | tt | 0 | 0 | 0 | 0 |
+| function_tt (codes) | ss_cold | 0 | 0 | 0 | no value (exit 1) |
+| function_tt (codes) | ff_hot | 0 | 0 | 0 | 0 |
+| function (codes) | tt | 0 | 0 | 0 | 0 |
+| function (codes) | ss_cold | 0 | 0 | 0 | no value (exit 1) |
+| function (codes) | ff_hot | 0 | 0 | 0 | 0 |
+| static_error (LSB) | tt | 0 | 0 | 0 | 0 |
+| static_error (LSB) | ss_cold | -0.250 to 0.750 | 0 | 0 | no value (exit 1) |
+| static_error (LSB) | ff_hot | 0 | 0 | 0 | 0 |
+| refp2_error (LSB) | tt | -0.198 | -0.198 | 0.053 | 0.053 |
+| refp2_error (LSB) | ss_cold | 0.014 | 0.014 | 0.014 | no value (exit 1) |
+| refp2_error (LSB) | ff_hot | -0.058 | -0.058 | -0.058 | -0.058 |
+| refn2_error (LSB) | tt | -0.058 | -0.058 | -0.307 | -0.058 |
+| refn2_error (LSB) | ss_cold | -0.288 | -0.288 | -0.288 | no value (exit 1) |
+| refn2_error (LSB) | ff_hot | -0.239 | -0.239 | -0.239 | -0.239 |
+| model_agreement (LSB) | tt | 0 | 0 | 0 | 0 |
+| model_agreement (LSB) | ss_cold | -1 to 0 | 0 | 0 | no value (exit 1) |
+| model_agreement (LSB) | ff_hot | 0 | 0 | 0 | 0 |
+| power (uW) | tt | 356.3 | 306.0 | 405.2 | 405.2 |
+| power (uW) | ss_cold | 255.0 | 222.7 | 286.4 | no value (exit 1) |
+| power (uW) | ff_hot | 533.4 | 451.2 | 613.5 | 613.5 |
+| function_12bit_tt (codes) | tt | 0 | 0 | -0.750 to 0.250 | -0.750 to 0.250 |
+| model_agreement_12bit (codes) | tt | -1 to 0 | 0 | -1 to 1 | -1 to 1 |
+| walk_agreement (codes) | tt | no value | no value | no value | no value |
+| walk_agreement (codes) | ss_cold | no value (exit 1) | no value (exit 1) | no value (exit 1) | no value (exit 1) |
+| walk_agreement (codes) | ff_hot | no value (exit 1) | no value (exit 1) | no value (exit 1) | no value (exit 1) |
+| function_12bit_subranged_tt (codes) | tt | no value | no value | no value | no value |
+| model_agreement_12bit_subranged (codes) | tt | no value | no value | no value | no value |
+| attenuation, cp | tt | 0.881, 175 fF | 0.848, 232 fF | 0.758, 413 fF | 0.853, 224 fF |
+| attenuation, cp | ss_cold | 0.902, 141 fF | 0.866, 200 fF | 0.783, 360 fF | 0.881, 174 fF |
+| attenuation, cp | ff_hot | 0.851, 227 fF | 0.826, 273 fF | 0.732, 473 fF | 0.811, 302 fF |
+| model's cold walk ends (trim_p, trim_n) | tt | 16, 15 | 17, 16 | 17, 16 | 16, 15 |
+| model's cold walk ends (trim_p, trim_n) | ss_cold | 16, 16 | 16, 16 | 16, 16 | 16, 16 |
+| model's cold walk ends (trim_p, trim_n) | ff_hot | 18, 17 | 18, 17 | 18, 17 | 18, 17 |
+| transistor walk ends (trim_p, trim_n) | tt | 17, 16 | 17, 16 | 16, 17 | 16, 16 |
+| transistor walk ends (trim_p, trim_n) | ss_cold | 16, 17 | 16, 17 | 16, 17 | no value (exit 1) |
+| transistor walk ends (trim_p, trim_n) | ff_hot | 18, 18 | 18, 18 | 18, 18 | 18, 18 |
+
+### calibration
+
+| figure | corner | t80n | base | t120 | t120n |
+|---|---|---|---|---|---|
+| refp2_error_mismatch (LSB) | tt, 8 samples | not run | not run | not run | not run |
+| refn2_error_mismatch (LSB) | tt, 8 samples | not run | not run | not run | not run |
+| transistor walk ends (trim_p, trim_n) | tt, 8 samples | not run | not run | not run | not run |
+
+## The first comparison
+
+The same sizings were first compared on the model whose cp came from a 0.22 V step of TOP and whose trip point came from the comparator alone, stepped in 50 uV through 1 kohm (runs/preamp_sizing.md at commit 58aa74b). Its walk missed the transistors' by up to two codes, so the 40 uA sizing was kept then.
+
+| sizing | SNDR at ff_hot: 10-bit / 11-bit / 12-bit / sub-ranged (dB) | attenuation, cp at ff_hot | converter bench |
+|---|---|---|---|
+| t80n | 59.30 / 62.38 / 64.66 / 63.60 | 0.745, 444 fF | tt stopped unfinished; model agreement -1 LSB at ss_cold; VREFN2 walk 17 against the model's 16 |
+| base | 58.36 / 61.29 / 63.66 / 62.03 | 0.740, 455 fF | every row met at the three corners |
+| t120 | 59.42 / 62.59 / 64.83 / 63.56 | 0.672, 632 fF | failed at ss_cold: the model's VREFN2 walk ended at 15 and the transistors' at 17 (bad_codes 16) |
+| t120n | 59.36 / 62.56 / 64.76 / 63.46 | 0.673, 628 fF | not run |
+
+## Comparator offset
+
+The comparator's offset is the trip point of model/params.py on its schematic with the bias block, at tt with one mismatch seed a run (model/mc.py comparator_offset, 100 uV steps over +-6 mV), in each sizing's copy (`design/preamp/compare.py offset`).
+
+| sizing | seeds | mean (uV) | sigma (mV) | failed seeds |
 |---|---|---|---|---|
-| base (landed) | every row met, model agreement 0, VREFN2 walk 16 against the model's 16 | every row met, VREFN2 -0.288 LSB | every row met | VREFN2 -0.282 to 0.000 LSB |
-| t80n | stopped unfinished | rows met, but model agreement -1 LSB (4 inputs one code above the model's) and static error +0.75 LSB; VREFN2 walk 17 against 16 | rows met, VREFN2 walk 18 against 17 | not run |
-| t120 | every row met, 405.2 uW, 12-bit sums within -0.75 to +0.25 codes; VREFN2 walk 17 against 16 | fails: the model's VREFN2 walk ends at 15 and the transistors' at 17, so the warm walk from the answer + 2 restarts and every conversion misses its sample instant (bad_codes 16) | every row met, VREFN2 walk 17 against 17 | VREFN2 -0.357 to 0.000 LSB, VREFP2 -0.109 to +0.229 LSB |
-
-The t120 comparator's offset is 0.94 mV sigma over 30 seeds at tt (mean -333 uV, base 1.12 mV). The model
-gives 63.01 / 65.52 / 64.54 dB in the three modes at tt and 63.57 / 65.88 / 65.24 dB at ss_cold with t120,
-and 62.44 / 64.85 / 63.72 dB at tt and 62.73 / 65.14 / 64.18 dB at ss_cold with base.
-
-## Choice
-
-The base sizing is kept. t120 gives the best 12-bit figure at ff_hot (64.83 dB) within the power row, and
-t80n 64.66 dB for about 52 uW less, but neither keeps the margins of the transistor checks. With t120 the
-converter bench fails at ss_cold, and with t80n model agreement sits at the edge of its +/-1 LSB row.
-Both failures come from the model and the transistors disagreeing on the VREFN2 walk by one to two codes
-(doc/failures.md), which the bench's start at the model's answer + 2 absorbs only up to one code. The
-base sizing meets every mode row at every corner (61.29, 63.66 and 62.03 dB at ff_hot against 59, 61.5
-and 59 dB), and the aim of 64 dB in 12-bit mode at ff_hot is not met (63.66 dB). A quieter preamplifier
-needs the model's walk to follow the transistors' to within a code first, for example with the
-followers' kick recovery in the model's reference levels.
-
-Two limits of the scaling were met on the way. Scaling the preamplifier alone stalled at 74 to 83 uV at
-ff_hot, because the StrongARM pair's noise over the preamplifier's gain (which the latch headroom at
-ss_cold holds near 6.4) set a floor of 52 to 55 uV; a latch pair three times wider took that share to
-36 uV. A wider input pair also gives gm back through TOP: at L 0.5 and W 120 the gate-drain overlap,
-multiplied by the preamplifier's gain, raises the comparator's input capacitance, and the attenuation at
-ff_hot falls from 0.740 to 0.672.
-
-The model's cp comes from a 0.22 V step of every plate, which saturates the preamplifier, so it is a
-large-signal value: the comparator's share is 286 fF there against 184 fF in a small-signal AC run of the
-base sizing. The model's noise at the converter's input is therefore pessimistic.
+| t80n | 30 | -335 | 1.08 | none |
+| base | not run | not run | not run | not run |
+| t120 | not run | not run | not run | not run |
+| t120n | not run | not run | not run | not run |
