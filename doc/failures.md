@@ -168,7 +168,7 @@ Each entry: what failed, where it was seen, its cause, and the fix now in the so
   then read the stopped run as a finished one and printed trim codes, because the control script goes
   on after an aborted transient. Fix: converter.py fails on an aborted transient and prints no figure,
   and the full-calibration transient takes steps of at most 2 ns. The rerun at 3f18145 finished, at
-  trim codes 17 and 16 (runs/full_calibration.md).
+  trim codes 17 and 16 (runs/full_calibration_3f18145.md).
 
 - **Under Verilator the model's noise repeated one value.** Verilator 5.046 takes the seed argument of
   $dist_normal as an output only and made the model's seed a fresh local in every process that draws, so
