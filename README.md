@@ -54,13 +54,15 @@ decisions, so that the conversions are shifted by 1/8, 3/8, 5/8 and 7/8 LSB. A f
 
 The core (cdac: the 32 units, their bottom-plate switches and the top-plate reset gate) is drawn by
 layout/cdac.py and extracted (capacitance only); every other block is a hand-written transistor netlist
-with estimated wire loads (schematic). The real-number model (model/huisarcal_analog.sv) takes its
-parameters from block simulations at the same corner, with the extracted core. Every figure below was
-printed by `signoff run` on signoff/huisarcal.toml and signoff/cdac.toml in a clean clone by `.ci/run`
-on 2026-12-20, at commit 77fb371: 37.5 minutes on 8 cores with nothing else running and 12,886
-core-seconds in all (3.58 core-hours, run times in runs/cpu.md). That is over the 3 core-hours that keep
-CI inside 120 minutes on a 2-core machine (doc/failures.md, CPU). Worst value over the corners tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, 0 C,
-resistors and capacitors wcs) and ff_hot (ff, 1.32 V, 85 C, bcs) unless the row names fewer.
+with estimated wire loads (schematic). The comparator is the 80 uA preamplifier with neutralising caps
+(below). The real-number model (model/huisarcal_analog.sv, run in Verilator) takes its parameters from
+block simulations at the same corner, with the extracted core. Every figure below was printed by
+`signoff run` on signoff/huisarcal.toml and signoff/cdac.toml in a clean clone by `.ci/run` on
+2026-12-21, at commit 4f3082a: 40.1 minutes on 8 cores with nothing else running and 13,724
+core-seconds in all (3.81 core-hours, run times in runs/cpu.md). That is over the 3 core-hours that keep
+CI inside 120 minutes on a 2-core machine (doc/failures.md, CPU). Worst value over the corners tt
+(1.2 V, 27 C), ss_cold (ss, 1.08 V, 0 C, resistors and capacitors wcs) and ff_hot (ff, 1.32 V, 85 C,
+bcs) unless the row names fewer.
 
 The verdict of that run: SIGNOFF PASS for huisarcal.toml and for cdac.toml. cdac's configuration lists
 the drawn core alone and brings the other blocks in as their schematics with wire loads, so its
@@ -70,24 +72,27 @@ ref_settling row is judged on the extracted core at the three corners.
 |---|---|---|---|
 | function_tt: bad codes of 16 after calibration (0) | 0 | extracted core, converter, tt | met |
 | function: bad codes at every corner (0) | 0 at tt, ss_cold and ff_hot | extracted core, converter | met |
-| static_error, after one fitted offset (+/-2 LSB) | 0.00 LSB: every code is its ideal code minus 1 at every corner (fitted offset -1.00 LSB) | extracted core, converter | met |
+| static_error, after one fitted offset (+/-2 LSB) | +0.75 LSB (ss_cold, fitted offset -0.75 LSB); 0.00 at tt and ff_hot, where every code is its ideal code minus 1 | extracted core, converter | met |
 | refp2_error after the walk (+/-0.5 LSB) | -0.198 tt, +0.014 ss_cold, -0.058 ff_hot | extracted core, converter | met |
 | refn2_error after the walk (+/-0.5 LSB) | -0.058 tt, -0.288 ss_cold, -0.239 ff_hot | extracted core, converter | met |
-| refp2_error_mismatch, 8 seeds at tt (+/-0.5 LSB) | -0.109 to +0.229 LSB | extracted core, calibration | met |
-| refn2_error_mismatch, 8 seeds at tt (+/-0.5 LSB) | -0.282 to -0.000 LSB | extracted core, calibration | met |
-| model_agreement: model code minus transistor code, 16 inputs (+/-1 LSB) | 0 at every input and corner | model against extracted core, converter | met |
-| power at tt (500 uW) | 306 uW: 256 uW of transistors (VDD and references) + the controller's 50 uW budget | extracted core, converter, tt | met |
-| function_12bit_tt (project row): 12-bit sums at 4 inputs against floor(4x + 1/2), one fitted offset removed (+/-4 codes) | 0.00 at every input (sums 94, 1018, 2298, 3994; fitted offset -4.00 codes) | extracted core, converter, tt | met |
-| model_agreement_12bit (project row): model sum minus transistor sum, 4 inputs (+/-4 codes) | 0, 0, +1, 0 | model against extracted core, converter, tt | met |
-| sndr, -0.5 dBFS, 4096 points (54 dB) | 58.36 dB (ff_hot); 59.44 tt, 59.61 ss_cold | model, model | met |
-| sndr_11bit (project row; 59 dB) | 61.29 dB (ff_hot); 62.44 tt, 62.73 ss_cold | model, model_modes | met |
-| sndr_12bit (project row; 61.5 dB) | 63.66 dB (ff_hot); 64.85 tt, 65.14 ss_cold | model, model_modes | met |
-| sndr_12bit_subranged (project row; 59 dB) | 62.03 dB (ff_hot); 63.72 tt, 64.18 ss_cold | model, model_modes | met |
-| dnl (stretch, +/-0.5 LSB) | -0.062 to +0.375 LSB (ff_hot); +0.31 at tt and ss_cold | model, model | met |
-| comparator_noise, estimate from .noise (200 uV rms) | 108.9 uV (ff_hot) | schematic, comparator_noise | met |
-| decision_time at ss_cold, 1 mV overdrive (5 ns) | 0.78 ns | schematic, comparator_delay | met |
-| ref_settling, 25 ns after the largest fine kick (200 uV) | 130 uV (VREFN2, tt); 106 uV ss_cold, 38 uV ff_hot | extracted core, ref_settling | met in both configurations |
-| ref_settling_slow_crossed (project row; 200 uV at ss, 1.08 and 1.32 V, 0 and 85 C) | 189.6 uV (VREFN2, 1.08 V, 85 C) | extracted core, ref_settling | met |
+| refp2_error_mismatch, 8 seeds at tt (+/-0.5 LSB) | -0.167 to +0.229 LSB | extracted core, calibration | met |
+| refn2_error_mismatch, 8 seeds at tt (+/-0.5 LSB) | -0.340 to +0.024 LSB | extracted core, calibration | met |
+| model_agreement: model code minus transistor code, 16 inputs (+/-1 LSB) | -1 at 3 inputs at ss_cold; 0 elsewhere | model against extracted core, converter | met |
+| walk_agreement (project row): transistors' end code minus the model's answer, each reference (+/-1 code) | +1 and +1 at tt; 0 and +1 at ss_cold and ff_hot | model against extracted core, converter | met |
+| power at tt (500 uW) | 356 uW: 306 uW of transistors (VDD and references) + the controller's 50 uW budget | extracted core, converter, tt | met |
+| function_12bit_tt (project row): 12-bit sums at 4 inputs against floor(4x + 1/2), one fitted offset removed (+/-4 codes) | 0.00 at every input (sums 95, 1019, 2299, 3995; fitted offset -3.00 codes) | extracted core, converter, tt | met |
+| model_agreement_12bit (project row): model sum minus transistor sum, 4 inputs (+/-4 codes) | -1, 0, 0, 0 | model against extracted core, converter, tt | met |
+| function_12bit_subranged_tt (project row): sub-ranged results at the same 4 inputs, as the 12-bit row (+/-4 codes) | 0.00 at every input (95, 1019, 2299, 3995; fitted offset -3.00 codes) | extracted core, converter, tt | met |
+| model_agreement_12bit_subranged (project row): model result minus transistor result (+/-4 codes) | -1, 0, 0, 0 | model against extracted core, converter, tt | met |
+| sndr, -0.5 dBFS, 4096 points (54 dB) | 59.61 dB (ff_hot); 59.90 tt, 60.20 ss_cold | model, model | met |
+| sndr_11bit (project row; 59 dB) | 62.69 dB (ff_hot); 63.31 tt, 63.97 ss_cold | model, model | met |
+| sndr_12bit (project row; 61.5 dB) | 65.05 dB (ff_hot); 65.56 tt, 66.09 ss_cold | model, model | met |
+| sndr_12bit_subranged (project row; 59 dB) | 64.06 dB (ff_hot); 64.84 tt, 65.58 ss_cold | model, model | met |
+| dnl (stretch, +/-0.5 LSB) | -0.125 to +0.312 LSB (ss_cold); -0.062 to +0.313 at tt and ff_hot | model, model | met |
+| comparator_noise, estimate from .noise (200 uV rms) | 74.7 uV (ff_hot); 59.2 tt, 52.1 ss_cold | schematic, comparator_noise | met |
+| decision_time at ss_cold, 1 mV overdrive (5 ns) | 0.67 ns | schematic, comparator_delay | met |
+| ref_settling, 25 ns after the largest fine kick (200 uV) | 131.7 uV (VREFN2, tt); 104.8 uV ss_cold, 38.2 uV ff_hot | extracted core, ref_settling | met in both configurations |
+| ref_settling_slow_crossed (project row; 200 uV at ss, 1.08 and 1.32 V, 0 and 85 C) | 190.7 uV (VREFN2, 1.08 V, 85 C) | extracted core, ref_settling | met |
 | ota_stability, phase margin (60 deg) | 75.7 deg (ota_refp, ff_hot) | schematic, ota_stability | met |
 | bias_startup (5 us) | 0.42 us (ss_cold) | schematic, bias_startup | met |
 | controller_bench: failures (0) | 0 of 895 checks, every mode among them | RTL around the model, controller_bench | met |
@@ -98,22 +103,21 @@ ref_settling row is judged on the extracted core at the three corners.
 | controller_route: violations (0) | 0 | routed controller, controller_flow | met |
 | controller_power (project row; 50 uW at typical) | 49.73 uW (56.54 uW for 12-bit results, a one-off run outside CI) | routed netlist, activity of 400 conversions and a walk, controller_flow | met |
 | cdac DRC (kit deck), LVS | no violation; 78 devices and 59 ports match | cdac.toml | met |
-| full_calibration (stretch, +/-1 step; recorded, not in CI) | +1 and 0 steps (trim codes 17 and 16 against the model's 16 and 16), runs/full_calibration.md at 3f18145; an earlier run stopped on 'timestep too small' (runs/full_calibration_9d8cca4.md) | extracted core, `make full-calibration` | met |
+| full_calibration (stretch, +/-1 step; recorded, not in CI) | +1 and +2 steps (trim codes 17 and 17 against the model's 16 and 15), runs/full_calibration.md; with the 40 uA comparator +1 and 0 (runs/full_calibration_3f18145.md) | extracted core, `make full-calibration` | missed on VREFN2, in signoff/pending |
 
 Every planted fault is caught: a quarter-area Miller capacitor in ota_refp (ota_stability), a C5 unit
 drawn in C4's group (cdac's LVS), the head of the VREFN2 string at half its length, which moves the
 VREFN2 window 14 LSB up (the model's sndr), the walk agreeing on > for >= (controller_bench), and the
 second conversion of an 11-bit result taking C0 from VH1 instead of VH2 (controller_bench, 57 failures).
 
-Other figures of the same run and of the records: the model's cold walk with 8 pairs and noise ends
-within 0.27 LSB at every corner (command.log of the model bench); 100 seeds of unit mismatch,
-comparator offset and noise give at least 57.6 dB and no reference beyond 0.5 LSB with 4 or 8 pairs,
-and 12 of 100 seeds beyond it with 1 pair (runs/model_mc.md, model). The comparator's offset is
-1.12 mV sigma over 30 mismatch seeds (schematic). In the modes, 20 of those seeds give at least 60.65,
-62.22 and 61.50 dB in the 11-bit, 12-bit and sub-ranged modes (runs/model_mc_modes.md, model), and the
-nominal model's DNL is -0.188 to +0.625 codes of the 11-bit sums, -0.375 to +1.312 codes of the 12-bit
-sums and -0.375 to +1.000 codes of the sub-ranged result, the largest at the C6 transition
-(runs/model_dnl.md). doc/datasheet.md has the characteristics and plots.
+Other figures of the same run and of the records: 100 seeds of unit mismatch, comparator offset and
+noise give at least 58.1 dB and no reference beyond 0.5 LSB with 2, 4 or 8 pairs, and 6 of 100 seeds
+beyond it with 1 pair (runs/model_mc.md, model). The comparator's offset is 1.08 mV sigma over 30
+mismatch seeds (schematic, runs/preamp_sizing.md). In the modes the same 100 seeds give at least 60.02,
+60.94 and 60.66 dB in the 11-bit, 12-bit and sub-ranged modes (runs/model_mc.md), and the nominal
+model's DNL is -0.062 to +0.625 codes of the 11-bit sums, -0.187 to +1.313 codes of the 12-bit sums and
+-0.187 to +1.188 codes of the sub-ranged result, the largest at the C6 transition (runs/model_dnl.md).
+doc/datasheet.md has the characteristics and plots.
 
 ### The comparator's preamplifier and the model's walk
 
@@ -123,12 +127,14 @@ steps to VREFP1 and the comparator is strobed as in a conversion's last decision
 plate step at which the decision turns, the model's trip point makes it turn at the same step, and the
 top plate's capacitance comes from a 4 LSB step above the turn. The former front end, with a trip point
 from the comparator alone and cp from a 0.22 V step that saturates the preamplifier, put the model's turn
-30 to 80 uV off and its walk up to two codes off (runs/model_front_end.md, doc/failures.md). The
-transistors' VREFN2 walk still ends one code above the model's at ss_cold and ff_hot, so the row holds
-there with no code to spare.
+30 to 80 uV off and its walk up to two codes off (runs/model_front_end.md, doc/failures.md). With the
+kept comparator the transistors' VREFN2 walk still ends one code above the model's at every corner, and
+VREFP2 one code above at tt, so the row holds there with no code to spare. The cold walk of
+`make full-calibration` ends one more code above on VREFN2 (runs/full_calibration.md, signoff/pending).
 
 The preamplifier was then chosen from a comparison of four sizings repeated on the corrected model
-(design/preamp/, runs/preamp_sizing.md). The 80 uA preamplifier with caps that neutralise its input
+(design/preamp/, runs/preamp_sizing.md, whose converter runs used the bench of commit f461893, before
+the conversions followed cal_done). The 80 uA preamplifier with caps that neutralise its input
 pair's gate-drain overlap (t80n) is kept: it is the quietest sizing whose converter bench passes at every
 corner with the walk within one code of the model's and whose converter stays under 400 uW at typical
 (356 uW). Its noise is 59.2 uV at tt and 74.7 uV at ff_hot (schematic, comparator_noise), against 83.4 and

@@ -129,14 +129,14 @@ offset already gives up, so no conversion is spent to recover it.
 
 | mode | result | rate | code edges of an ideal converter, LSB above VREFN1 | SNDR, worst corner | DNL at tt, no mismatch |
 |---|---|---|---|---|---|
-| 10-bit | 0 to 1023 | 1 MS/s | 1 to 1023 | 58.36 dB, ff_hot (model, model) | -0.062 to +0.375 LSB (model, model) |
-| 11-bit | 0 to 2046 | 500 kS/s | 3/8 to 1022 7/8, every 1/2 | 61.29 dB, ff_hot (model, model_modes) | -0.188 to +0.625 codes (model, runs/model_dnl.md) |
-| 12-bit | 0 to 4092 | 250 kS/s | 1/8 to 1022 7/8, every 1/4 | 63.66 dB, ff_hot (model, model_modes) | -0.375 to +1.312 codes (model, runs/model_dnl.md) |
-| 12-bit sub-ranged | 0 to 4095 | 889 kS/s | 1/8 to 1023 5/8, every 1/4 | 62.03 dB, ff_hot (model, model_modes) | -0.375 to +1.000 codes (model, runs/model_dnl.md) |
+| 10-bit | 0 to 1023 | 1 MS/s | 1 to 1023 | 59.61 dB, ff_hot (model, model) | -0.062 to +0.313 LSB (model, model) |
+| 11-bit | 0 to 2046 | 500 kS/s | 3/8 to 1022 7/8, every 1/2 | 62.69 dB, ff_hot (model, model) | -0.062 to +0.625 codes (model, runs/model_dnl.md) |
+| 12-bit | 0 to 4092 | 250 kS/s | 1/8 to 1022 7/8, every 1/4 | 65.05 dB, ff_hot (model, model) | -0.187 to +1.313 codes (model, runs/model_dnl.md) |
+| 12-bit sub-ranged | 0 to 4095 | 889 kS/s | 1/8 to 1023 5/8, every 1/4 | 64.06 dB, ff_hot (model, model) | -0.187 to +1.188 codes (model, runs/model_dnl.md) |
 
 The SNDR figures are from the `signoff run` named under the electrical characteristics. The DNL of every
 mode is largest at the C6 transition, where a DNL error of e LSB in the 10-bit transfer becomes about 2e
-codes of the 11-bit sums and 4e codes of the 12-bit results. The front end's offset of about -1 LSB moves
+codes of the 11-bit sums and 4e codes of the 12-bit results. The front end's offset of about -0.9 LSB moves
 every edge by the same amount in every mode.
 
 ### Calibration
@@ -163,8 +163,8 @@ sum. The walk stops at the first code that agrees. If the first code of a run ag
 stays at that end. The VREFN2 walk follows with C and D. CAL_DONE then rises and BUSY falls. DVALID
 stays low during calibration, and a START seen during it is served after CAL_DONE rises.
 
-Calibration time at 16 MHz, from the walk rule (96 + 2 x codes x P x 36 cycles) and from the model's
-walks at typical, which end at code 16 for both references:
+Calibration time at 16 MHz, from the walk rule (96 + 2 x codes x P x 36 cycles) for walks that end at
+code 16, within a code of where the model's and the transistors' walks end at typical:
 
 | start | P = 1 | P = 2 | P = 4 | P = 8 |
 |---|---|---|---|---|
@@ -172,6 +172,11 @@ walks at typical, which end at code 16 for both references:
 | warm (3 codes a reference from stored + 2) | 19.5 us | 33 us | 60 us | 114 us |
 
 The silicon default is P = 8, because comparator noise decides the quarter-LSB steps (runs/model_mc.md).
+
+A warm start moves each trim code two steps just before the first pair of its walk. At tt on transistors
+VREFN2 agreed at code 17 when the cold walk came down from 18, but not when 17 was the first code of a
+warm walk, which then ended at 16 (runs/full_calibration.md and the converter bench), so the two starts
+can end a code apart. VREFN2 then sat -0.307 and -0.058 LSB from its ideal level.
 
 ### Enable and reset
 
@@ -199,7 +204,7 @@ cannot glitch. The tap selects are decoded from the trim registers, which change
 
 Minimum, typical and maximum are taken over the corners tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, 0 C,
 resistors and capacitors wcs) and ff_hot (ff, 1.32 V, 85 C, bcs); typical is tt. Every figure comes from
-the `signoff run` of `.ci/run` at commit 77fb371 unless the row names a record in runs/. The source
+the `signoff run` of `.ci/run` at commit 4f3082a unless the row names a record in runs/. The source
 says what was simulated: the model (model/huisarcal_analog.sv with block figures from the same corner),
 the schematic (transistor netlists with estimated wire loads) or extracted (the drawn cdac with the
 other blocks as schematics).
@@ -209,35 +214,39 @@ other blocks as schematics).
 | resolution | | 10 | | bits | 11 and 12 in the modes |
 | conversion rate (16 MHz clock, 16 cycles) | | 1 | | MS/s | 500, 250 and 889 kS/s in the modes |
 | input range, VREFN1 to VREFP1 | 0.35 | | 0.95 | V | |
-| SNDR, -0.5 dBFS, 4096 points, after the 8-pair walk | 58.36 | 59.44 | 59.61 | dB | model, model |
-| SNDR with unit mismatch, comparator offset and noise, 100 seeds at tt | 57.60 | 59.00 (median) | | dB | model, runs/model_mc.md |
-| DNL, no mismatch | -0.062 | | +0.375 | LSB | model, model (16 hits a code) |
-| SNDR, 11-bit mode, -0.5 dBFS, 4096 results | 61.29 | 62.44 | 62.73 | dB | model, model_modes |
-| SNDR, 12-bit mode | 63.66 | 64.85 | 65.14 | dB | model, model_modes |
-| SNDR, 12-bit sub-ranged mode | 62.03 | 63.72 | 64.18 | dB | model, model_modes |
-| SNDR in the 11-bit, 12-bit and sub-ranged modes with unit mismatch, comparator offset and noise, 20 seeds at tt (minimum) | 60.65, 62.22, 61.50 | 61.74, 63.76, 62.68 (median) | | dB | model, runs/model_mc_modes.md |
-| DNL of the 11-bit sums at tt, no mismatch | -0.188 | | +0.625 | codes | model, runs/model_dnl.md |
-| DNL of the 12-bit sums at tt, no mismatch | -0.375 | | +1.312 | codes | model, runs/model_dnl.md |
-| DNL of the sub-ranged mode at tt, no mismatch | -0.375 | | +1.000 | codes | model, runs/model_dnl.md |
-| DNL of the 12-bit sums with unit mismatch, 3 seeds at tt (5 hits a code) | -1.000 | | +3.202 | codes | model, runs/model_mc_modes.md |
+| SNDR, -0.5 dBFS, 4096 points, after the 8-pair walk | 59.61 | 59.90 | 60.20 | dB | model, model |
+| SNDR with unit mismatch, comparator offset and noise, 100 seeds at tt | 58.20 | 59.76 (median) | | dB | model, runs/model_mc.md (8 pairs) |
+| DNL, no mismatch | -0.125 | | +0.313 | LSB | model, model (16 hits a code) |
+| SNDR, 11-bit mode, -0.5 dBFS, 4096 results | 62.69 | 63.31 | 63.97 | dB | model, model |
+| SNDR, 12-bit mode | 65.05 | 65.56 | 66.09 | dB | model, model |
+| SNDR, 12-bit sub-ranged mode | 64.06 | 64.84 | 65.58 | dB | model, model |
+| SNDR in the 11-bit, 12-bit and sub-ranged modes with unit mismatch, comparator offset and noise, 100 seeds at tt | 60.02, 60.94, 60.66 | 62.94, 64.80, 64.20 (median) | | dB | model, runs/model_mc.md |
+| DNL of the 11-bit sums at tt, no mismatch | -0.062 | | +0.625 | codes | model, runs/model_dnl.md |
+| DNL of the 12-bit sums at tt, no mismatch | -0.187 | | +1.313 | codes | model, runs/model_dnl.md |
+| DNL of the sub-ranged mode at tt, no mismatch | -0.187 | | +1.188 | codes | model, runs/model_dnl.md |
+| DNL of the 12-bit sums with unit mismatch, 20 seeds at tt (5 hits a code) | -1.000 | | +3.600 | codes | model, runs/model_mc.md |
 | 12-bit sums at 4 inputs against floor(4x + 1/2), one fitted offset removed, tt | | 0.00 | | codes | extracted, converter |
-| model sum minus transistor sum, 4 inputs in 12-bit mode, tt | 0 | | 1 | codes | model and extracted, converter |
-| DNL with unit mismatch, 100 seeds at tt | -1.000 | | +0.938 | LSB | model, runs/model_mc.md |
-| static error at 16 inputs after calibration, one fitted offset removed | 0.00 | 0.00 | 0.00 | LSB | extracted, converter |
-| fitted offset (every code is its ideal code minus 1) | -1.00 | -1.00 | -1.00 | LSB | extracted, converter |
-| model code minus transistor code, 16 inputs | 0 | 0 | 0 | LSB | model and extracted, converter |
+| sub-ranged results at the same 4 inputs against floor(4x + 1/2), one fitted offset removed, tt | | 0.00 | | codes | extracted, converter |
+| model sum minus transistor sum, 4 inputs in 12-bit mode, tt | -1 | | 0 | codes | model and extracted, converter |
+| model result minus transistor result, 4 inputs in sub-ranged mode, tt | -1 | | 0 | codes | model and extracted, converter |
+| DNL with unit mismatch, 100 seeds at tt | -1.000 | | +1.001 | LSB | model, runs/model_mc.md |
+| static error at 16 inputs after calibration, one fitted offset removed | -0.25 | 0.00 | +0.75 | LSB | extracted, converter |
+| fitted offset (at tt and ff_hot every code is its ideal code minus 1) | -1.00 | -1.00 | -0.75 | LSB | extracted, converter |
+| model code minus transistor code, 16 inputs | -1 | 0 | 0 | LSB | model and extracted, converter |
+| transistors' trim code minus the model's answer, each reference | 0 | +1 | +1 | codes | model and extracted, converter |
 | VREFP2 after the walk, against VREFP1 - VF/32 | -0.198 | -0.198 | +0.014 | LSB | extracted, converter |
 | VREFN2 after the walk, against VREFN1 - VF/32 | -0.288 | -0.058 | -0.058 | LSB | extracted, converter |
-| VREFP2 after the walk, 8 mismatch seeds at tt | -0.109 | | +0.229 | LSB | extracted, calibration |
-| VREFN2 after the walk, 8 mismatch seeds at tt | -0.282 | | -0.000 | LSB | extracted, calibration |
-| fine-reference error 25 ns after the C6 kick | | 130 | 190 | uV | extracted, ref_settling (max: ss at 1.08 V, 85 C) |
+| VREFP2 after the walk, 8 mismatch seeds at tt | -0.167 | | +0.229 | LSB | extracted, calibration |
+| VREFN2 after the walk, 8 mismatch seeds at tt | -0.340 | | +0.024 | LSB | extracted, calibration |
+| fine-reference error 25 ns after the C6 kick | | 132 | 191 | uV | extracted, ref_settling (max: ss at 1.08 V, 85 C) |
 | follower phase margin | 75.7 | 80.4 | | deg | schematic, ota_stability |
-| comparator noise, rms at the input (estimate from .noise) | 71.9 | 83.4 | 108.9 | uV | schematic, comparator_noise |
-| comparator decision time, 1 mV overdrive, ss_cold | | | 0.78 | ns | schematic, comparator_delay |
-| comparator offset, sigma at its input, 30 seeds at tt | | 1.12 | | mV | schematic, runs/model_mc.md |
-| front-end offset at the input, no mismatch | -1.13 | -1.03 | -0.88 | LSB | schematic and extracted, model bench's block simulations |
+| comparator noise, rms at the input (estimate from .noise) | 52.1 | 59.2 | 74.7 | uV | schematic, comparator_noise |
+| comparator decision time, 1 mV overdrive, ss_cold | | | 0.67 | ns | schematic, comparator_delay |
+| comparator offset, sigma at its input, 30 seeds at tt | | 1.08 | | mV | schematic, runs/model_mc.md |
+| comparator power, strobed every 16 MHz cycle | 100.5 | 121.0 | 144.5 | uW | schematic, comparator_delay in runs/preamp_sizing.md |
+| front-end offset at the input, no mismatch | -0.93 | -0.87 | -0.69 | LSB | schematic and extracted, model bench's block simulations (front end in place) |
 | bias start-up from EN | 0.25 | 0.30 | 0.42 | us | schematic, bias_startup |
-| power at 1 MS/s, transistors and the controller's 50 uW budget | 222.7 | 306.0 | 451.2 | uW | extracted, converter |
+| power at 1 MS/s, transistors and the controller's 50 uW budget | 255.0 | 356.3 | 533.4 | uW | extracted, converter |
 | controller power at typical, routed, 10-bit conversions | | 49.73 | | uW | routed netlist, controller_flow |
 | controller power at typical, routed, 12-bit results | | 56.54 | | uW | routed netlist, a one-off run of flow/activity_tb.sv with +mode=2 (not in CI) |
 | controller setup and hold slack, slow and fast, 5 % derate | 0.110 | | | ns | routed netlist, controller_flow |
@@ -254,9 +263,9 @@ stock flow (controller):
 | block | power | source |
 |---|---|---|
 | bias, trim ladder and both followers, static | 191.6 uW | schematic, the model bench's reference tables at tt |
-| comparator, select drivers and array switching | 64.4 uW | extracted, converter (the rest of the transistors' 256.0 uW) |
+| comparator, select drivers and array switching | 114.7 uW | extracted, converter (the rest of the transistors' 306.3 uW); the comparator alone takes 121.0 uW in comparator_delay with its own bias diode and a strobe every cycle (runs/preamp_sizing.md) |
 | controller, routed, at typical | 49.7 uW | routed netlist, controller_flow |
-| total with the controller's 50 uW budget | 306.0 uW | converter, the power row |
+| total with the controller's 50 uW budget | 356.3 uW | converter, the power row |
 
 ### Input span after comparator offset
 
@@ -282,7 +291,7 @@ within 0.062 % of its unit count (runs/cdac_extraction.md). The other blocks are
 
 ## Plots
 
-Made by doc/plots.py from the `signoff run` of commit c9792a1.
+Made by doc/plots.py from the `signoff run` of commit 4f3082a.
 
 ![VREFP2 and VREFN2 against trim code](trim_tables.png)
 
@@ -304,4 +313,6 @@ The fine references after the C6 kick into the extracted array (ref_settling). T
 ![16-input transfer](transfer.png)
 
 Code minus ideal code at the 16 DC inputs after calibration, on transistors with the extracted core and
-from the model, at the three corners. Every code is its ideal code minus 1, the front end's offset.
+from the model, at the three corners. At tt and ff_hot every code is its ideal code minus 1, the front
+end's offset. At ss_cold the offset is -0.69 LSB, so the code centres sit near a code edge and three
+inputs convert one code higher on transistors than in the model.

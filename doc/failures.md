@@ -73,6 +73,9 @@ Each entry: what failed, where it was seen, its cause, and the fix now in the so
   conversions follow cal_done, so a restarted walk is still read. The model's walk now ends within one
   code of the transistors' for the 40, 80 and 120 uA preamplifiers at every corner. The VREFN2 walk on
   transistors still ends one code above the model's in most cases (not explained).
+- **The t120n candidate's converter run at ss_cold stopped on 'timestep too small'** at 35.5 us, in the
+  conversions after the walk (runs/preamp_sizing.md). Not fixed: the candidate is not kept, since its
+  converter takes 405 uW at typical, and its ss_cold rows stand as 'no value' in the record.
 
 ## ota_refp, ota_refn, bias
 
@@ -151,6 +154,17 @@ Each entry: what failed, where it was seen, its cause, and the fix now in the so
   Not fixed. The model benches spend most of their time in Icarus on the clock-gated controller (a
   Verilator build of the model run is the likely cure), and the block simulations repeat in every
   command bench of a corner.
+- **`make test` took 13,724 core-seconds (3.81 core-hours) in the clean-clone run at 4f3082a**, still over
+  the 3 core-hours. The model now runs in Verilator and its mode sines share the model bench, so the
+  three model runs took 71 to 86 s against 420 to 460 s of model and model_modes before, and the sndr
+  fault's reruns shrank alike. The transistor benches grew instead: the 80 uA comparator adds devices and
+  faster edges, and the calibration seeds took 595 to 831 s (459 to 703 s at 77fb371), the converter
+  1,402 to 1,984 s (1,137 to 1,675 s); the tt transient also converts the four sub-ranged inputs. Two cuts
+  were tried and dropped: a shorter start-up hold, probe hold and tail in the calibration bench saved 3 %
+  of a seed's CPU side by side, because the idle cycles cost little against the conversions, and it moved
+  VREFP2's measured level by 0.02 LSB. Not fixed: the cost is in the transistor conversions (8 seeds of
+  12 calibration conversions and 3 corners of 16 to 40), and fewer of them would need a change of the
+  locked rows or of the benches' accuracy (reltol).
 
 ## model
 
