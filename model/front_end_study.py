@@ -59,7 +59,7 @@ def study(job):
             if trip_name == "staircase" and step not in (STEPS[0], STEPS[-1]):
                 continue
             p = dict(base, cp=cp, v_trip=v_trip)
-            label = f"{step / LSB:.0f}lsb" if step < 0.1 else f"{step:.1f}v"
+            label = step_name(step).replace(" ", "").lower()
             ends = walk(workdir, p, f"{label}_{trip_name.replace(' ', '_')}")
             threshold = (v_trip - front["v_step"]) / attenuation
             rows.append({"step": step, "attenuation": attenuation, "cp": cp, "trip": trip_name,
