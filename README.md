@@ -58,9 +58,11 @@ with estimated wire loads (schematic). The comparator is the 80 uA preamplifier 
 (below). The real-number model (model/huisarcal_analog.sv, run in Verilator) takes its parameters from
 block simulations at the same corner, with the extracted core. Every figure below was printed by
 `signoff run` on signoff/huisarcal.toml and signoff/cdac.toml in a clean clone by `.ci/run` on
-2026-12-21, at commit 4f3082a: 40.1 minutes on 8 cores with nothing else running and 13,724
-core-seconds in all (3.81 core-hours, run times in runs/cpu.md). That is over the 3 core-hours that keep
-CI inside 120 minutes on a 2-core machine (doc/failures.md, CPU). Worst value over the corners tt
+2026-12-21, at commit 5ba621e: 23.4 minutes on 8 cores with nothing else running and 7,280
+core-seconds in all (2.02 core-hours, run times in runs/cpu.md), under the 3 core-hours that keep CI
+inside 120 minutes on a 2-core machine. The same figures came from the run at 4f3082a on another host,
+which took 13,724 core-seconds (3.81 core-hours): the margin depends on the host (doc/failures.md, CPU).
+Worst value over the corners tt
 (1.2 V, 27 C), ss_cold (ss, 1.08 V, 0 C, resistors and capacitors wcs) and ff_hot (ff, 1.32 V, 85 C,
 bcs) unless the row names fewer.
 

@@ -204,7 +204,7 @@ cannot glitch. The tap selects are decoded from the trim registers, which change
 
 Minimum, typical and maximum are taken over the corners tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, 0 C,
 resistors and capacitors wcs) and ff_hot (ff, 1.32 V, 85 C, bcs); typical is tt. Every figure comes from
-the `signoff run` of `.ci/run` at commit 4f3082a unless the row names a record in runs/. The source
+the `signoff run` of `.ci/run` at commit 5ba621e unless the row names a record in runs/. The source
 says what was simulated: the model (model/huisarcal_analog.sv with block figures from the same corner),
 the schematic (transistor netlists with estimated wire loads) or extracted (the drawn cdac with the
 other blocks as schematics).
@@ -291,7 +291,7 @@ within 0.062 % of its unit count (runs/cdac_extraction.md). The other blocks are
 
 ## Plots
 
-Made by doc/plots.py from the `signoff run` of commit 4f3082a.
+Made by doc/plots.py from the `signoff run` of commit 5ba621e.
 
 ![VREFP2 and VREFN2 against trim code](trim_tables.png)
 

@@ -165,6 +165,20 @@ Each entry: what failed, where it was seen, its cause, and the fix now in the so
   VREFP2's measured level by 0.02 LSB. Not fixed: the cost is in the transistor conversions (8 seeds of
   12 calibration conversions and 3 corners of 16 to 40), and fewer of them would need a change of the
   locked rows or of the benches' accuracy (reltol).
+- **The same code took 7,280 core-seconds (2.02 core-hours) in the clean-clone run at 5ba621e**, on
+  another host, with the same figures to the last digit: the calibration seeds took 282 to 390 s (595 to
+  831 s at 4f3082a), the converter 694 to 1,202 s (1,402 to 1,984 s) and the flow 476 s of wall time
+  (701 s). The budget is met on this host with a third to spare and was missed by a quarter on the other,
+  so the margin belongs to the host, not to a cut. Measured here as well: one ref_settling deck takes 34 s
+  of CPU alone, 40 s with four copies at once and 47 s with eight, so CI's own parallel runs add up to
+  1.4 times. Three cuts were tried on this host and dropped. A profile of the calibration deck's first
+  16 us (perf, ngspice's rusage) put 87 % of the CPU in the device models (PSP 57 %, libm 14 %) at
+  about 3 iterations a time point. xtrtol 14 or reltol 2e-4 took 3 % of that run's CPU off and a 10 ns
+  largest step none (92.4 s against 89.2 to 96.5 s), for a change of the benches' accuracy; the time
+  points hardly moved (12,372 to 12,397 against 13,281), which points at the edges' breakpoints rather
+  than the error control (not traced further). A looser controller floorplan (utilisation 62 % or 55 % against 70 %) routed in 293
+  and 339 s against 322 s, with the same violations at the first iteration, and 607 and 698 CPU seconds
+  against 697 (controller power 49.45 and 49.67 uW).
 
 ## model
 
