@@ -1,6 +1,8 @@
 SHELL := /bin/bash
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+# a block is drawn once it has its own configuration
+DRAWN := $(filter-out huisarcal,$(basename $(notdir $(CONFIGS))))
 KLAYOUT_KIT := KLAYOUT_PATH=$$PDK_ROOT/ihp-sg13g2/libs.tech/klayout
 
 .PHONY: all tables size build layout layout-png extract rtl-test measure-test demo demo-model model-params signoff test \
@@ -17,14 +19,16 @@ size: tables
 build:
 	bash rtl/build.sh so
 
-# the drawn core: kit pcells, then the gdstk script
+# the drawn blocks, each with its own configuration signoff/BLOCK.toml: kit pcells, then the block's
+# gdstk script layout/BLOCK.py
 layout:
-	rm -f build/layout/cdac.gds build/layout/pcells.gds
-	$(KLAYOUT_KIT) klayout -zz -r layout/pcells.py
-	$(PYTHON) layout/cdac.py
+	@set -e; for b in $(DRAWN); do \
+	  rm -f build/layout/$$b.gds build/layout/pcells_$$b.gds; \
+	  $(KLAYOUT_KIT) klayout -zz -rd cell=$$b -r layout/pcells.py; \
+	  $(PYTHON) layout/$$b.py; done
 
 layout-png: layout
-	$(KLAYOUT_KIT) klayout -zz -r layout/png.py
+	@set -e; for b in $(DRAWN); do $(KLAYOUT_KIT) klayout -zz -rd cell=$$b -r layout/png.py; done
 
 rtl-test:
 	bash rtl/build.sh tb
@@ -32,9 +36,10 @@ rtl-test:
 measure-test:
 	$(PYTHON) -m pytest -q tests
 
-# the extracted core, for runs outside signoff
+# the extracted blocks (build/extracted/BLOCK.spice): each configuration brings the other drawn blocks
+# in as these netlists, so they are written before any signoff run
 extract: layout
-	signoff extract signoff/cdac.toml cdac
+	@set -e; for b in $(DRAWN); do signoff extract signoff/$$b.toml $$b; done
 
 demo: build
 	$(PYTHON) benches/converter.py converter --demo
@@ -46,7 +51,7 @@ demo-model:
 model-params: extract
 	$(PYTHON) model/params.py model/typical.txt --demo --extracted build/extracted/cdac.spice
 
-signoff: build layout
+signoff: build extract
 	@set -e; for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c; done
 
 test: size build layout measure-test signoff

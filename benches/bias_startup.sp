@@ -14,8 +14,8 @@ VMNA iotna lotna 0
 XDCA lcmpa lcmpa 0 0 sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 RTPA tps inpa 25k
 RTNA tns inna 25k
-XPA vdd 0 lotpa inpa outpa ota_refp
-XNA vdd 0 lotna inna outna ota_refn
+XPA vdd 0 lotpa inpa outpa outpa ota_refp
+XNA vdd 0 lotna inna outna outna ota_refn
 XWPA outpa 0 cparasitic c=50f
 XWNA outna 0 cparasitic c=50f
 
@@ -30,8 +30,8 @@ VMNB iotnb lotnb 0
 XDCB lcmpb lcmpb 0 0 sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 RTPB tps inpb 25k
 RTNB tns innb 25k
-XPB vdd 0 lotpb inpb outpb ota_refp
-XNB vdd 0 lotnb innb outnb ota_refn
+XPB vdd 0 lotpb inpb outpb outpb ota_refp
+XNB vdd 0 lotnb innb outnb outnb ota_refn
 XWPB outpb 0 cparasitic c=50f
 XWNB outnb 0 cparasitic c=50f
 

@@ -13,8 +13,8 @@ XLAD vdd 0 vrefp1 vrefn1
 + tpb0 tpb1 tpb2 tpb3 tpb4 tpb5 tpb6 tpb7 tpb8 tpb9 tpb10 tpb11 tpb12 tpb13 tpb14 tpb15 tpb16 tpb17 tpb18 tpb19 tpb20 tpb21 tpb22 tpb23 tpb24 tpb25 tpb26 tpb27 tpb28 tpb29 tpb30 tpb31
 + tn0 tn1 tn2 tn3 tn4 tn5 tn6 tn7 tn8 tn9 tn10 tn11 tn12 tn13 tn14 tn15 tn16 tn17 tn18 tn19 tn20 tn21 tn22 tn23 tn24 tn25 tn26 tn27 tn28 tn29 tn30 tn31
 + vtp vtn vh0 vh1 vh2 vh3 trim_ladder
-XOTAP vdd 0 ib_otap vtp vrefp2 ota_refp
-XOTAN vdd 0 ib_otan vtn vrefn2 ota_refn
+XOTAP vdd 0 ib_otap vtp vrefp2 vrefp2 ota_refp
+XOTAN vdd 0 ib_otan vtn vrefn2 vrefn2 ota_refn
 XCPP vrefp2 0 cparasitic c=20f
 XCPN vrefn2 0 cparasitic c=20f
 

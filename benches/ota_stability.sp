@@ -24,13 +24,13 @@ VDDP vddp 0 {vdd}
 VDDN vddn 0 {vdd}
 VMP ibp3 ibp3m 0
 VMN ibn3 ibn3m 0
-XPC vddp 0 ibp3m inp3 vrefp2 ota_refp
-XNC vddn 0 ibn3m inn3 vrefn2 ota_refn
+XPC vddp 0 ibp3m inp3 vrefp2 vrefp2 ota_refp
+XNC vddn 0 ibn3m inn3 vrefn2 vrefn2 ota_refn
 XLPC vrefp2 0 cparasitic c=50f
 XLNC vrefn2 0 cparasitic c=50f
 
 * ota_refp, minimum load
-XP1 vdd 0 ibp1 inp1 fbp1 outp1 ota_refp_amp
+XP1 vdd 0 ibp1 inp1 fbp1 outp1 ota_refp
 * 1 GH closes the loop at DC, 1 F opens it to the AC source above a few uHz
 LP1 outp1 fbp1 1G
 CP1 fbp1 acp1 1
@@ -38,7 +38,7 @@ VACP1 acp1 0 dc 0 ac 1
 XLP1 outp1 0 cparasitic c=50f
 
 * ota_refp, full array load
-XP2 vdd 0 ibp2 inp2 fbp2 outp2 ota_refp_amp
+XP2 vdd 0 ibp2 inp2 fbp2 outp2 ota_refp
 LP2 outp2 fbp2 1G
 CP2 fbp2 acp2 1
 VACP2 acp2 0 dc 0 ac 1
@@ -47,14 +47,14 @@ XSP2 outp2 0 arrp vdd sg13_lv_pmos w=16u l=0.13u ng=1 as=5.44p ad=5.44p ps=32.68
 XCP2 arrp 0 cap_cmim w=28.28u l=28.28u
 
 * ota_refn, minimum load
-XN1 vdd 0 ibn1 inn1 fbn1 outn1 ota_refn_amp
+XN1 vdd 0 ibn1 inn1 fbn1 outn1 ota_refn
 LN1 outn1 fbn1 1G
 CN1 fbn1 acn1 1
 VACN1 acn1 0 dc 0 ac 1
 XLN1 outn1 0 cparasitic c=50f
 
 * ota_refn, full array load
-XN2 vdd 0 ibn2 inn2 fbn2 outn2 ota_refn_amp
+XN2 vdd 0 ibn2 inn2 fbn2 outn2 ota_refn
 LN2 outn2 fbn2 1G
 CN2 fbn2 acn2 1
 VACN2 acn2 0 dc 0 ac 1

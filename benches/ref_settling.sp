@@ -18,8 +18,8 @@ REN ens en 1k
 XBIAS vdd 0 en ib_cmp ib_otap ib_otan bias
 * ladder at tap 16
 XLAD vdd 0 vrefp1 vrefn1 vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd 0 vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 vdd 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 vtp vtn vh0 vh1 vh2 vh3 trim_ladder
-XOTAP vdd 0 ib_otap vtp vrefp2 ota_refp
-XOTAN vdd 0 ib_otan vtn vrefn2 ota_refn
+XOTAP vdd 0 ib_otap vtp vrefp2 vrefp2 ota_refp
+XOTAN vdd 0 ib_otan vtn vrefn2 vrefn2 ota_refn
 XCPP vrefp2 0 cparasitic c=20f
 XCPN vrefn2 0 cparasitic c=20f
 

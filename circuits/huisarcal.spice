@@ -8,8 +8,9 @@ XLAD VDD VSS VREFP1 VREFN1
 + TAPPB0 TAPPB1 TAPPB2 TAPPB3 TAPPB4 TAPPB5 TAPPB6 TAPPB7 TAPPB8 TAPPB9 TAPPB10 TAPPB11 TAPPB12 TAPPB13 TAPPB14 TAPPB15 TAPPB16 TAPPB17 TAPPB18 TAPPB19 TAPPB20 TAPPB21 TAPPB22 TAPPB23 TAPPB24 TAPPB25 TAPPB26 TAPPB27 TAPPB28 TAPPB29 TAPPB30 TAPPB31
 + TAPN0 TAPN1 TAPN2 TAPN3 TAPN4 TAPN5 TAPN6 TAPN7 TAPN8 TAPN9 TAPN10 TAPN11 TAPN12 TAPN13 TAPN14 TAPN15 TAPN16 TAPN17 TAPN18 TAPN19 TAPN20 TAPN21 TAPN22 TAPN23 TAPN24 TAPN25 TAPN26 TAPN27 TAPN28 TAPN29 TAPN30 TAPN31
 + VTP VTN VH0 VH1 VH2 VH3 trim_ladder
-XOTAP VDD VSS IB_OTAP VTP VREFP2 ota_refp
-XOTAN VDD VSS IB_OTAN VTN VREFN2 ota_refn
+* followers: INN wired to OUT here (the feedback wire)
+XOTAP VDD VSS IB_OTAP VTP VREFP2 VREFP2 ota_refp
+XOTAN VDD VSS IB_OTAN VTN VREFN2 VREFN2 ota_refn
 * fine-reference wire estimates
 XCPP VREFP2 VSS cparasitic c=20f
 XCPN VREFN2 VSS cparasitic c=20f

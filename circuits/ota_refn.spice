@@ -1,5 +1,5 @@
-* amplifier, INN brought out for the loop-gain bench
-.subckt ota_refn_amp VDD VSS IBIAS INP INN OUT
+* amplifier with INN on a pin: the follower's feedback wire (INN to OUT) is at the level above, where the loop-gain bench can break it
+.subckt ota_refn VDD VSS IBIAS INP INN OUT
 * bias, IBIAS enters at the cascode gate
 * 62 kohm sets the sinks' vds, about 0.16 V
 XRB IBIAS NG VSS rppd w=0.5u l=120u
@@ -56,9 +56,5 @@ XCP4 NA VSS cparasitic c=3f
 XCP5 TAIL VSS cparasitic c=5f
 XCP6 OUT VSS cparasitic c=10f
 XCP7 INP VSS cparasitic c=5f
-.ends ota_refn_amp
-
-* follower
-.subckt ota_refn VDD VSS IBIAS IN OUT
-X1 VDD VSS IBIAS IN OUT OUT ota_refn_amp
 .ends ota_refn
+

@@ -1,5 +1,5 @@
-* amplifier, INN brought out for the loop-gain bench
-.subckt ota_refp_amp VDD VSS IBIAS INP INN OUT
+* amplifier with INN on a pin: the follower's feedback wire (INN to OUT) is at the level above, where the loop-gain bench can break it
+.subckt ota_refp VDD VSS IBIAS INP INN OUT
 * bias unit, l 6 for matching
 XMB IBIAS IBIAS VSS VSS sg13_lv_nmos w=2u l=6u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 * pmos bias leg
@@ -54,9 +54,5 @@ XCP4 NA VSS cparasitic c=3f
 XCP5 TAIL VSS cparasitic c=5f
 XCP6 OUT VSS cparasitic c=10f
 XCP7 INP VSS cparasitic c=5f
-.ends ota_refp_amp
-
-* follower
-.subckt ota_refp VDD VSS IBIAS IN OUT
-X1 VDD VSS IBIAS IN OUT OUT ota_refp_amp
 .ends ota_refp
+

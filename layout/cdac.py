@@ -72,7 +72,7 @@ def place(cell, x, y):
 
 
 _, devices = schematic.read()
-library = gdstk.read_gds("build/layout/pcells.gds")
+library = gdstk.read_gds("build/layout/pcells_cdac.gds")
 pcells = {cell.name: cell for cell in library.cells}
 
 

@@ -2,9 +2,15 @@ import os
 
 import pya
 
+# klayout -zz -rd cell=NAME -r layout/png.py draws doc/NAME_layout.png
+try:
+    block = cell  # noqa: F821
+except NameError:
+    block = "cdac"
+
 kit = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp")
 view = pya.LayoutView()
-view.load_layout("build/layout/cdac.gds", 0)
+view.load_layout(f"build/layout/{block}.gds", 0)
 view.load_layer_props(kit)
 view.max_hier()
 view.set_config("background-color", "#ffffff")
@@ -23,4 +29,4 @@ while not node.at_end():
 
 view.zoom_fit()
 os.makedirs("doc", exist_ok=True)
-view.save_image("doc/cdac_layout.png", 560, 760)
+view.save_image(f"doc/{block}_layout.png", 560, 760)

@@ -41,9 +41,24 @@ def read(path="circuits/cdac.spice", cell="cdac"):
     return ports, devices
 
 
+def devices_all(path):
+    """Devices of every subcircuit in one file, named SUBCKT/DEVICE: {name: dict(model, nets, params)}."""
+    devices = {}
+    for raw in Path(path).read_text().splitlines():
+        words = raw.split("$")[0].split()
+        if words and words[0].lower() == ".subckt":
+            _, found = read(path, words[1])
+            devices.update({f"{words[1]}/{name}": device for name, device in found.items()})
+    return devices
+
+
 def mos_cell(model, w, l, ng):
     return f"{model}_w{w:g}_l{l:g}_ng{ng}".replace(".", "p")
 
 
 def cap_cell(w, l):
     return f"cap_cmim_w{w:g}_l{l:g}".replace(".", "p")
+
+
+def res_cell(model, w, l, b):
+    return f"{model}_w{w:g}_l{l:g}_b{b}".replace(".", "p")

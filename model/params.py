@@ -151,8 +151,8 @@ def references(corner):
         lines.append(f"VTN{k} tapn{k} 0 PWL(" + " ".join(f"{t:.6e} {v}" for t, v in on_n) + ")")
     lines += ["XLAD vdd 0 vrefp1 vrefn1 " + " ".join(f"tappb{k}" for k in range(32)) + " "
               + " ".join(f"tapn{k}" for k in range(32)) + " vtp vtn vh0 vh1 vh2 vh3 trim_ladder",
-              "XOTAP vdd 0 ib_otap vtp vrefp2 ota_refp",
-              "XOTAN vdd 0 ib_otan vtn vrefn2 ota_refn",
+              "XOTAP vdd 0 ib_otap vtp vrefp2 vrefp2 ota_refp",
+              "XOTAN vdd 0 ib_otan vtn vrefn2 vrefn2 ota_refn",
               "XCPP vrefp2 0 cparasitic c=20f",
               "XCPN vrefn2 0 cparasitic c=20f",
               ".control",
