@@ -6,7 +6,7 @@ DRAWN := $(filter-out huisarcal,$(basename $(notdir $(CONFIGS))))
 KLAYOUT_KIT := KLAYOUT_PATH=$$PDK_ROOT/ihp-sg13g2/libs.tech/klayout
 
 .PHONY: all tables size build layout layout-png extract rtl-test measure-test demo demo-model model-params signoff test \
-	crossed full-calibration model-mc model-dnl model-mc-modes preamp-sizing model-front-end plots clean
+	crossed full-calibration comparator-offset model-mc model-dnl model-mc-modes preamp-sizing model-front-end plots clean
 
 all: build
 
@@ -36,10 +36,11 @@ rtl-test:
 measure-test:
 	$(PYTHON) -m pytest -q tests
 
-# the extracted blocks (build/extracted/BLOCK.spice): each configuration brings the other drawn blocks
-# in as these netlists, so they are written before any signoff run
+# the extracted blocks with their fingers merged (build/merged/BLOCK.spice), which every configuration
+# simulates, so they are written before any signoff run
 extract: layout
-	@set -e; for b in $(DRAWN); do signoff extract signoff/$$b.toml $$b; done
+	@set -e; for b in $(DRAWN); do signoff extract signoff/$$b.toml $$b; \
+	  $(PYTHON) layout/merge.py build/extracted/$$b.spice build/merged/$$b.spice; done
 
 demo: build
 	$(PYTHON) benches/converter.py converter --demo
@@ -66,6 +67,11 @@ full-calibration: build extract
 
 model-mc:
 	$(PYTHON) model/mc.py --jobs 6 > runs/model_mc.md
+
+# 30 mismatch seeds of the comparator (extracted once drawn) with the bias block, a few minutes
+comparator-offset: extract
+	set -o pipefail; $(PYTHON) model/mc.py --offset-only --jobs 4 > runs/comparator_offset.md.new
+	mv runs/comparator_offset.md.new runs/comparator_offset.md
 
 model-dnl:
 	$(PYTHON) model/dnl.py --jobs 4 > runs/model_dnl.md

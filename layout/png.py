@@ -29,4 +29,6 @@ while not node.at_end():
 
 view.zoom_fit()
 os.makedirs("doc", exist_ok=True)
-view.save_image(f"doc/{block}_layout.png", 560, 760)
+box = view.active_cellview().layout().top_cell().dbbox()
+width = 560
+view.save_image(f"doc/{block}_layout.png", width, max(200, min(900, round(width * box.height() / box.width()))))
