@@ -37,9 +37,12 @@ measure-test:
 	$(PYTHON) -m pytest -q tests
 
 # the extracted blocks with their fingers merged (build/merged/BLOCK.spice), which every configuration
-# simulates, so they are written before any signoff run
+# simulates, so they are written before any signoff run. Magic's own netlist comes from a copy of the
+# block's configuration without its extracted key, since with it signoff extract returns the merged one.
 extract: layout
-	@set -e; for b in $(DRAWN); do signoff extract signoff/$$b.toml $$b; \
+	@set -e; mkdir -p build/extract; for b in $(DRAWN); do \
+	  sed '/^extracted = /d' signoff/$$b.toml > build/extract/$$b.toml; \
+	  signoff extract build/extract/$$b.toml $$b; \
 	  $(PYTHON) layout/merge.py build/extracted/$$b.spice build/merged/$$b.spice; done
 
 demo: build

@@ -15,28 +15,43 @@ XCST strobe 0 cparasitic c=5f
 XDUT vdd 0 inp inn strobe ibias out comparator
 XCL out 0 cparasitic c=5f
 
-* latch pair at evaluation bias
-VGB gb 0 0.7
-VGA ga gb dc 0 ac 1
-VDA vdd da 0
-VDB vdd db 0
-XPB 0 ga gb vdd da db comparator_sapair
+* load noise probes at PP and PM, set to 10,000 times the loads' resistance read from VGA below: the
+* first copy's supply current is no measure of it, since its sr latch sits balanced at the operating point
+RNP xdut.pp vdd 1g
+RNM xdut.pm vdd 1g
+
+* latch pair at evaluation bias: a second comparator on its own supply, strobed, with the pair's gates
+* driven and SN and SP held at VDD, so that the pair's current leaves through VDA and VDB
+VDL vddl 0 {vdd}
+XLP vddl 0 0 0 vddl 0 lout comparator
+VGB xlp.pm 0 0.7
+VGA xlp.pp xlp.pm dc 0 ac 1
+VDA vddl xlp.sn 0
+VDB vddl xlp.sp 0
 HA ha 0 VDA 1k
 HB hb 0 VDB 1k
 
 .control
 echo "comparator_noise: noise_uv is an estimate from .noise (ngspice has no periodic noise analysis; devices are silent in a transient)"
+echo "comparator_noise: the latch share is the .noise of the comparator's own pair in a second strobed copy, its gates at the evaluation common mode and SN and SP held at VDD; the rppd share is scaled from bench probes at PP and PM"
 
-* preamp, STROBE low
+* load resistance, STROBE low
 op
+let r_load = (v(vddl)-v(xlp.pp))/i(vga)
+let r_probe = 1e4*r_load
+alter rnp = $&r_probe
+alter rnm = $&r_probe
+
+* preamp
 noise v(xdut.pp,xdut.pm) vin dec 20 1k 100G 1
 setplot noise1
 let gain_pre = onoise_spectrum[40]/inoise_spectrum[40]
 print gain_pre
 set g_pre = "$&gain_pre"
 setplot noise2
-let pre_uv = onoise_total/$g_pre*1e6
-let rppd_uv = sqrt(("onoise_total_n.xdut.xpre.xr1.nr1_body thermal noise")^2 + ("onoise_total_n.xdut.xpre.xr2.nr1_body thermal noise")^2)/$g_pre*1e6
+let rppd_out = sqrt(1e4*(onoise_total_rnp^2 + onoise_total_rnm^2))
+let pre_uv = sqrt(onoise_total^2 - (onoise_total_rnp^2 + onoise_total_rnm^2))/$g_pre*1e6
+let rppd_uv = rppd_out/$g_pre*1e6
 print pre_uv
 print rppd_uv
 set pre = "$&pre_uv"

@@ -10,8 +10,8 @@ XMEN PG EN VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=
 XMN1 NG NG VSS VSS sg13_lv_nmos w=16u l=2u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u
 * k = 4
 XMN2 PG NG NR VSS sg13_lv_nmos w=64u l=2u ng=4 as=14.56p ad=14.56p ps=81.82u pd=81.82u
-* 22.6 kohm for 2.5 uA
-XR NR NF VSS rppd w=1u l=87u
+* 22.6 kohm for 2.5 uA, bent into six stripes
+XR NR NF VSS rppd w=1u l=13.445u b=5
 * footer, off while EN is low: MN2 alone leaks 55 nA to 0.8 uA
 XMF NF EN VSS VSS sg13_lv_nmos w=10u l=0.13u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
 * pmos mirror, l 2 so the outputs match over vsd
@@ -32,8 +32,4 @@ XMYN Y NG VSS VSS sg13_lv_nmos w=16u l=2u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32
 XMYD Y ENB VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 * injector, off once Y is low
 XMS PG Y NG VSS sg13_lv_nmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-
-* wire load estimates
-XCP1 PG VSS cparasitic c=10f
-XCP2 NG VSS cparasitic c=5f
 .ends bias

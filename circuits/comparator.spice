@@ -7,9 +7,9 @@ XMB1 TAIL IBIAS VSS VSS sg13_lv_nmos w=32u l=1u ng=8 as=6.68p ad=6.68p ps=39.34u
 * input pair, 40 um2 each: 0.87 mV pair offset; l 0.5 for gm/id near weak inversion
 XM1 PM INP TAIL VSS sg13_lv_nmos w=80u l=0.5u ng=8 as=16.7p ad=16.7p ps=93.34u pd=93.34u
 XM2 PP INN TAIL VSS sg13_lv_nmos w=80u l=0.5u ng=8 as=16.7p ad=16.7p ps=93.34u pd=93.34u
-* 11.2 kohm, the largest drop that keeps latch headroom at ss_cold
-XR1 VDD PM VSS rppd w=0.5u l=21.5u
-XR2 VDD PP VSS rppd w=0.5u l=21.5u
+* 11.2 kohm, the largest drop that keeps latch headroom at ss_cold; bent once, 21.5 um in all
+XR1 VDD PM VSS rppd w=0.5u l=10.385u b=1
+XR2 VDD PP VSS rppd w=0.5u l=10.385u b=1
 * largest caps for a 2.8 ns tau at ss_cold with XC4/XC5; the caps to VSS hold the common mode against kickback
 XC1 PP PM cap_cmim w=4u l=4u
 XC2 PP VSS cap_cmim w=10u l=10u
@@ -17,20 +17,15 @@ XC3 PM VSS cap_cmim w=10u l=10u
 * neutralise 1.35 times the pair's 34 fF gate-drain overlap, which the preamp gain multiplies onto TOP
 XC4 INP PP cap_cmim w=5.5u l=5.5u
 XC5 INN PM cap_cmim w=5.5u l=5.5u
-* wire load estimates
-XW1 PP VSS cparasitic c=2f
-XW2 PM VSS cparasitic c=2f
-XW3 TAIL VSS cparasitic c=1f
 .ends comparator_preamp
 
-* strongarm input pair, also used by the noise bench
+* strongarm input pair
 .subckt comparator_sapair VSS GP GM CLK X1 X2
 * tail switch, half the pair's width
 XMT TL CLK VSS VSS sg13_lv_nmos w=12u l=0.13u ng=2 as=3.18p ad=3.18p ps=19.06u pd=19.06u
 * l 0.3 for the lowest vth at ss_cold; w 24 keeps its noise over the preamp gain below the preamp's own
 XM1 X1 GP TL VSS sg13_lv_nmos w=24u l=0.3u ng=4 as=5.46p ad=5.46p ps=31.82u pd=31.82u
 XM2 X2 GM TL VSS sg13_lv_nmos w=24u l=0.3u ng=4 as=5.46p ad=5.46p ps=31.82u pd=31.82u
-XW1 TL VSS cparasitic c=1f
 .ends comparator_sapair
 
 * strongarm latch
@@ -47,11 +42,6 @@ XMR1 X1 CLK VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u 
 XMR2 X2 CLK VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMR3 SN CLK VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMR4 SP CLK VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-* wire load estimates
-XW1 X1 VSS cparasitic c=1f
-XW2 X2 VSS cparasitic c=1f
-XW3 SN VSS cparasitic c=1.5f
-XW4 SP VSS cparasitic c=1.5f
 .ends comparator_latch
 
 * latch output buffer
@@ -78,9 +68,4 @@ XIS VDD VSS SN S comparator_inv
 XIR VDD VSS SP R comparator_inv
 XNQ VDD VSS R QB OUT comparator_nor2
 XNQB VDD VSS S OUT QB comparator_nor2
-* wire load estimates
-XW1 OUT VSS cparasitic c=1f
-XW2 QB VSS cparasitic c=1f
-XW3 S VSS cparasitic c=0.5f
-XW4 R VSS cparasitic c=0.5f
 .ends comparator

@@ -2,7 +2,7 @@
 .subckt ota_refn VDD VSS IBIAS INP INN OUT
 * bias, IBIAS enters at the cascode gate
 * 62 kohm sets the sinks' vds, about 0.16 V
-XRB IBIAS NG VSS rppd w=0.5u l=120u
+XRB IBIAS NG VSS rppd w=0.5u l=9.335u b=11
 * cascode replica of the sinks
 XMBC NG IBIAS Y VSS sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMB Y NG VSS VSS sg13_lv_nmos w=2u l=12u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
@@ -28,7 +28,7 @@ XM4C N1 IBIAS F2 VSS sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8
 * wide-swing cascode mirror
 * sets M9/M10 vsd
 * 42 kohm: 62 put xm3c in triode at 1.08 V 85 C
-XRN NA PM VSS rppd w=0.5u l=80u
+XRN NA PM VSS rppd w=0.5u l=9.365u b=7
 XM9C PM NA S9 VDD sg13_lv_pmos w=6u l=0.5u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
 XM10C N1 NA S10 VDD sg13_lv_pmos w=6u l=0.5u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
 * 12 um2, gm 0.15 of the pair's
@@ -40,21 +40,12 @@ XM6 OUT N1 VDD VDD sg13_lv_pmos w=90u l=0.3u ng=9 as=18.6p ad=18.6p ps=103.7u pd
 * sink, 18 units
 XM7 OUT NG VSS VSS sg13_lv_nmos w=36u l=12u ng=18 as=7.14p ad=7.14p ps=45.14u pd=45.14u
 
-* 8.8 kohm and 1.7 pF: loop unity gain 16 to 19 MHz
-XRZ N1 NZ VSS rppd w=1u l=34u
+* 9.6 kohm and 1.7 pF: loop unity gain 16 to 19 MHz; 8.8 kohm missed the kick recovery with the drawn fold nodes, 10.5 rang
+XRZ N1 NZ VSS rppd w=1u l=8.37u b=3
 XCC NZ OUT cap_cmim w=34u l=34u
 * 0.86 pF, as in ota_refp
 XCD OUT VSS cap_cmim w=24u l=24u
 * 2.4 pF holds IN against the kick through the pair
 XCIN INP VSS cap_cmim w=40u l=40u
-
-* wire load estimates
-XCP1 F1 VSS cparasitic c=5f
-XCP2 F2 VSS cparasitic c=5f
-XCP3 N1 VSS cparasitic c=5f
-XCP4 NA VSS cparasitic c=3f
-XCP5 TAIL VSS cparasitic c=5f
-XCP6 OUT VSS cparasitic c=10f
-XCP7 INP VSS cparasitic c=5f
 .ends ota_refn
 

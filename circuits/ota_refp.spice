@@ -8,14 +8,14 @@ XMNB PB IBIAS VSS VSS sg13_lv_nmos w=2u l=6u ng=1 as=0.68p ad=0.68p ps=4.68u pd=
 XMPB X PG VDD VDD sg13_lv_pmos w=15u l=3u ng=1 as=5.1p ad=5.1p ps=30.68u pd=30.68u
 XMPBC PG PB X VDD sg13_lv_pmos w=5u l=1u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
 * 65 kohm sets the fold sources' vsd, about 0.16 V
-XRP PG PB VSS rppd w=0.5u l=125u
+XRP PG PB VSS rppd w=0.5u l=9.75u b=11
 
 * folded-cascode input stage
 * tail, 20 uA: gm/id 23 in the pair
 XM5 TAIL IBIAS VSS VSS sg13_lv_nmos w=16u l=6u ng=8 as=3.34p ad=3.34p ps=21.34u pd=21.34u
-* 400 um2 each: 0.21 mV a device
-XM1 F1 INN TAIL VSS sg13_lv_nmos w=80u l=5u ng=8 as=16.7p ad=16.7p ps=93.34u pd=93.34u
-XM2 F2 INP TAIL VSS sg13_lv_nmos w=80u l=5u ng=8 as=16.7p ad=16.7p ps=93.34u pd=93.34u
+* 400 um2 each: 0.21 mV a device, 20 um fingers to share a row with the fold sources
+XM1 F1 INN TAIL VSS sg13_lv_nmos w=80u l=5u ng=4 as=16.7p ad=16.7p ps=81.67u pd=81.67u
+XM2 F2 INP TAIL VSS sg13_lv_nmos w=80u l=5u ng=4 as=16.7p ad=16.7p ps=81.67u pd=81.67u
 * fold sources, 12.3 uA; 220 um2 holds their offset share to 0.12 mV
 XM3 F1 PG VDD VDD sg13_lv_pmos w=73.5u l=3u ng=4 as=16.72p ad=16.72p ps=93.7u pd=93.7u
 XM4 F2 PG VDD VDD sg13_lv_pmos w=73.5u l=3u ng=4 as=16.72p ad=16.72p ps=93.7u pd=93.7u
@@ -25,7 +25,7 @@ XM4C N1 PB F2 VDD sg13_lv_pmos w=5u l=1u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68
 
 * wide-swing cascode mirror
 * 62 kohm holds M9/M10 at vds about 0.15 V
-XRN NA NG VSS rppd w=0.5u l=120u
+XRN NA NG VSS rppd w=0.5u l=9.335u b=11
 XM9C NG NA S9 VSS sg13_lv_nmos w=3u l=0.5u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
 XM10C N1 NA S10 VSS sg13_lv_nmos w=3u l=0.5u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
 * pole at 2x unity gain
@@ -38,21 +38,12 @@ XM6 OUT N1 VDD VDD sg13_lv_pmos w=90u l=0.3u ng=9 as=18.6p ad=18.6p ps=103.7u pd
 * sink, 18 units
 XM7 OUT IBIAS VSS VSS sg13_lv_nmos w=36u l=6u ng=18 as=7.14p ad=7.14p ps=45.14u pd=45.14u
 
-* 8 kohm and 2.2 pF: loop unity gain 10 to 15 MHz, zero from the kick sweep
-XRZ N1 NZ VSS rppd w=1u l=31u
+* 9.5 kohm and 2.2 pF: loop unity gain 10 to 15 MHz; 8 kohm missed the kick recovery with the drawn fold nodes
+XRZ N1 NZ VSS rppd w=1u l=17.8u b=1
 XCC NZ OUT cap_cmim w=38u l=38u
 * 0.86 pF: larger slows the kick recovery
 XCD OUT VSS cap_cmim w=24u l=24u
 * 2.4 pF holds IN against the kick through the pair
 XCIN INP VSS cap_cmim w=40u l=40u
-
-* wire load estimates
-XCP1 F1 VSS cparasitic c=5f
-XCP2 F2 VSS cparasitic c=5f
-XCP3 N1 VSS cparasitic c=5f
-XCP4 NA VSS cparasitic c=3f
-XCP5 TAIL VSS cparasitic c=5f
-XCP6 OUT VSS cparasitic c=10f
-XCP7 INP VSS cparasitic c=5f
 .ends ota_refp
 

@@ -30,7 +30,7 @@ def main():
          "I = n.UT.ln(K)/R; L 2 for a modest gate leakage path and matching with MN2")
     line("XMN2", f"w={K * wn:.0f}u l={ln:.0f}u ng={K}", f"K = {K} fingers of MN1: ln(K) x n.UT = {n * ut * math.log(K) * 1e3:.1f} mV across R")
     sq = r / RSH["tt"]
-    line("XR", "rppd w=1u l=87u", f"table estimate {r / 1e3:.1f} kohm ({sq:.0f} squares); 87 squares (22.6 kohm) plus the footer's "
+    line("XR", "rppd w=1u l=13.445u b=5", f"six stripes of 87 um in all; table estimate {r / 1e3:.1f} kohm ({sq:.0f} squares); 87 squares (22.6 kohm) plus the footer's "
          "0.3 kohm give 2.53 uA at IB_OTAP in benches/bias_startup.sp")
     line("XMF", "w=10u l=0.13u", "footer, off with EN low: MN2 (64 um, VT about 0.2 V at L 2) would leak 55 nA (tt) to 0.8 uA "
          "(ff_hot) through MEN; 10 um keeps its 0.2..0.4 kohm small against R")

@@ -221,7 +221,12 @@ for line in netlist.read_text().split("\n"):
     elif sub and words[0][0] in "Xx":
         vals = dict(w.split("=", 1) for w in words if "=" in w)
         if "w" in vals and "l" in vals:
-            found[(sub, words[0])] = (um(vals["w"]), um(vals["l"]))
+            w, l = um(vals["w"]), um(vals["l"])
+            # a bent rppd counts its legs and bends as the kit's model does, at the PCell's 0.18 um poly space
+            if "b" in vals:
+                b = int(vals["b"])
+                l = round((b + 1) * l + (2 / 1.85 * (w + 0.006) + 0.18) * b, 2)
+            found[(sub, words[0])] = (w, l)
         if "ng" in vals:
             ng[(sub, words[0])] = int(vals["ng"])
 bad = [f"{k[0]}.{k[1]}: netlist {found.get(k)}, sizing {v}" for k, v in sizes.items()

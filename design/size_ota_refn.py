@@ -11,7 +11,8 @@ IUNIT = 2.5e-6
 
 # recorded kick sweeps
 SWEEPS = [
-    ("XRZ", "rppd w=1u l=34u", "8.8 kohm: l 26/30/34 um gave 76/42/21 uV at tt and 136/91/66 uV at ss_cold (ff_hot 4 uV at 34 um)"),
+    ("XRZ", "rppd w=1u l=8.37u b=3", "9.6 kohm on the drawn block: on the schematic l 26/30/34 um gave 76/42/21 uV at tt and "
+     "136/91/66 uV at ss_cold (8.8 kohm at 34 um), which missed at ss_cold, 1.08 V, 85 C with the drawn fold nodes; 10.5 kohm rang"),
     ("XCC", "cap_cmim 34 x 34 um", "1.7 pF: 30/32/34 um swept in the first harness; 34 um for 65 deg at ff_hot with the full array"),
     ("XCD", "cap_cmim 24 x 24 um", "0.86 pF, as in ota_refp (18 um: 6 uV tt, 46 uV ss_cold; 24 um holds the first step to 4.6 mV)"),
     ("XCIN", "cap_cmim 40 x 40 um", "2.4 pF on IN: 30/40 um gave 71/42 uV at tt and 112/85 uV at ss_cold (first harness, RZ 30 um)"),
@@ -30,7 +31,7 @@ def main():
     u = point("nmos", "tt", 12.0, 0.3, IUNIT / 2.0)
     line("XMB", "w=2u l=12u", f"NMOS unit, 2.5 uA: gm/ID {u['gm_id']:.1f} (strong inversion: the sinks' gm stays low for offset)")
     line("XMBC", "w=4u l=1u", "cascode replica at the sink cascodes' density: MB, MNB and M7 see the sinks' VDS")
-    line("XRB", "rppd w=0.5u l=120u", "240 squares, 62 kohm: 2.5 uA x 62 kohm = 0.16 V of VDS for the sinks")
+    line("XRB", "rppd w=0.5u l=9.335u b=11", "240 squares, 62 kohm: 2.5 uA x 62 kohm = 0.16 V of VDS for the sinks")
     line("XMNB/XMNBC", "w=2u l=12u / w=4u l=1u", "1 unit into the PMOS diode MPB")
     pb = point("pmos", "tt", 2.0, 0.6, IUNIT / 8.0)
     line("XMPB", "w=8u l=2u", f"PMOS diode, gm/ID {pb['gm_id']:.1f}, VSG {pb['vgs']:.2f} V at tt")
@@ -62,7 +63,7 @@ def main():
     line("XM9/XM10", "w=6u l=2u", f"PMOS mirror, {im * 1e6:.1f} uA: gm/ID {p9['gm_id']:.1f}, gm {p9['gm_id'] * im / gm1:.2f} of the pair's, "
          f"offset share {s9:.2f} mV; vdsat {p9['vdsat']:.3f} V")
     line("XM9C/XM10C", "w=6u l=0.5u", "PMOS cascodes in weak inversion")
-    line("XRN", "rppd w=0.5u l=80u", "42 kohm: x 2.4 uA = 0.10 V, M9/M10 near the edge of saturation; 62 kohm left XM3C in triode at 1.08 V, 85 C")
+    line("XRN", "rppd w=0.5u l=9.365u b=7", "42 kohm: x 2.4 uA = 0.10 V, M9/M10 near the edge of saturation; 62 kohm left XM3C in triode at 1.08 V, 85 C")
 
     i6 = 45e-6
     for c in VDD:

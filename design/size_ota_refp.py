@@ -12,8 +12,8 @@ SIGMA_TARGET = 0.5                 # mV, follower offset
 
 # recorded kick sweeps
 SWEEPS = [
-    ("XRZ", "rppd w=1u l=31u", "8.1 kohm: l 20/27/31/34 um gave 223/69/32/117 uV at tt and 294/175/84/2 uV at ss_cold: 31 um "
-     "balances the corners (ff_hot 47 uV)"),
+    ("XRZ", "rppd w=1u l=17.8u b=1", "9.5 kohm on the drawn block: on the schematic l 20/27/31/34 um gave 223/69/32/117 uV at tt "
+     "and 294/175/84/2 uV at ss_cold and 31 um (8.1 kohm) balanced the corners, but missed at ss_cold, 1.08 V, 85 C with the drawn fold nodes"),
     ("XCD", "cap_cmim 24 x 24 um", "0.86 pF: 18/24/32 um gave 62/69/132 (tt) and 140/175/268 uV (ss_cold) at RZ 27 um; "
      "24 um holds the kick's first step to 3.7 mV"),
     ("XCIN", "cap_cmim 40 x 40 um", "2.4 pF on IN: 28/40/50 um gave 121/69/39 uV at tt (RZ 27 um): the kick couples into IN "
@@ -67,7 +67,7 @@ def main():
     s3 = math.sqrt(2) * AVT_P / math.sqrt(w3 * l3) * gm3 / gm1
     line("XMPB", "w=15u l=3u", "PMOS diode, 2.5 uA at W/L 5: the fold sources' current density")
     line("XMPBC", "w=5u l=1u", "cascode replica at the same density: MPB sees the fold sources' VSD (low-voltage cascode bias)")
-    line("XRP", "rppd w=0.5u l=125u", "250 squares, 65 kohm: 2.5 uA x 65 kohm = 0.16 V of VSD for the fold sources")
+    line("XRP", "rppd w=0.5u l=9.75u b=11", "250 squares, 65 kohm: 2.5 uA x 65 kohm = 0.16 V of VSD for the fold sources")
     line("XM3/XM4", f"w={w3}u l={l3:.0f}u ng=4", f"4.9 x MPB = {isrc * 1e6:.2f} uA ({isrc * 1e6 - i1 * 1e6:.2f} uA fold): "
          f"gm/ID {p3['gm_id']:.1f} at 0.15 V (vdsat {p3['vdsat']:.3f} V); gm {gm3 / gm1:.2f} of the pair's; "
          f"220 um^2 gives {s3:.2f} mV offset share")
@@ -82,7 +82,7 @@ def main():
          f"of the pair's, offset share {s9:.2f} mV (the netlist's gate sensitivity, 0.10, gives 0.14 mV a device); 7.5 um^2 keeps the "
          "mirror pole near twice the unity-gain frequency (a 2/10 um mirror had 6 deg less margin and 4x the kick error in an earlier cut)")
     line("XM9C/XM10C", "w=3u l=0.5u", "NMOS cascodes, weak inversion: a low VGS leaves M9/M10 their VDS")
-    line("XRN", "rppd w=0.5u l=120u", "240 squares, 62 kohm: x 2.3 uA = 0.14 V between the cascode and mirror gates: M9/M10 at VDS 0.15..0.3 V")
+    line("XRN", "rppd w=0.5u l=9.335u b=11", "240 squares, 62 kohm: x 2.3 uA = 0.14 V between the cascode and mirror gates: M9/M10 at VDS 0.15..0.3 V")
 
     tot = math.sqrt(2 * (AVT_N / math.sqrt(w1 * l1)) ** 2 + s3 ** 2 + s9 ** 2)
     print(f"offset estimate from these table shares: {tot:.2f} mV sigma (target {SIGMA_TARGET}); the netlist's gate-voltage "

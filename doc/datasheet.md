@@ -285,9 +285,41 @@ layout/cdac.py: 78.2 x 104.9 um, with 32 units of 5 x 5 um and three dummies on 
 ring of dummy units. C6, C5, C4 and C2 are placed common-centroid, one TopMetal1 sheet joins the top
 plates, and the gate pins lie on the bottom edge. The kit's DRC deck finds no violation and LVS matches
 78 devices and 59 ports. The extraction gives 27.3 fF of TOP wiring to ground and every group's weight
-within 0.062 % of its unit count (runs/cdac_extraction.md). The other blocks are not drawn yet.
+within 0.062 % of its unit count (runs/cdac_extraction.md).
+
+The comparator (layout/comparator.py) is 24.0 x 53.0 um (1,272 um2). The preamplifier's input pair is two
+abutted 8-finger devices wired AAAA BBBB | BBBB AAAA about one shared tail diffusion, with poly dummy
+stripes at both ends. The bent rppd loads sit in a row of dummy, R2, R1, dummy, drawn as mirror images.
+The StrongARM pair and latch are mirrored about the cell's axis, and PP and PM run as mirror-image Metal3
+trunks on either side of it. The caps lie on Metal5 and TopMetal1 over the devices (XC4 and XC5 over the
+pair, XC1 over the loads, XC2 and XC3 over the latch), and the SR latch and inverters sit at the output end.
+
+The followers' amplifiers (layout/ota_refp.py and layout/ota_refn.py, on layout/amplifier.py) are
+109.1 x 74.4 um (8,114 um2) and 107.1 x 79.6 um (8,517 um2), over their 8,000 um2 budget (signoff/pending).
+The input pairs are common-centroid and the fold sources, sinks and mirrors interdigitated with dummies.
+The three caps (input, Miller and output) lie on Metal5 and TopMetal1 over the device rows, which route
+in Metal1 to Metal3 only; drawn beside the rows they took 14,300 um2. The Miller zero resistor sits at
+the Miller cap, and the long rppd are bent into stripes.
+
+The bias cell (layout/bias.py) is 29.7 x 25.2 um (748 um2). The beta-multiplier pair sits in one row as
+dummy, B B, A, B B, dummy, so that XMN1 lies on XMN2's centroid. Above it the PMOS mirror and its 4:1:1
+outputs share one row of source-sharing pairs with dummies at both ends, and the resistor is bent into
+six stripes beside the NMOS row.
+
+Each drawn block has its own configuration (signoff/BLOCK.toml), in which DRC, LVS and its own row are
+judged on its extracted netlist with the other blocks brought in as their extracted netlists where drawn.
+Magic writes every finger as a transistor of its own, so each extraction is simulated with the fingers
+of each device merged back into one multi-finger device (layout/merge.py), as the schematic has them.
 
 ![cdac layout](cdac_layout.png)
+
+![comparator layout](comparator_layout.png)
+
+![bias layout](bias_layout.png)
+
+![ota_refp layout](ota_refp_layout.png)
+
+![ota_refn layout](ota_refn_layout.png)
 
 ## Plots
 

@@ -137,6 +137,47 @@ Each entry: what failed, where it was seen, its cause, and the fix now in the so
   cut back to plates and bridges: 27.3 fF to ground and weights within 0.062 % (runs/cdac_extraction.md),
   at the cost of 2.2 fF a unit between TOP and its own bottom plate, common to every unit.
 
+## Drawn blocks
+
+- **Magic writes every finger as a transistor of its own**, so the extracted followers held 83 and 96
+  transistors against 17 and 18 in their schematics, and 16 us of the calibration deck with them took
+  46 % more CPU (156 s against 107 s, side by side). Fix: layout/merge.py merges the fingers of each
+  device back into one multi-finger device (build/merged/BLOCK.spice), which every configuration names as
+  the block's extracted netlist. At a fixed operating point the merged and per-finger netlists give the
+  same levels to 10 nV. They are not the same in every capacitance: PSP gives a 4-finger device 7.5 % less
+  gate capacitance than four single-finger devices (148 against 160 fF for 40/0.5 um at tt), and the
+  comparator's noise estimate at ff_hot reads 85.8 uV on the merged netlist against 80.6 uV on Magic's,
+  its decision time 0.221 against 0.224 ns (signoff sim at ff_hot). The merged form is the kit's own
+  multi-finger device, as the schematic has it; for units drawn as separate PCells it is slightly
+  optimistic in gate capacitance.
+- **`signoff extract` returns the project's netlist once a configuration names one**, so the merged
+  netlist could not be made from the configuration that uses it. Fix: make extract runs Magic's extraction
+  from a copy of each configuration without its extracted key (build/extract/BLOCK.toml).
+- **The comparator's noise deck could not run on the extracted comparator.** It built the latch pair's
+  noise from the schematic's subcircuit comparator_sapair and named the loads' noise sources by their
+  schematic devices, and neither exists in a flat netlist. Fix: the latch share is the .noise of a second,
+  strobed comparator with its preamp outputs driven at the evaluation common mode, and the loads' share is
+  scaled from probes at PP and PM. In that fixture the latch pair's drains sit near 0.33 V instead of
+  VDD, so the latch share reads higher than before (55.1 against 36.2 uV at ff_hot on the schematic) and
+  the estimate is pessimistic. A first version read the loads' resistance from the supply current and
+  came out 15 to 39 % high: with STROBE low the SR latch sat balanced at VDD/2 and drew 34 uA of crowbar
+  current (.nodeset did not move it); the resistance is now read from the copy's gate source.
+- **The kick recovery missed with the drawn followers**: 222 and 245 uV against 200 uV at ss, 1.08 V,
+  85 C (Magic's per-finger netlists). The routed fold nodes carried 36 to 74 fF against 5 fF of estimates,
+  OUT 122 and 134 fF against 10 fF, and in ota_refp OUT coupled 22 fF into TAIL through interdigitated
+  sink and tail units, so the loop lost 10 to 17 % of its unity-gain frequency. Fix: a compact floorplan
+  with the caps over the device rows, OUT's units apart from TAIL's and shorter fold routes, and the Miller
+  zero resistors raised from 8.1 to 9.5 kohm (ota_refp) and 8.8 to 9.6 kohm (ota_refn); 10.5 kohm rang at
+  1.32 V, 0 C (208 uV). The worst point then read 197.9 uV on Magic's netlists with the comparator and the
+  bias as schematics, and 161 uV on the merged netlists with every drawn block extracted.
+- **Shared channel tracks broke DRC** in the compact follower floorplan: a gate and a strip of one net
+  landed within 0.45 um on the shared track and drew overlapping vias (Via1 width and space, Metal1
+  notch). Fix: one via and a Metal1 bridge.
+- **The bias layout failed DRC twice in its bottom band**: the substrate tie's pSD ended 0.2 um from the
+  gates of XMIN, XMYD and XMS (pSD.j wants 0.3 um from an NFET gate), and XMS's gate contact sat 0.11 um
+  from Activ (Cnt.e wants 0.14 um for a contact on poly). Fix: a narrower tie, the band's devices moved
+  up to 0.72 um, and the gate contact raised.
+
 ## CPU
 
 - **The calibration bench took 57 % of CI's CPU** (620 to 800 s a seed in the first landing). Its trim
