@@ -53,7 +53,7 @@ demo-model:
 
 # the controller bench's parameters
 model-params: extract
-	$(PYTHON) model/params.py model/typical.txt --demo --extracted build/extracted/cdac.spice
+	$(PYTHON) model/params.py model/typical.txt --demo --extracted build/merged/cdac.spice
 
 signoff: build extract
 	@set -e; for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c; done
@@ -61,11 +61,11 @@ signoff: build extract
 test: size build layout measure-test signoff
 
 # outside CI
-crossed: layout
+crossed: extract
 	$(PYTHON) benches/crossed.py
 
 full-calibration: build extract
-	set -o pipefail; $(PYTHON) benches/converter.py full --demo --extracted build/extracted/cdac.spice \
+	set -o pipefail; $(PYTHON) benches/converter.py full --demo --extracted build/merged/cdac.spice \
 	  | $(PYTHON) runs/record.py full_calibration "make full-calibration" > runs/full_calibration.md
 
 model-mc:

@@ -346,24 +346,38 @@ def main() -> int:
 
     blocks.spiceinit(workdir)
     body, plan = deck(a.bench, header, netlist, vdd, codes, pins, codes12)
-    (workdir / f"{a.bench}.sp").write_text(body)
-    for f in ("result.txt", "search.txt", "phase2.txt", "tdone.txt"):
-        (workdir / f).unlink(missing_ok=True)
+    result = workdir / "result.txt"
+
+    def transient(text, name):
+        (workdir / f"{name}.sp").write_text(text)
+        for f in ("result.txt", "search.txt", "phase2.txt", "tdone.txt"):
+            (workdir / f).unlink(missing_ok=True)
+        log_path = workdir / f"{name}.ngspice.log"
+        with open(log_path, "w") as log:
+            r = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=workdir, stdout=log, stderr=subprocess.STDOUT)
+        if r.returncode != 0 or not result.exists() or "done" not in result.read_text():
+            sys.exit(f"ngspice failed (exit {r.returncode}); see {log_path}")
+        # the control script goes on after an aborted transient, so the log is read for it
+        return [l.strip() for l in log_path.read_text(errors="replace").splitlines()
+                if "simulation(s) aborted" in l or "Timestep too small" in l], log_path
+
     t0 = time.time()
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    with open(workdir / f"{a.bench}.ngspice.log", "w") as log:
-        r = subprocess.run(["ngspice", "-b", f"{a.bench}.sp"], cwd=workdir, stdout=log, stderr=subprocess.STDOUT)
+    aborted, log_path = transient(body, a.bench)
+    if aborted:
+        # A rare mismatch draw collapses gear's step a nanosecond after a falling clock edge (seen with
+        # largest steps of 2 to 5 ns); the trapezoidal rule runs the same deck through.
+        print(f"walk: ngspice stopped the transient with the gear method ({aborted[0]}); rerun with the"
+              " trapezoidal method")
+        retry = body.replace("option method=gear ", "option method=trap ", 1)
+        if retry == body:
+            sys.exit("walk: the deck names no gear method to replace")
+        aborted, log_path = transient(retry, f"{a.bench}_trap")
+        if aborted:
+            sys.exit(f"ngspice aborted the transient again ({aborted[0]}); see {log_path}")
     wall = time.time() - t0
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = usage.ru_utime + usage.ru_stime - before.ru_utime - before.ru_stime
-    result = workdir / "result.txt"
-    if r.returncode != 0 or not result.exists() or "done" not in result.read_text():
-        sys.exit(f"ngspice failed (exit {r.returncode}); see {workdir / (a.bench + '.ngspice.log')}")
-    # the control script goes on after an aborted transient, so the log is read for it
-    aborted = [l for l in (workdir / f"{a.bench}.ngspice.log").read_text(errors="replace").splitlines()
-               if "simulation(s) aborted" in l or "Timestep too small" in l]
-    if aborted:
-        sys.exit(f"ngspice aborted the transient ({aborted[0].strip()}); see {workdir / (a.bench + '.ngspice.log')}")
     res = {l.split()[0]: [float(x) for x in l.split()[1:]] for l in result.read_text().split("\n") if l.strip()}
     rows = read_phase2(workdir / "phase2.txt", plan["vdd"])
     last = rows[-1]

@@ -225,8 +225,9 @@ def write_report(results, wall_s):
     extracted = sorted({cell for r in results for cell in r.get("extracted", [])})
     netlists = " Every figure is from the schematic (leaf cells as hand-written netlists with estimated wire loads)"
     if extracted:
-        netlists += (f", except that {', '.join(extracted)} is simulated from its layout, extracted by Magic"
-                     " (capacitance only), wherever a bench uses it")
+        netlists += (f", except that {', '.join(extracted)} {'is' if len(extracted) == 1 else 'are'} simulated from"
+                     " the layout, extracted by Magic (capacitance only) with each device's fingers merged"
+                     " (layout/merge.py), wherever a bench uses it")
     text = [
         "# Crossed corners",
         "",

@@ -43,7 +43,7 @@ def study(job):
     comparator, netlist, corner_name = job
     workdir = ROOT / "build" / "front_end_study" / f"{comparator}_{corner_name}"
     workdir.mkdir(parents=True, exist_ok=True)
-    corner = blocks.demo_corner(workdir, CELLS, {"cdac": ROOT / "build" / "extracted" / "cdac.spice",
+    corner = blocks.demo_corner(workdir, CELLS, {"cdac": ROOT / "build" / "merged" / "cdac.spice",
                                                  "comparator": netlist}, name=corner_name)
     refs = blocks.references(corner)
     c = blocks.capacitors(corner["netlist"])
@@ -79,7 +79,7 @@ def main():
     ap.add_argument("--corners", default="tt,ss_cold,ff_hot")
     ap.add_argument("--jobs", type=int, default=3)
     a = ap.parse_args()
-    extracted = ROOT / "build" / "extracted" / "cdac.spice"
+    extracted = ROOT / "build" / "merged" / "cdac.spice"
     if not extracted.exists():
         sys.exit(f"{extracted} missing: run `make extract`")
     comparators = dict(c.split("=", 1) for c in a.comparator)
