@@ -45,7 +45,7 @@ extract: layout
 	  signoff extract build/extract/$$b.toml $$b; \
 	  $(PYTHON) layout/merge.py build/extracted/$$b.spice build/merged/$$b.spice; done
 
-demo: build
+demo: build extract
 	$(PYTHON) benches/converter.py converter --demo
 
 demo-model:
@@ -68,7 +68,7 @@ full-calibration: build extract
 	set -o pipefail; $(PYTHON) benches/converter.py full --demo --extracted build/merged/cdac.spice \
 	  | $(PYTHON) runs/record.py full_calibration "make full-calibration" > runs/full_calibration.md
 
-model-mc:
+model-mc: extract
 	$(PYTHON) model/mc.py --jobs 6 > runs/model_mc.md
 
 # 30 mismatch seeds of the comparator (extracted once drawn) with the bias block, a few minutes
@@ -80,7 +80,7 @@ model-dnl:
 	$(PYTHON) model/dnl.py --jobs 4 > runs/model_dnl.md
 
 # the modes' spread on fewer seeds than model-mc, which takes 2 to 3 hours on 6 workers with the modes
-model-mc-modes:
+model-mc-modes: extract
 	$(PYTHON) model/mc.py --jobs 4 --modes-only --mode-seeds 20 --dnl-seeds 3 > runs/model_mc_modes.md
 
 # every comparator sizing of design/preamp in its own copy, about 8 core-hours; the record is written

@@ -190,8 +190,10 @@ def deck(bench: str, header, netlist, vdd: float, codes: list[int], answer=None,
 
     # bisection of the trim codes in the same transient: both references fall as the code rises, so
     # each probe keeps the half that holds the ideal level; lo and hi end one code apart
+    # steps of at most 1 ns: with 2 to 5 ns, a mismatch seed on the extracted blocks stopped on
+    # 'timestep too small' a nanosecond after a falling clock edge
     c += [f"stop when time > {probe_times[0]:.4e}",
-         f"tran 5n {t_end:.4e}",
+         f"tran 5n {t_end:.4e} 0 1n",
          "let lop = 0", "let hip = 32", "let lon = 0", "let hin = 32",
          "let vlop = 0", "let vhip = 0", "let vlon = 0", "let vhin = 0",
          "let cp = 16", "let cn = 16", "let k = 0",
@@ -346,35 +348,21 @@ def main() -> int:
 
     blocks.spiceinit(workdir)
     body, plan = deck(a.bench, header, netlist, vdd, codes, pins, codes12)
-    result = workdir / "result.txt"
-
-    def transient(text, name):
-        (workdir / f"{name}.sp").write_text(text)
-        for f in ("result.txt", "search.txt", "phase2.txt", "tdone.txt"):
-            (workdir / f).unlink(missing_ok=True)
-        log_path = workdir / f"{name}.ngspice.log"
-        with open(log_path, "w") as log:
-            r = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=workdir, stdout=log, stderr=subprocess.STDOUT)
-        if r.returncode != 0 or not result.exists() or "done" not in result.read_text():
-            sys.exit(f"ngspice failed (exit {r.returncode}); see {log_path}")
-        # the control script goes on after an aborted transient, so the log is read for it
-        return [l.strip() for l in log_path.read_text(errors="replace").splitlines()
-                if "simulation(s) aborted" in l or "Timestep too small" in l], log_path
-
+    (workdir / f"{a.bench}.sp").write_text(body)
+    for f in ("result.txt", "search.txt", "phase2.txt", "tdone.txt"):
+        (workdir / f).unlink(missing_ok=True)
     t0 = time.time()
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    aborted, log_path = transient(body, a.bench)
+    with open(workdir / f"{a.bench}.ngspice.log", "w") as log:
+        r = subprocess.run(["ngspice", "-b", f"{a.bench}.sp"], cwd=workdir, stdout=log, stderr=subprocess.STDOUT)
+    result = workdir / "result.txt"
+    if r.returncode != 0 or not result.exists() or "done" not in result.read_text():
+        sys.exit(f"ngspice failed (exit {r.returncode}); see {workdir / (a.bench + '.ngspice.log')}")
+    # the control script goes on after an aborted transient, so the log is read for it
+    aborted = [l for l in (workdir / f"{a.bench}.ngspice.log").read_text(errors="replace").splitlines()
+               if "simulation(s) aborted" in l or "Timestep too small" in l]
     if aborted:
-        # A rare mismatch draw collapses gear's step a nanosecond after a falling clock edge (seen with
-        # largest steps of 2 to 5 ns); the trapezoidal rule runs the same deck through.
-        print(f"walk: ngspice stopped the transient with the gear method ({aborted[0]}); rerun with the"
-              " trapezoidal method")
-        retry = body.replace("option method=gear ", "option method=trap ", 1)
-        if retry == body:
-            sys.exit("walk: the deck names no gear method to replace")
-        aborted, log_path = transient(retry, f"{a.bench}_trap")
-        if aborted:
-            sys.exit(f"ngspice aborted the transient again ({aborted[0]}); see {log_path}")
+        sys.exit(f"ngspice aborted the transient ({aborted[0].strip()}); see {workdir / (a.bench + '.ngspice.log')}")
     wall = time.time() - t0
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = usage.ru_utime + usage.ru_stime - before.ru_utime - before.ru_stime

@@ -35,7 +35,8 @@ def main():
         if a.demo:
             workdir = ROOT / "build" / "params"
             workdir.mkdir(parents=True, exist_ok=True)
-            corner = blocks.demo_corner(workdir, cells)
+            # given parameters need no block simulation, so no netlist either
+            corner = {"dir": workdir} if a.params else blocks.demo_corner(workdir, cells)
         else:
             corner = blocks.signoff_corner()
         workdir = corner["dir"]

@@ -6,23 +6,14 @@ import gdstk
 
 sys.path.insert(0, str(Path(__file__).parent))
 import schematic
+from draw import LAYER, Sheet, snap
 
-LAYER = {
-    "activ": (1, 0), "poly": (5, 0), "cont": (6, 0), "m1": (8, 0), "m2": (10, 0), "psd": (14, 0),
-    "via1": (19, 0), "via2": (29, 0), "m3": (30, 0), "nwell": (31, 0), "via3": (49, 0), "m4": (50, 0),
-    "via4": (66, 0), "m5": (67, 0), "tv1": (125, 0), "tm1": (126, 0),
-}
-TEXT = {"m1": 8, "m2": 10, "m3": 30, "m4": 50, "m5": 67, "tm1": 126}
 
 TRACK_PITCH = 0.6
 COLUMN_PITCH = 0.65
 GATE_ZONE = 1.3        # active bottom to the lowest gate contact's track clearance
 GAP = 0.5
 STRAP = 1.0        # room for a substrate strap under the gate contacts
-
-
-def snap(x):
-    return round(x / 0.005) * 0.005
 
 
 def order(channel):
@@ -32,10 +23,10 @@ def order(channel):
             + [(net, "high") for net in channel["high"] if net not in shared])
 
 
-class Amplifier:
+class Amplifier(Sheet):
     def __init__(self, block):
         self.block = block
-        self.top = gdstk.Cell(block)
+        super().__init__(gdstk.Cell(block))
         _, self.devices = schematic.read(f"circuits/{block}.spice", block)
         library = gdstk.read_gds(f"build/layout/pcells_{block}.gds")
         self.pcells = {cell.name: cell for cell in library.cells}
@@ -45,23 +36,6 @@ class Amplifier:
         self.y = 0.0
 
     # drawing
-    def rect(self, layer, x0, y0, x1, y1):
-        self.top.add(gdstk.rectangle((snap(min(x0, x1)), snap(min(y0, y1))), (snap(max(x0, x1)), snap(max(y0, y1))),
-                                     layer=LAYER[layer][0], datatype=LAYER[layer][1]))
-
-    def square(self, layer, x, y, half):
-        self.rect(layer, x - half, y - half, x + half, y + half)
-
-    def label(self, layer, text, x, y):
-        self.top.add(gdstk.Label(text, (snap(x), snap(y)), layer=TEXT[layer], texttype=25))
-
-    def via(self, lower, upper, x, y):
-        order = ["m1", "m2", "m3", "m4", "m5"]
-        for index in range(order.index(lower), order.index(upper)):
-            self.square(f"via{index + 1}", x, y, 0.095)
-            self.square(order[index], x, y, 0.195)
-            self.square(order[index + 1], x, y, 0.195)
-
     def place(self, cell, x, y, mirror=False):
         self.top.add(gdstk.Reference(self.pcells[cell], (snap(x), snap(y)), x_reflection=mirror))
 

@@ -6,12 +6,8 @@ import gdstk
 
 sys.path.insert(0, str(Path(__file__).parent))
 import schematic
+from draw import LAYER, Sheet, snap
 
-LAYER = {
-    "activ": (1, 0), "poly": (5, 0), "cont": (6, 0), "m1": (8, 0), "m2": (10, 0), "psd": (14, 0),
-    "via1": (19, 0), "via2": (29, 0), "m3": (30, 0), "nwell": (31, 0),
-}
-TEXT = {"m1": 8, "m2": 10, "m3": 30}
 
 # rows
 GAP = 0.3              # between diffusions of different devices
@@ -25,23 +21,8 @@ EN_X, ENB_X = 0.35, 0.85
 LOW, HIGH = 0.87, 1.42  # bottom band wiring levels
 
 top = gdstk.Cell("bias")
-
-
-def snap(x):
-    return round(x / 0.005) * 0.005
-
-
-def rect(layer, x0, y0, x1, y1):
-    top.add(gdstk.rectangle((snap(min(x0, x1)), snap(min(y0, y1))), (snap(max(x0, x1)), snap(max(y0, y1))),
-                            layer=LAYER[layer][0], datatype=LAYER[layer][1]))
-
-
-def square(layer, x, y, half):
-    rect(layer, x - half, y - half, x + half, y + half)
-
-
-def label(layer, text, x, y):
-    top.add(gdstk.Label(text, (snap(x), snap(y)), layer=TEXT[layer], texttype=25))
+sheet = Sheet(top)
+rect, square, label = sheet.rect, sheet.square, sheet.label
 
 
 def place(cell, x, y, rotation=0.0):

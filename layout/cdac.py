@@ -5,6 +5,7 @@ import gdstk
 
 sys.path.insert(0, str(Path(__file__).parent))
 import schematic
+from draw import LAYER, Sheet, snap
 
 # unit map, top row first: group number of each active unit, -1 for a dummy
 # the ring of dummies around it is added below
@@ -16,12 +17,6 @@ GROUPS = [
     [6, 6, 6, 5, 6, 6, -1],
 ]
 
-LAYER = {
-    "activ": (1, 0), "poly": (5, 0), "cont": (6, 0), "m1": (8, 0), "m2": (10, 0), "psd": (14, 0),
-    "via1": (19, 0), "via2": (29, 0), "m3": (30, 0), "nwell": (31, 0), "via3": (49, 0), "m4": (50, 0),
-    "via4": (66, 0), "m5": (67, 0), "tv1": (125, 0), "tm1": (126, 0), "tv2": (133, 0), "tm2": (134, 0),
-}
-TEXT = {"m1": 8, "m2": 10, "m3": 30, "m4": 50, "m5": 67, "tm1": 126, "tm2": 134}
 
 # array
 PITCH = 8.7            # 5 um unit, 0.6 um of Metal5 around it, 2.5 um gap
@@ -39,32 +34,8 @@ RAIL_PITCH = 0.8
 LEFT_MARGIN = 2.6
 
 top = gdstk.Cell("cdac")
-
-
-def snap(x):
-    return round(x / 0.005) * 0.005
-
-
-def rect(layer, x0, y0, x1, y1):
-    top.add(gdstk.rectangle((snap(min(x0, x1)), snap(min(y0, y1))), (snap(max(x0, x1)), snap(max(y0, y1))),
-                            layer=LAYER[layer][0], datatype=LAYER[layer][1]))
-
-
-def square(layer, x, y, half):
-    rect(layer, x - half, y - half, x + half, y + half)
-
-
-def label(layer, text, x, y):
-    top.add(gdstk.Label(text, (snap(x), snap(y)), layer=TEXT[layer], texttype=25))
-
-
-def via(lower, upper, x, y):
-    """A stack of 0.19 um vias with 0.39 um pads, from one metal to another (m1..m5)."""
-    order = ["m1", "m2", "m3", "m4", "m5"]
-    for index in range(order.index(lower), order.index(upper)):
-        square(f"via{index + 1}", x, y, 0.095)
-        square(order[index], x, y, 0.195)
-        square(order[index + 1], x, y, 0.195)
+sheet = Sheet(top)
+rect, square, label, via = sheet.rect, sheet.square, sheet.label, sheet.via
 
 
 def place(cell, x, y):

@@ -5,40 +5,19 @@ import gdstk
 
 sys.path.insert(0, str(Path(__file__).parent))
 import schematic
+from draw import Sheet, snap
 
-LAYER = {
-    "activ": (1, 0), "poly": (5, 0), "cont": (6, 0), "m1": (8, 0), "m2": (10, 0), "psd": (14, 0),
-    "via1": (19, 0), "via2": (29, 0), "m3": (30, 0), "nwell": (31, 0), "via3": (49, 0), "m4": (50, 0),
-    "via4": (66, 0), "m5": (67, 0), "tv1": (125, 0), "tm1": (126, 0),
-}
-TEXT = {"m1": 8, "m2": 10, "m3": 30, "m4": 50, "m5": 67, "tm1": 126}
-METALS = ["m1", "m2", "m3", "m4", "m5"]
 
 # the cell spans x = -HALF..HALF about the mirror axis
 HALF = 12.0
 TOP_EDGE = 53.0
 
 top = gdstk.Cell("comparator")
+sheet = Sheet(top)
+rect, square, label, via = sheet.rect, sheet.square, sheet.label, sheet.via
 library = gdstk.read_gds("build/layout/pcells_comparator.gds")
 pcells = {cell.name: cell for cell in library.cells}
 devices = schematic.devices_all("circuits/comparator.spice")
-
-
-def snap(x):
-    return round(x / 0.005) * 0.005
-
-
-def rect(layer, x0, y0, x1, y1):
-    top.add(gdstk.rectangle((snap(min(x0, x1)), snap(min(y0, y1))), (snap(max(x0, x1)), snap(max(y0, y1))),
-                            layer=LAYER[layer][0], datatype=LAYER[layer][1]))
-
-
-def square(layer, x, y, half):
-    rect(layer, x - half, y - half, x + half, y + half)
-
-
-def label(layer, text, x, y):
-    top.add(gdstk.Label(text, (snap(x), snap(y)), layer=TEXT[layer], texttype=25))
 
 
 def hline(layer, x0, x1, y, width=0.3):
@@ -47,14 +26,6 @@ def hline(layer, x0, x1, y, width=0.3):
 
 def vline(layer, x, y0, y1, width=0.3):
     rect(layer, x - width / 2, min(y0, y1) - width / 2, x + width / 2, max(y0, y1) + width / 2)
-
-
-def via(lower, upper, x, y):
-    """A stack of 0.19 um vias with 0.39 um pads, from one metal to another."""
-    for index in range(METALS.index(lower), METALS.index(upper)):
-        square(f"via{index + 1}", x, y, 0.095)
-        square(METALS[index], x, y, 0.195)
-        square(METALS[index + 1], x, y, 0.195)
 
 
 def strip_via(x, y):

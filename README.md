@@ -170,24 +170,26 @@ Two commands on a fresh machine of this kind (ngspice 45, Verilator, Icarus, Yos
 OpenROAD-flow-scripts in $FLOW_HOME, KLayout, Magic, Netgen and the ihp-sg13g2 kit under $PDK_ROOT, as
 installed here):
 
-- `make demo`: builds the controller and runs the whole converter at typical on transistors, with every
-  block from its schematic: the block simulations and the model's walk that give the trim answer, the
+- `make demo`: builds the controller and runs the whole converter at typical on transistors, with the
+  drawn blocks from their extractions and the others from their schematics: the block simulations and the model's walk that give the trim answer, the
   transistor walk from the answer + 2 (its trim codes are printed), then, from the first clock edge
   after cal_done, the 16 DC inputs and four of them in 12-bit and in sub-ranged mode (the transistors'
   and the model's codes and results are printed). It takes about 30 minutes of one core (build/demo/
   holds the decks and logs).
 - `make test`: what CI runs (`.ci/run` installs pytest, numpy and gdstk first): the gm/ID and switch
-  tables, every sizing script, the controller build, the drawn core (`make layout`), the measures' and
-  the reset test's tests, then `signoff run` on each configuration in signoff/.
+  tables, every sizing script, the controller build, the drawn blocks and their extractions (`make
+  extract`), the measures' and the other tests, then `signoff run` on each configuration in signoff/.
 
 `make demo-model` converts a -0.5 dBFS sine with the model at typical (model/typical.txt) after the
 8-pair cold walk and prints its SNDR, in about 15 seconds (the model runs in Verilator).
 
-Other targets: `make layout` draws build/layout/cdac.gds and `make layout-png` redraws
-doc/cdac_layout.png; `make model-params` regenerates model/typical.txt, the controller bench's typical
+Other targets: `make layout` draws build/layout/BLOCK.gds for every drawn block, `make extract` writes
+their extractions with each device's fingers merged (build/merged/), and `make layout-png` redraws
+doc/BLOCK_layout.png; `make model-params` regenerates model/typical.txt, the controller bench's typical
 parameters, from block simulations with the extracted core; `make plots` redraws the datasheet's plots
 from the last `signoff run` (it imports matplotlib). Records outside CI, each written to runs/:
 `make crossed` (each block's shortest bench at the crossed corners, about 1,000 core-seconds),
+`make comparator-offset` (the comparator's offset over 30 mismatch seeds, runs/comparator_offset.md),
 `make full-calibration` (the cold walk from code 31 on transistors at typical, about 30 minutes of one
 core), `make model-mc` (100 seeds of the model for each walk setting and the modes' spread),
 `make model-dnl` (the DNL of each mode at typical), `make model-front-end` (the model's walk against the
@@ -203,8 +205,10 @@ signoff/pending, which lists every unmet row with its figure and every part not 
 
 - circuits/: one block a file (cdac, the drawn core; cdac_drv, its select inverters; comparator,
   trim_ladder, ota_refp, ota_refn, bias) and the top level huisarcal.spice.
-- layout/: cdac.py draws the core with gdstk on devices that pcells.py makes from the kit's KLayout
-  PCells; weights.py reads the extraction (runs/cdac_extraction.md); png.py draws the picture.
+- layout/: one gdstk script a drawn block (cdac.py, comparator.py, ota_refp.py and ota_refn.py on
+  amplifier.py, bias.py), on devices that pcells.py makes from the kit's KLayout PCells and with the
+  shapes of draw.py; merge.py merges each device's fingers in Magic's extraction; weights.py reads the
+  core's extraction (runs/cdac_extraction.md); png.py draws the pictures.
 - rtl/: the controller, its d_cosim wrapper and bit table, its testbench around the model, its reset
   test and the build script.
 - model/: the real-number model of the analog side (huisarcal_analog.sv), params.py (its parameters
@@ -221,9 +225,9 @@ signoff/pending, which lists every unmet row with its figure and every part not 
   configuration), the controller's bench and reset
   scripts, crossed.py (`make crossed`) and the decks.
 - measure/: code error with one fitted offset, DNL and SNDR, with known-answer tests in tests/.
-- signoff/: huisarcal.toml (the whole converter, kind models) and cdac.toml (the drawn core, kind
-  analog), the locked limits of each and of the blocks still to be drawn (copies, unchanged) and the
-  pending list.
+- signoff/: huisarcal.toml (the whole converter, kind models), one configuration of kind analog for
+  each drawn block (cdac, comparator, ota_refp, ota_refn, bias), the locked limits of each and of the
+  blocks still to be drawn (copies, unchanged) and the pending list.
 - tests/faults/: the planted faults, each a patch that signoff applies to a copy, and the reset test's
   own deliberate bug.
 - doc/: datasheet.md with its plots (doc/plots.py), design_review.rst (the review table) and

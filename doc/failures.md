@@ -173,6 +173,15 @@ Each entry: what failed, where it was seen, its cause, and the fix now in the so
 - **Shared channel tracks broke DRC** in the compact follower floorplan: a gate and a strip of one net
   landed within 0.45 um on the shared track and drew overlapping vias (Via1 width and space, Metal1
   notch). Fix: one via and a Metal1 bridge.
+- **Calibration seed 8 stopped on 'timestep too small'** once the comparator, followers and bias were
+  extracted (14.59 us, 1 ns after a falling clock edge, as the walk began; 'cause unrecorded'). The same
+  deck stopped the same way with a largest step of 2 or 4 ns, reltol 2e-4, abstol 1e-13, gmin 1e-11 or
+  rshunt 1e12, at 14.59 to 18.53 us, always about 1 ns after a falling edge. A largest step of 1 ns and
+  the trapezoidal rule both ran it through to the same levels (VREFP2 0.931327 V, VREFN2 0.33119 V), and
+  on seed 1 the trapezoidal rule gave the gear method's errors within 0.003 LSB (+0.118 and -0.181
+  against +0.116 and -0.183 LSB). A rerun with the trapezoidal rule inside the bench was tried first and
+  dropped: signoff voids a run whose output reports an ngspice abort, as it should. Fix: the calibration
+  bench's transient takes steps of at most 1 ns. The cause inside the step was not traced.
 - **The bias layout failed DRC twice in its bottom band**: the substrate tie's pSD ended 0.2 um from the
   gates of XMIN, XMYD and XMS (pSD.j wants 0.3 um from an NFET gate), and XMS's gate contact sat 0.11 um
   from Activ (Cnt.e wants 0.14 um for a contact on poly). Fix: a narrower tie, the band's devices moved
