@@ -7,7 +7,7 @@ second reading of the plan and the specification added cases 7 and 8, a review o
 drawn core, the model and the controller's views added cases 9 to 11, and a review of the 11- and 12-bit
 modes added cases 12 to 15, and a review of the model's front end, the quieter preamplifier and the
 capacitor-weight measurement added cases 16 and 17 (the weight measurement's own cases wait for it to be
-built). Each finding below has its
+built), and drawing the comparator, followers and bias answered cases 18 and 19. Each finding below has its
 failing case, severity, the fix built, and the run or test that covers it.
 
 .. list-table::
@@ -189,3 +189,21 @@ failing case, severity, the fix built, and the run or test that covers it.
      - walk_agreement (converter bench, every corner: the transistors' end codes within one code of the
        model's answer); runs/model_front_end.md (`make model-front-end`); the sizing comparison repeated
        on the corrected model (runs/preamp_sizing.md).
+   * - 18
+     - The per-block configurations simulated the other blocks without wiring: a block's configuration
+       brings the rest of its bench in by [spice] include, and a bare schematic there has neither its
+       wire-load estimates nor its extraction.
+     - minor
+     - Each drawn block's configuration (signoff/BLOCK.toml) lists that block alone and includes the
+       other drawn blocks as their extractions with fingers merged (build/merged/, written by
+       `make extract` before any signoff run) and the undrawn ones as schematics with their wire loads.
+     - The six configurations in signoff/; make extract (Makefile); layout/merge.py with its known-answer
+       tests (tests/test_merge.py).
+   * - 19
+     - ota_stability could not break the loop of a drawn follower: drawn as a follower, OUT and INN are
+       one extracted net, and the bench's loop-breaking inductor has nothing to sit between.
+     - minor
+     - ota_refp and ota_refn are the amplifiers with INN on a pin (VDD VSS IBIAS INP INN OUT); the
+       feedback wire is in circuits/huisarcal.spice and the decks.
+     - ota_stability on the extracted followers (huisarcal.toml, ota_refp.toml, ota_refn.toml), with the
+       quarter-area Miller cap caught there (tests/faults/ota_refp_miller_quarter.patch).

@@ -52,51 +52,52 @@ decisions, so that the conversions are shifted by 1/8, 3/8, 5/8 and 7/8 LSB. A f
 
 ## Results
 
-The core (cdac: the 32 units, their bottom-plate switches and the top-plate reset gate) is drawn by
-layout/cdac.py and extracted (capacitance only); every other block is a hand-written transistor netlist
-with estimated wire loads (schematic). The comparator is the 80 uA preamplifier with neutralising caps
-(below). The real-number model (model/huisarcal_analog.sv, run in Verilator) takes its parameters from
-block simulations at the same corner, with the extracted core. Every figure below was printed by
-`signoff run` on signoff/huisarcal.toml and signoff/cdac.toml in a clean clone by `.ci/run` on
-2026-12-21, at commit 5ba621e: 23.4 minutes on 8 cores with nothing else running and 7,280
-core-seconds in all (2.02 core-hours, run times in runs/cpu.md), under the 3 core-hours that keep CI
-inside 120 minutes on a 2-core machine. The same figures came from the run at 4f3082a on another host,
-which took 13,724 core-seconds (3.81 core-hours): the margin depends on the host (doc/failures.md, CPU).
-Worst value over the corners tt
-(1.2 V, 27 C), ss_cold (ss, 1.08 V, 0 C, resistors and capacitors wcs) and ff_hot (ff, 1.32 V, 85 C,
-bcs) unless the row names fewer.
+Five of the seven blocks are drawn, each by its own script in layout/, and extracted by Magic
+(capacitance only): the core (cdac: the 32 units, their bottom-plate switches and the top-plate reset
+gate), the comparator, both followers' amplifiers (ota_refp, ota_refn) and the bias. Every configuration
+simulates a drawn block from its extraction with each device's fingers merged (layout/merge.py). The trim
+ladder and the select drivers (trim_ladder, cdac_drv) are still hand-written transistor netlists with
+estimated wire loads, so signoff marks the converter's rows "met on the schematic". The comparator is the
+80 uA preamplifier with neutralising caps (below). The real-number model (model/huisarcal_analog.sv, run
+in Verilator) takes its parameters from block simulations at the same corner, on the same netlists. Every
+figure below was printed by `signoff run` on the six configurations in signoff/ in a clean clone by
+`.ci/run` on 2026-12-21, at commit 8642ff9: 27.6 minutes on 8 cores with nothing else running and
+9,629 core-seconds in all (2.67 core-hours, run times in runs/cpu.md), under the 3 core-hours that keep
+CI inside 120 minutes on a 2-core machine. Worst value over the corners tt (1.2 V, 27 C), ss_cold (ss,
+1.08 V, 0 C, resistors and capacitors wcs) and ff_hot (ff, 1.32 V, 85 C, bcs) unless the row names fewer.
 
-The verdict of that run: SIGNOFF PASS for huisarcal.toml and for cdac.toml. cdac's configuration lists
-the drawn core alone and brings the other blocks in as their schematics with wire loads, so its
-ref_settling row is judged on the extracted core at the three corners.
+The verdict of that run: SIGNOFF PASS for huisarcal.toml, cdac.toml, comparator.toml and bias.toml, and
+SIGNOFF OPEN for ota_refp.toml and ota_refn.toml, whose own area rows (8,000 um2) are missed by 114 and
+517 um2 and stand in signoff/pending. Each block's configuration lists that block alone and brings the
+others in as their extractions where drawn and as schematics with wire loads where not.
 
 | row (limit) | worst figure | source, bench | status |
 |---|---|---|---|
-| function_tt: bad codes of 16 after calibration (0) | 0 | extracted core, converter, tt | met |
-| function: bad codes at every corner (0) | 0 at tt, ss_cold and ff_hot | extracted core, converter | met |
-| static_error, after one fitted offset (+/-2 LSB) | +0.75 LSB (ss_cold, fitted offset -0.75 LSB); 0.00 at tt and ff_hot, where every code is its ideal code minus 1 | extracted core, converter | met |
-| refp2_error after the walk (+/-0.5 LSB) | -0.198 tt, +0.014 ss_cold, -0.058 ff_hot | extracted core, converter | met |
-| refn2_error after the walk (+/-0.5 LSB) | -0.058 tt, -0.288 ss_cold, -0.239 ff_hot | extracted core, converter | met |
-| refp2_error_mismatch, 8 seeds at tt (+/-0.5 LSB) | -0.167 to +0.229 LSB | extracted core, calibration | met |
-| refn2_error_mismatch, 8 seeds at tt (+/-0.5 LSB) | -0.340 to +0.024 LSB | extracted core, calibration | met |
-| model_agreement: model code minus transistor code, 16 inputs (+/-1 LSB) | -1 at 3 inputs at ss_cold; 0 elsewhere | model against extracted core, converter | met |
-| walk_agreement (project row): transistors' end code minus the model's answer, each reference (+/-1 code) | +1 and +1 at tt; 0 and +1 at ss_cold and ff_hot | model against extracted core, converter | met |
-| power at tt (500 uW) | 356 uW: 306 uW of transistors (VDD and references) + the controller's 50 uW budget | extracted core, converter, tt | met |
-| function_12bit_tt (project row): 12-bit sums at 4 inputs against floor(4x + 1/2), one fitted offset removed (+/-4 codes) | 0.00 at every input (sums 95, 1019, 2299, 3995; fitted offset -3.00 codes) | extracted core, converter, tt | met |
-| model_agreement_12bit (project row): model sum minus transistor sum, 4 inputs (+/-4 codes) | -1, 0, 0, 0 | model against extracted core, converter, tt | met |
-| function_12bit_subranged_tt (project row): sub-ranged results at the same 4 inputs, as the 12-bit row (+/-4 codes) | 0.00 at every input (95, 1019, 2299, 3995; fitted offset -3.00 codes) | extracted core, converter, tt | met |
-| model_agreement_12bit_subranged (project row): model result minus transistor result (+/-4 codes) | -1, 0, 0, 0 | model against extracted core, converter, tt | met |
-| sndr, -0.5 dBFS, 4096 points (54 dB) | 59.61 dB (ff_hot); 59.90 tt, 60.20 ss_cold | model, model | met |
-| sndr_11bit (project row; 59 dB) | 62.69 dB (ff_hot); 63.31 tt, 63.97 ss_cold | model, model | met |
-| sndr_12bit (project row; 61.5 dB) | 65.05 dB (ff_hot); 65.56 tt, 66.09 ss_cold | model, model | met |
-| sndr_12bit_subranged (project row; 59 dB) | 64.06 dB (ff_hot); 64.84 tt, 65.58 ss_cold | model, model | met |
+| function_tt: bad codes of 16 after calibration (0) | 0 | extracted blocks, converter, tt | met |
+| function: bad codes at every corner (0) | 0 at tt, ss_cold and ff_hot | extracted blocks, converter | met |
+| static_error, after one fitted offset (+/-2 LSB) | 0.00 LSB at every corner | extracted blocks, converter | met |
+| refp2_error after the walk (+/-0.5 LSB) | +0.184 ff_hot; +0.049 tt, +0.015 ss_cold | extracted blocks, converter | met |
+| refn2_error after the walk (+/-0.5 LSB) | -0.288 ss_cold; -0.058 tt, +0.008 ff_hot | extracted blocks, converter | met |
+| refp2_error_mismatch, 8 seeds at tt (+/-0.5 LSB) | -0.099 to +0.188 LSB | extracted blocks, calibration | met |
+| refn2_error_mismatch, 8 seeds at tt (+/-0.5 LSB) | -0.225 to -0.014 LSB | extracted blocks, calibration | met |
+| model_agreement: model code minus transistor code, 16 inputs (+/-1 LSB) | 0 at every input and corner | model against extracted blocks, converter | met |
+| walk_agreement (project row): transistors' end code minus the model's answer, each reference (+/-1 code) | 0 and 0 at tt; 0 and +1 at ss_cold; -1 and 0 at ff_hot | model against extracted blocks, converter | met |
+| power at tt (500 uW) | 356 uW: 306 uW of transistors (VDD and references) + the controller's 50 uW budget | extracted blocks, converter, tt | met |
+| function_12bit_tt (project row): 12-bit sums at 4 inputs against floor(4x + 1/2), one fitted offset removed (+/-4 codes) | -1 to +1 codes | extracted blocks, converter, tt | met |
+| model_agreement_12bit (project row): model sum minus transistor sum, 4 inputs (+/-4 codes) | 0 to +1 | model against extracted blocks, converter, tt | met |
+| function_12bit_subranged_tt (project row): sub-ranged results at the same 4 inputs, as the 12-bit row (+/-4 codes) | -1 to +1 codes | extracted blocks, converter, tt | met |
+| model_agreement_12bit_subranged (project row): model result minus transistor result (+/-4 codes) | 0 to +1 | model against extracted blocks, converter, tt | met |
+| sndr, -0.5 dBFS, 4096 points (54 dB) | 59.49 dB (ff_hot); 59.99 tt, 60.25 ss_cold | model, model | met |
+| sndr_11bit (project row; 59 dB) | 62.53 dB (ff_hot); 63.33 tt, 63.93 ss_cold | model, model | met |
+| sndr_12bit (project row; 61.5 dB) | 64.80 dB (ff_hot); 65.59 tt, 66.13 ss_cold | model, model | met |
+| sndr_12bit_subranged (project row; 59 dB) | 63.72 dB (ff_hot); 64.94 tt, 65.66 ss_cold | model, model | met |
 | dnl (stretch, +/-0.5 LSB) | -0.125 to +0.312 LSB (ss_cold); -0.062 to +0.313 at tt and ff_hot | model, model | met |
-| comparator_noise, estimate from .noise (200 uV rms) | 74.7 uV (ff_hot); 59.2 tt, 52.1 ss_cold | schematic, comparator_noise | met |
-| decision_time at ss_cold, 1 mV overdrive (5 ns) | 0.67 ns | schematic, comparator_delay | met |
-| ref_settling, 25 ns after the largest fine kick (200 uV) | 131.7 uV (VREFN2, tt); 104.8 uV ss_cold, 38.2 uV ff_hot | extracted core, ref_settling | met in both configurations |
-| ref_settling_slow_crossed (project row; 200 uV at ss, 1.08 and 1.32 V, 0 and 85 C) | 190.7 uV (VREFN2, 1.08 V, 85 C) | extracted core, ref_settling | met |
-| ota_stability, phase margin (60 deg) | 75.7 deg (ota_refp, ff_hot) | schematic, ota_stability | met |
-| bias_startup (5 us) | 0.42 us (ss_cold) | schematic, bias_startup | met |
+| comparator_noise, estimate from .noise (200 uV rms) | 85.8 uV (ff_hot); 61.0 tt, 52.7 ss_cold | extracted comparator, comparator_noise (its latch share now pessimistic, doc/failures.md) | met |
+| decision_time at ss_cold, 1 mV overdrive (5 ns) | 0.60 ns | extracted comparator, comparator_delay | met in huisarcal.toml and comparator.toml |
+| ref_settling, 25 ns after the largest fine kick (200 uV) | 66.9 uV (ff_hot); 59.1 tt, 51.7 ss_cold | extracted blocks, ref_settling | met in huisarcal.toml and cdac.toml |
+| ref_settling_slow_crossed (project row; 200 uV at ss, 1.08 and 1.32 V, 0 and 85 C) | 161 uV (VREFN2, 1.08 V, 85 C) | extracted blocks, ref_settling | met |
+| ota_stability, phase margin (60 deg) | 66.6 deg (ff_hot, full array load) | extracted followers, ota_stability | met in huisarcal.toml and both followers' configurations |
+| bias_startup (5 us) | 0.42 us (ss_cold) | extracted bias, bias_startup | met in huisarcal.toml and bias.toml |
 | controller_bench: failures (0) | 0 of 895 checks, every mode among them | RTL around the model, controller_bench | met |
 | requests_during_calibration (project row; 0 failures) | 0 | RTL around the model, controller_bench | met |
 | controller_reset: outputs unknown after reset (0) | 0 over five reset events (two in 11- and 12-bit results) | RTL in Icarus, controller_reset | met |
@@ -104,10 +105,12 @@ ref_settling row is judged on the extracted core at the three corners.
 | controller_hold_slack, slow and fast, 5 % derate (0 ns) | 0.110 ns (fast) | routed netlist, controller_flow | met |
 | controller_route: violations (0) | 0 | routed controller, controller_flow | met |
 | controller_power (project row; 50 uW at typical) | 49.73 uW (56.54 uW for 12-bit results, a one-off run outside CI) | routed netlist, activity of 400 conversions and a walk, controller_flow | met |
-| cdac DRC (kit deck), LVS | no violation; 78 devices and 59 ports match | cdac.toml | met |
+| DRC (kit deck) and LVS of each drawn block | no violation, every netlist matched (cdac, comparator, ota_refp, ota_refn, bias) | each block's configuration | met |
+| area of each drawn block (project rows: comparator 1,500, followers 8,000, bias 800 um2) | comparator 1,272, ota_refp 8,114, ota_refn 8,517, bias 748 um2 | each block's configuration | followers missed, in signoff/pending |
 | full_calibration (stretch, +/-1 step; recorded, not in CI) | +1 and +2 steps (trim codes 17 and 17 against the model's 16 and 15), runs/full_calibration.md; with the 40 uA comparator +1 and 0 (runs/full_calibration_3f18145.md) | extracted core, `make full-calibration` | missed on VREFN2, in signoff/pending |
 
-Every planted fault is caught: a quarter-area Miller capacitor in ota_refp (ota_stability), a C5 unit
+Every planted fault is caught: a quarter-area Miller capacitor in ota_refp (ota_stability in
+ota_refp.toml, on the extraction of the patched layout), a C5 unit
 drawn in C4's group (cdac's LVS), the head of the VREFN2 string at half its length, which moves the
 VREFN2 window 14 LSB up (the model's sndr), the walk agreeing on > for >= (controller_bench), and the
 second conversion of an 11-bit result taking C0 from VH1 instead of VH2 (controller_bench, 57 failures).
@@ -115,7 +118,8 @@ second conversion of an 11-bit result taking C0 from VH1 instead of VH2 (control
 Other figures of the same run and of the records: 100 seeds of unit mismatch, comparator offset and
 noise give at least 58.1 dB and no reference beyond 0.5 LSB with 2, 4 or 8 pairs, and 6 of 100 seeds
 beyond it with 1 pair (runs/model_mc.md, model). The comparator's offset is 1.08 mV sigma over 30
-mismatch seeds (schematic, runs/preamp_sizing.md). In the modes the same 100 seeds give at least 60.02,
+mismatch seeds on its schematic (runs/preamp_sizing.md) and 0.73 mV sigma, mean -0.52 mV, over 30 seeds of
+its extraction (runs/comparator_offset.md). In the modes the same 100 seeds give at least 60.02,
 60.94 and 60.66 dB in the 11-bit, 12-bit and sub-ranged modes (runs/model_mc.md), and the nominal
 model's DNL is -0.062 to +0.625 codes of the 11-bit sums, -0.187 to +1.313 codes of the 12-bit sums and
 -0.187 to +1.188 codes of the sub-ranged result, the largest at the C6 transition (runs/model_dnl.md).
@@ -143,23 +147,34 @@ corner with the walk within one code of the model's and whose converter stays un
 108.9 uV for the 40 uA preamplifier, and the 12-bit mode gives 65.05 dB at ff_hot on the model against
 64.06 dB. The two 120 uA sizings gain 0.06 to 0.16 dB more and take 405 uW.
 
-### The drawn core
+### The drawn blocks
 
 ![cdac layout](doc/cdac_layout.png)
 
-78.2 x 104.9 um as drawn (signoff's cdac.area_um2: 8,275 um2, against a budget of 30,000 um2). The 32
+The core is 78.2 x 104.9 um as drawn (signoff's cdac.area_um2: 8,275 um2, against a budget of 30,000 um2). The 32
 units of 5 x 5 um cap_cmim and three dummies lie on a 5 x 7 grid of 8.7 um pitch inside a ring of dummy
 units, with C6, C5, C4 and C2 common-centroid. One TopMetal1 sheet over the array joins the top plates,
 and the switch row lies below it with the gate pins on the bottom edge. The extraction
 (runs/cdac_extraction.md, from layout/weights.py) gives 27.3 fF of TOP wiring to ground, 555 fF of wiring
 in all, and each group's weight within 0.062 % of its unit count.
 
+The comparator (24.0 x 53.0 um, 1,272 um2), the followers' amplifiers (109.1 x 74.4 and 107.1 x 79.6 um)
+and the bias (29.7 x 25.2 um, 748 um2) are drawn with the matching that each needs: common-centroid input
+pairs, interdigitated mirrors and loads with dummies, and the comparator's latch mirrored about its axis
+with PP and PM routed as mirror images. The followers' caps lie over their device rows; even so both
+are over their 8,000 um2 budget. doc/datasheet.md describes each floorplan, and doc/failures.md what the
+drawn followers changed (their zero resistors, for the kick recovery).
+
+![comparator layout](doc/comparator_layout.png) ![bias layout](doc/bias_layout.png)
+
+![ota_refp layout](doc/ota_refp_layout.png) ![ota_refn layout](doc/ota_refn_layout.png)
+
 ### Crossed corners
 
 `make crossed` runs each block's shortest bench at ten crossings of the operating range (ss at 1.08 V
 85 C and at 1.32 V 0 C, ff at 1.08 V 0 and 85 C, resistors bcs with ss and wcs with ff, sf and fs at
 both supply and temperature ends). runs/crossed.md holds every figure, from the schematics and the
-extracted core. Two blocks were mended there: ota_refn's fold cascode ran in triode at 1.08 V 85 C
+extracted core, as recorded before the comparator, followers and bias were drawn (not rerun since). Two blocks were mended there: ota_refn's fold cascode ran in triode at 1.08 V 85 C
 (VREFN2 kick error 353 uV), and the VREFP2 trim window kept only 2.72 LSB below the ideal level at ff
 with wcs resistors. The slow-device kick recovery binds at 1.08 V 85 C, so it became the project row
 ref_settling_slow_crossed.

@@ -204,49 +204,50 @@ cannot glitch. The tap selects are decoded from the trim registers, which change
 
 Minimum, typical and maximum are taken over the corners tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, 0 C,
 resistors and capacitors wcs) and ff_hot (ff, 1.32 V, 85 C, bcs); typical is tt. Every figure comes from
-the `signoff run` of `.ci/run` at commit 5ba621e unless the row names a record in runs/. The source
+the `signoff run` of `.ci/run` at commit 8642ff9 unless the row names a record in runs/. The source
 says what was simulated: the model (model/huisarcal_analog.sv with block figures from the same corner),
-the schematic (transistor netlists with estimated wire loads) or extracted (the drawn cdac with the
-other blocks as schematics).
+the schematic (transistor netlists with estimated wire loads) or extracted (the drawn cdac, comparator,
+followers and bias from their extractions with each device's fingers merged, and trim_ladder and
+cdac_drv as schematics).
 
 | parameter | min | typ | max | unit | source, bench or record |
 |---|---|---|---|---|---|
 | resolution | | 10 | | bits | 11 and 12 in the modes |
 | conversion rate (16 MHz clock, 16 cycles) | | 1 | | MS/s | 500, 250 and 889 kS/s in the modes |
 | input range, VREFN1 to VREFP1 | 0.35 | | 0.95 | V | |
-| SNDR, -0.5 dBFS, 4096 points, after the 8-pair walk | 59.61 | 59.90 | 60.20 | dB | model, model |
+| SNDR, -0.5 dBFS, 4096 points, after the 8-pair walk | 59.49 | 59.99 | 60.25 | dB | model, model |
 | SNDR with unit mismatch, comparator offset and noise, 100 seeds at tt | 58.20 | 59.76 (median) | | dB | model, runs/model_mc.md (8 pairs) |
 | DNL, no mismatch | -0.125 | | +0.313 | LSB | model, model (16 hits a code) |
-| SNDR, 11-bit mode, -0.5 dBFS, 4096 results | 62.69 | 63.31 | 63.97 | dB | model, model |
-| SNDR, 12-bit mode | 65.05 | 65.56 | 66.09 | dB | model, model |
-| SNDR, 12-bit sub-ranged mode | 64.06 | 64.84 | 65.58 | dB | model, model |
+| SNDR, 11-bit mode, -0.5 dBFS, 4096 results | 62.53 | 63.33 | 63.93 | dB | model, model |
+| SNDR, 12-bit mode | 64.80 | 65.59 | 66.13 | dB | model, model |
+| SNDR, 12-bit sub-ranged mode | 63.72 | 64.94 | 65.66 | dB | model, model |
 | SNDR in the 11-bit, 12-bit and sub-ranged modes with unit mismatch, comparator offset and noise, 100 seeds at tt | 60.02, 60.94, 60.66 | 62.94, 64.80, 64.20 (median) | | dB | model, runs/model_mc.md |
 | DNL of the 11-bit sums at tt, no mismatch | -0.062 | | +0.625 | codes | model, runs/model_dnl.md |
 | DNL of the 12-bit sums at tt, no mismatch | -0.187 | | +1.313 | codes | model, runs/model_dnl.md |
 | DNL of the sub-ranged mode at tt, no mismatch | -0.187 | | +1.188 | codes | model, runs/model_dnl.md |
 | DNL of the 12-bit sums with unit mismatch, 20 seeds at tt (5 hits a code) | -1.000 | | +3.600 | codes | model, runs/model_mc.md |
-| 12-bit sums at 4 inputs against floor(4x + 1/2), one fitted offset removed, tt | | 0.00 | | codes | extracted, converter |
-| sub-ranged results at the same 4 inputs against floor(4x + 1/2), one fitted offset removed, tt | | 0.00 | | codes | extracted, converter |
-| model sum minus transistor sum, 4 inputs in 12-bit mode, tt | -1 | | 0 | codes | model and extracted, converter |
-| model result minus transistor result, 4 inputs in sub-ranged mode, tt | -1 | | 0 | codes | model and extracted, converter |
+| 12-bit sums at 4 inputs against floor(4x + 1/2), one fitted offset removed, tt | -1.00 | | +1.00 | codes | extracted, converter |
+| sub-ranged results at the same 4 inputs against floor(4x + 1/2), one fitted offset removed, tt | -1.00 | | +1.00 | codes | extracted, converter |
+| model sum minus transistor sum, 4 inputs in 12-bit mode, tt | 0 | | +1 | codes | model and extracted, converter |
+| model result minus transistor result, 4 inputs in sub-ranged mode, tt | 0 | | +1 | codes | model and extracted, converter |
 | DNL with unit mismatch, 100 seeds at tt | -1.000 | | +1.001 | LSB | model, runs/model_mc.md |
-| static error at 16 inputs after calibration, one fitted offset removed | -0.25 | 0.00 | +0.75 | LSB | extracted, converter |
-| fitted offset (at tt and ff_hot every code is its ideal code minus 1) | -1.00 | -1.00 | -0.75 | LSB | extracted, converter |
-| model code minus transistor code, 16 inputs | -1 | 0 | 0 | LSB | model and extracted, converter |
-| transistors' trim code minus the model's answer, each reference | 0 | +1 | +1 | codes | model and extracted, converter |
-| VREFP2 after the walk, against VREFP1 - VF/32 | -0.198 | -0.198 | +0.014 | LSB | extracted, converter |
-| VREFN2 after the walk, against VREFN1 - VF/32 | -0.288 | -0.058 | -0.058 | LSB | extracted, converter |
-| VREFP2 after the walk, 8 mismatch seeds at tt | -0.167 | | +0.229 | LSB | extracted, calibration |
-| VREFN2 after the walk, 8 mismatch seeds at tt | -0.340 | | +0.024 | LSB | extracted, calibration |
-| fine-reference error 25 ns after the C6 kick | | 132 | 191 | uV | extracted, ref_settling (max: ss at 1.08 V, 85 C) |
-| follower phase margin | 75.7 | 80.4 | | deg | schematic, ota_stability |
-| comparator noise, rms at the input (estimate from .noise) | 52.1 | 59.2 | 74.7 | uV | schematic, comparator_noise |
-| comparator decision time, 1 mV overdrive, ss_cold | | | 0.67 | ns | schematic, comparator_delay |
-| comparator offset, sigma at its input, 30 seeds at tt | | 1.08 | | mV | schematic, runs/model_mc.md |
+| static error at 16 inputs after calibration, one fitted offset removed | 0.00 | 0.00 | 0.00 | LSB | extracted, converter |
+| fitted offset (at every corner every code is its ideal code minus 1) | -1.00 | -1.00 | -1.00 | LSB | extracted, converter |
+| model code minus transistor code, 16 inputs | 0 | 0 | 0 | LSB | model and extracted, converter |
+| transistors' trim code minus the model's answer, each reference | -1 | 0 | +1 | codes | model and extracted, converter |
+| VREFP2 after the walk, against VREFP1 - VF/32 | +0.015 | +0.049 | +0.184 | LSB | extracted, converter |
+| VREFN2 after the walk, against VREFN1 - VF/32 | -0.288 | -0.058 | +0.008 | LSB | extracted, converter |
+| VREFP2 after the walk, 8 mismatch seeds at tt | -0.099 | | +0.188 | LSB | extracted, calibration |
+| VREFN2 after the walk, 8 mismatch seeds at tt | -0.225 | | -0.014 | LSB | extracted, calibration |
+| fine-reference error 25 ns after the C6 kick | | 59 | 161 | uV | extracted, ref_settling (max: ss at 1.08 V, 85 C) |
+| follower phase margin | 66.6 | 70.4 | | deg | extracted, ota_stability (ota_refn at full array load) |
+| comparator noise, rms at the input (estimate from .noise) | 52.7 | 61.0 | 85.8 | uV | extracted, comparator_noise (latch share pessimistic) |
+| comparator decision time, 1 mV overdrive, ss_cold | | | 0.60 | ns | extracted, comparator_delay |
+| comparator offset, sigma at its input, 30 seeds at tt | | 0.73 | | mV | extracted, runs/comparator_offset.md (mean -0.52 mV; 1.08 mV on the schematic, runs/model_mc.md) |
 | comparator power, strobed every 16 MHz cycle | 100.5 | 121.0 | 144.5 | uW | schematic, comparator_delay in runs/preamp_sizing.md |
-| front-end offset at the input, no mismatch | -0.93 | -0.87 | -0.69 | LSB | schematic and extracted, model bench's block simulations (front end in place) |
-| bias start-up from EN | 0.25 | 0.30 | 0.42 | us | schematic, bias_startup |
-| power at 1 MS/s, transistors and the controller's 50 uW budget | 255.0 | 356.3 | 533.4 | uW | extracted, converter |
+| front-end offset at the input, no mismatch | -0.79 | -0.79 | -0.71 | LSB | extracted, model bench's block simulations (front end in place) |
+| bias start-up from EN | 0.24 | 0.31 | 0.42 | us | extracted, bias_startup |
+| power at 1 MS/s, transistors and the controller's 50 uW budget | 254.8 | 356.0 | 533.0 | uW | extracted, converter |
 | controller power at typical, routed, 10-bit conversions | | 49.73 | | uW | routed netlist, controller_flow |
 | controller power at typical, routed, 12-bit results | | 56.54 | | uW | routed netlist, a one-off run of flow/activity_tb.sv with +mode=2 (not in CI) |
 | controller setup and hold slack, slow and fast, 5 % derate | 0.110 | | | ns | routed netlist, controller_flow |
@@ -262,20 +263,21 @@ stock flow (controller):
 
 | block | power | source |
 |---|---|---|
-| bias, trim ladder and both followers, static | 191.6 uW | schematic, the model bench's reference tables at tt |
-| comparator, select drivers and array switching | 114.7 uW | extracted, converter (the rest of the transistors' 306.3 uW); the comparator alone takes 121.0 uW in comparator_delay with its own bias diode and a strobe every cycle (runs/preamp_sizing.md) |
+| bias, trim ladder and both followers, static | 191.6 uW | extracted bias and followers, the model bench's reference tables at tt |
+| comparator, select drivers and array switching | 114.4 uW | extracted, converter (the rest of the transistors' 306.0 uW); the comparator alone takes 121.0 uW in comparator_delay with its own bias diode and a strobe every cycle (runs/preamp_sizing.md) |
 | controller, routed, at typical | 49.7 uW | routed netlist, controller_flow |
-| total with the controller's 50 uW budget | 356.3 uW | converter, the power row |
+| total with the controller's 50 uW budget | 356.0 uW | converter, the power row |
 
 ### Input span after comparator offset
 
 The comparator's offset is not trimmed, and is removed with the rest of the front end's offset as one
-fitted offset. At tt the array's attenuation for the last decisions is 1295.4 / (1295.4 + 175.2) = 0.881
-(the top plate's capacitance to ground from a 4 LSB step, model/params.py), so the comparator's 1.08 mV
-sigma (30 mismatch seeds, runs/preamp_sizing.md) is 1.23 mV, or 2.09 LSB, at the input, and 3 sigma is
-6.3 LSB. With the front end's own offset of -0.69 to -0.93 LSB over the corners, a part at 3 sigma loses
-at most 7.2 LSB at the bottom of the range and 5.6 LSB at the top. The span that every such part
-converts without clipping is therefore 0.354 to 0.947 V (codes 8 to 1018 of an ideal converter). The
+fitted offset. At tt the array's attenuation for the last decisions is 1295.4 / (1295.4 + 136.3) = 0.905
+(the top plate's capacitance to ground from a 4 LSB step, model/params.py, on the extracted blocks), so
+the comparator's 0.73 mV sigma (30 mismatch seeds of its extraction, runs/comparator_offset.md) is
+0.81 mV, or 1.38 LSB, at the input, and 3 sigma is 4.1 LSB. With the front end's own offset of -0.71 to
+-0.79 LSB over the corners, a part at 3 sigma loses at most 4.9 LSB at the bottom of the range and 3.4 LSB
+at the top. The span that every such part converts without clipping is therefore 0.353 to 0.948 V (codes 5
+to 1020 of an ideal converter). The seeds' mean offset of -0.52 mV is not in this sum. The
 16 DC inputs of the converter bench lie from code 24 to 999, inside it.
 
 ## Layout
@@ -323,7 +325,7 @@ of each device merged back into one multi-finger device (layout/merge.py), as th
 
 ## Plots
 
-Made by doc/plots.py from the `signoff run` of commit 5ba621e.
+Made by doc/plots.py from the `signoff run` of commit 8642ff9.
 
 ![VREFP2 and VREFN2 against trim code](trim_tables.png)
 

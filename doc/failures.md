@@ -181,7 +181,9 @@ Each entry: what failed, where it was seen, its cause, and the fix now in the so
   on seed 1 the trapezoidal rule gave the gear method's errors within 0.003 LSB (+0.118 and -0.181
   against +0.116 and -0.183 LSB). A rerun with the trapezoidal rule inside the bench was tried first and
   dropped: signoff voids a run whose output reports an ngspice abort, as it should. Fix: the calibration
-  bench's transient takes steps of at most 1 ns. The cause inside the step was not traced.
+  bench's transient takes steps of at most 1 ns. The cause inside the step was not traced. The finer step
+  also moved seed 3's VREFN2 error from -0.459 to -0.208 LSB (seeds 1, 2, 4 and 5 within 0.01 LSB), so
+  the 5 ns steps were coarser than the walk's quarter-LSB decisions need on some seeds.
 - **The bias layout failed DRC twice in its bottom band**: the substrate tie's pSD ended 0.2 um from the
   gates of XMIN, XMYD and XMS (pSD.j wants 0.3 um from an NFET gate), and XMS's gate contact sat 0.11 um
   from Activ (Cnt.e wants 0.14 um for a contact on poly). Fix: a narrower tie, the band's devices moved
@@ -229,6 +231,11 @@ Each entry: what failed, where it was seen, its cause, and the fix now in the so
   than the error control (not traced further). A looser controller floorplan (utilisation 62 % or 55 % against 70 %) routed in 293
   and 339 s against 322 s, with the same violations at the first iteration, and 607 and 698 CPU seconds
   against 697 (controller power 49.45 and 49.67 uW).
+- **With the comparator, followers and bias drawn, `make test` took 9,629 core-seconds (2.67 core-hours)**
+  in the clean-clone run at 8642ff9 (27.6 minutes on 8 cores): the merged extractions keep the
+  converter near its former cost (772 to 1,308 s), and the calibration seeds' 1 ns steps take 450 to
+  638 s against 270 to 573 s with 5 ns steps in the run before. The six configurations' DRC, LVS and
+  block benches add about 5 minutes of wall time.
 
 ## model
 
