@@ -46,4 +46,3 @@ XCD OUT VSS cap_cmim w=24u l=24u
 * 2.4 pF holds IN against the kick through the pair
 XCIN INP VSS cap_cmim w=40u l=40u
 .ends ota_refp
-

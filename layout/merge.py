@@ -1,10 +1,3 @@
-"""Magic's extraction with each device's fingers merged back into one multi-finger device.
-
-Magic writes every finger as a transistor of its own, and each costs a PSP evaluation at every time point.
-Fingers of one model, length and finger width between the same nets become one device with ng fingers and
-the sums of their widths and junction areas and perimeters; a finger drawn the other way round gives its
-source to the drain. A transistor with all four terminals on one net is dropped.
-"""
 import re
 import sys
 from pathlib import Path
@@ -83,6 +76,10 @@ def merged_line(group):
     return " ".join(words)
 
 
+# Magic writes every finger as a transistor of its own, and each costs a PSP evaluation at every time
+# point. Fingers of one model, length and finger width between the same nets become one device with ng
+# fingers and the sums of their widths, junction areas and perimeters; a finger drawn the other way round
+# gives its source to the drain. A transistor with all four terminals on one net loads nothing and is dropped.
 def merge(text):
     """The merged netlist text and (transistors read, transistors written)."""
     out, groups, order = [], {}, []
