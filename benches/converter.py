@@ -190,9 +190,10 @@ def deck(bench: str, header, netlist, vdd: float, codes: list[int], answer=None,
 
     # bisection of the trim codes in the same transient: both references fall as the code rises, so
     # each probe keeps the half that holds the ideal level; lo and hi end one code apart
-    # steps of at most 1 ns: with 2 to 5 ns, a mismatch seed on the extracted blocks stopped on
-    # 'timestep too small' a nanosecond after a falling clock edge
-    c += [f"stop when time > {probe_times[0]:.4e}",
+    # steps of at most 1 ns and the trapezoidal rule: with 2 to 5 ns, or with gear at 1 ns, a mismatch
+    # seed on the extracted blocks stopped on 'timestep too small' a nanosecond after a falling clock edge
+    c += ["option method=trap",
+         f"stop when time > {probe_times[0]:.4e}",
          f"tran 5n {t_end:.4e} 0 1n",
          "let lop = 0", "let hip = 32", "let lon = 0", "let hin = 32",
          "let vlop = 0", "let vhip = 0", "let vlon = 0", "let vhin = 0",

@@ -15,9 +15,10 @@ XMPB PG PG VDD VDD sg13_lv_pmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16
 * folded-cascode input stage
 * tail, 8 units, 20 uA
 XM5 TAIL PG VDD VDD sg13_lv_pmos w=64u l=2u ng=8 as=13.36p ad=13.36p ps=75.34u pd=75.34u
-* 200 um2 for offset, bulk on TAIL for tail headroom at ss_cold
-XM1 F1 INN TAIL TAIL sg13_lv_pmos w=100u l=2u ng=10 as=20.5p ad=20.5p ps=114.1u pd=114.1u
-XM2 F2 INP TAIL TAIL sg13_lv_pmos w=100u l=2u ng=10 as=20.5p ad=20.5p ps=114.1u pd=114.1u
+* 100 um2 each, 0.31 mV for the pair; l 1 halves the gate charge through which the kick on OUT (INN)
+* pulls IN, whose 25 to 50 kohm tap recovers slowly (l 2: 343 uV at 1.08 V 85 C); bulk on TAIL for headroom
+XM1 F1 INN TAIL TAIL sg13_lv_pmos w=100u l=1u ng=10 as=20.5p ad=20.5p ps=114.1u pd=114.1u
+XM2 F2 INP TAIL TAIL sg13_lv_pmos w=100u l=1u ng=10 as=20.5p ad=20.5p ps=114.1u pd=114.1u
 * fold sinks, 12.5 uA in strong inversion: 0.41 of the pair's gm
 XM3 F1 NG VSS VSS sg13_lv_nmos w=10u l=12u ng=5 as=2.2p ad=2.2p ps=14.2u pd=14.2u
 XM4 F2 NG VSS VSS sg13_lv_nmos w=10u l=12u ng=5 as=2.2p ad=2.2p ps=14.2u pd=14.2u
@@ -35,16 +36,16 @@ XM10C N1 NA S10 VDD sg13_lv_pmos w=6u l=0.5u ng=1 as=2.04p ad=2.04p ps=12.68u pd
 XM9 S9 PM VDD VDD sg13_lv_pmos w=6u l=2u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
 XM10 S10 PM VDD VDD sg13_lv_pmos w=6u l=2u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
 
-* pmos second stage, 45 uA: gm/gds above 100 at vsd 0.75 to 1 V
-XM6 OUT N1 VDD VDD sg13_lv_pmos w=90u l=0.3u ng=9 as=18.6p ad=18.6p ps=103.7u pd=103.7u
-* sink, 18 units
-XM7 OUT NG VSS VSS sg13_lv_nmos w=36u l=12u ng=18 as=7.14p ad=7.14p ps=45.14u pd=45.14u
+* pmos second stage, about 80 uA: its gm sets the output's impedance against the kick (45 uA: 125 uV at 25 ns)
+XM6 OUT N1 VDD VDD sg13_lv_pmos w=135u l=0.3u ng=15 as=26.78p ad=26.78p ps=149.95u pd=149.95u
+* sink, the w/l of 18 units at l 6: about 80 uA in half their area
+XM7 OUT NG VSS VSS sg13_lv_nmos w=36u l=6u ng=12 as=7.25p ad=7.25p ps=43.84u pd=43.84u
 
-* 9.6 kohm and 1.7 pF: loop unity gain 16 to 19 MHz; 8.8 kohm missed the kick recovery with the drawn fold nodes, 10.5 rang
-XRZ N1 NZ VSS rppd w=1u l=8.37u b=3
-XCC NZ OUT cap_cmim w=34u l=34u
-* 0.86 pF, as in ota_refp
-XCD OUT VSS cap_cmim w=24u l=24u
+* 7.4 kohm and 1.4 pF: loop unity gain 20 to 24 MHz, phase margin 76 to 88 deg; 6.5 kohm left a slow tail, 9 rang
+XRZ N1 NZ VSS rppd w=1u l=8.72u b=2
+XCC NZ OUT cap_cmim w=31u l=31u
+* 0.4 pF: with the array it holds the kick's first step to about 8 mV; larger only lowers the output pole
+XCD OUT VSS cap_cmim w=16.5u l=16.5u
 * 2.4 pF holds IN against the kick through the pair
 XCIN INP VSS cap_cmim w=40u l=40u
 .ends ota_refn

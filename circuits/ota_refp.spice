@@ -13,9 +13,10 @@ XRP PG PB VSS rppd w=0.5u l=9.75u b=11
 * folded-cascode input stage
 * tail, 20 uA: gm/id 23 in the pair
 XM5 TAIL IBIAS VSS VSS sg13_lv_nmos w=16u l=6u ng=8 as=3.34p ad=3.34p ps=21.34u pd=21.34u
-* 400 um2 each: 0.21 mV a device, 20 um fingers to share a row with the fold sources
-XM1 F1 INN TAIL VSS sg13_lv_nmos w=80u l=5u ng=4 as=16.7p ad=16.7p ps=81.67u pd=81.67u
-XM2 F2 INP TAIL VSS sg13_lv_nmos w=80u l=5u ng=4 as=16.7p ad=16.7p ps=81.67u pd=81.67u
+* 240 um2 each: 0.25 mV a device, 20 um fingers to share a row with the fold sources; l 3 for less gate
+* charge and a faster loop (l 5: 275 uV at 1.08 V 85 C after the kick)
+XM1 F1 INN TAIL VSS sg13_lv_nmos w=80u l=3u ng=4 as=18.6p ad=18.6p ps=101.86u pd=101.86u
+XM2 F2 INP TAIL VSS sg13_lv_nmos w=80u l=3u ng=4 as=18.6p ad=18.6p ps=101.86u pd=101.86u
 * fold sources, 12.3 uA; 220 um2 holds their offset share to 0.12 mV
 XM3 F1 PG VDD VDD sg13_lv_pmos w=73.5u l=3u ng=4 as=16.72p ad=16.72p ps=93.7u pd=93.7u
 XM4 F2 PG VDD VDD sg13_lv_pmos w=73.5u l=3u ng=4 as=16.72p ad=16.72p ps=93.7u pd=93.7u
@@ -33,16 +34,17 @@ XM9 S9 NG VSS VSS sg13_lv_nmos w=1.5u l=5u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.
 XM10 S10 NG VSS VSS sg13_lv_nmos w=1.5u l=5u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
 
 * second stage
-* 49 uA, l 0.3 keeps the N1 load small and vsg low for the fold
+* 70 uA, l 0.3 keeps the N1 load small and vsg low for the fold
 XM6 OUT N1 VDD VDD sg13_lv_pmos w=90u l=0.3u ng=9 as=18.6p ad=18.6p ps=103.7u pd=103.7u
-* sink, 18 units
-XM7 OUT IBIAS VSS VSS sg13_lv_nmos w=36u l=6u ng=18 as=7.14p ad=7.14p ps=45.14u pd=45.14u
+* sink, 26 times the bias unit in one device, 65 uA: more second-stage gm against the kick
+XM7 OUT IBIAS VSS VSS sg13_lv_nmos w=52u l=6u ng=13 as=10.42p ad=10.42p ps=61.21u pd=61.21u
 
-* 9.5 kohm and 2.2 pF: loop unity gain 10 to 15 MHz; 8 kohm missed the kick recovery with the drawn fold nodes
+* 9.5 kohm and 2.2 pF: loop unity gain 14 to 22 MHz, phase margin 83 to 98 deg; 8 kohm left a slow tail at 1.08 V 85 C
 XRZ N1 NZ VSS rppd w=1u l=17.8u b=1
 XCC NZ OUT cap_cmim w=38u l=38u
-* 0.86 pF: larger slows the kick recovery
-XCD OUT VSS cap_cmim w=24u l=24u
-* 2.4 pF holds IN against the kick through the pair
-XCIN INP VSS cap_cmim w=40u l=40u
+* 0.86 pF through 1 kohm: the resistor damps the ring of the loop with the load at 1.32 V, 0 C
+XRD OUT ND VSS rppd w=1u l=3.75u b=0
+XCD ND VSS cap_cmim w=24u l=24u
+* 1.9 pF holds IN against the kick through the pair (2.4 pF: 5 % less error, 4 % more area)
+XCIN INP VSS cap_cmim w=36u l=36u
 .ends ota_refp

@@ -11,10 +11,13 @@ IUNIT = 2.5e-6
 
 # recorded kick sweeps
 SWEEPS = [
-    ("XRZ", "rppd w=1u l=8.37u b=3", "9.6 kohm on the drawn block: on the schematic l 26/30/34 um gave 76/42/21 uV at tt and "
-     "136/91/66 uV at ss_cold (8.8 kohm at 34 um), which missed at ss_cold, 1.08 V, 85 C with the drawn fold nodes; 10.5 kohm rang"),
-    ("XCC", "cap_cmim 34 x 34 um", "1.7 pF: 30/32/34 um swept in the first harness; 34 um for 65 deg at ff_hot with the full array"),
-    ("XCD", "cap_cmim 24 x 24 um", "0.86 pF, as in ota_refp (18 um: 6 uV tt, 46 uV ss_cold; 24 um holds the first step to 4.6 mV)"),
+    ("XRZ", "rppd w=1u l=8.72u b=2", "7.4 kohm: 4/6/8/12 kohm swept with a 20 fC kick into the amplifier (IN through 37.5 kohm), "
+     "then 7/7.9/9/10 kohm on the drawn block; below 6.5 kohm a slow tail stays near 1 mV at 25 ns, above 9 kohm the ring's "
+     "phase at 25 ns moves with the corner"),
+    ("XCC", "cap_cmim 31 x 31 um", "1.4 pF: 1.0/1.2/1.4/1.7 pF swept with RZ and the second stage; 1.4 pF gave the lowest worst case "
+     "over ss 1.08 V 85 C, ss 1.32 V 0 C and ff_hot"),
+    ("XCD", "cap_cmim 16.5 x 16.5 um", "0.4 pF: 0.4/0.86/1.4/2.1 pF swept; a larger capacitor lowers the kick's first step "
+     "but slows its tail"),
     ("XCIN", "cap_cmim 40 x 40 um", "2.4 pF on IN: 30/40 um gave 71/42 uV at tt and 112/85 uV at ss_cold (first harness, RZ 30 um)"),
 ]
 
@@ -38,12 +41,13 @@ def main():
     line("XM5", "w=64u l=2u ng=8", "tail 8 x MPB = 20 uA, 10 uA a side")
 
     i1 = 4 * IUNIT
-    w1, l1 = 100.0, 2.0
+    w1, l1 = 100.0, 1.0
     p1 = point("pmos", "tt", l1, 0.3, i1 / w1)
     gm1 = p1["gm_id"] * i1
     a1 = (math.sqrt(2) * AVT_P / 0.25) ** 2
-    line("XM1/XM2", f"w={w1:.0f}u l={l1:.0f}u ng=10", f"pair share <= 0.25 mV needs >= {a1:.0f} um^2; 200 um^2 at W/L 50: "
-         f"gm/ID {p1['gm_id']:.1f}, gm {gm1 * 1e6:.0f} uS; bulk on TAIL")
+    line("XM1/XM2", f"w={w1:.0f}u l={l1:.0f}u ng=10", f"a pair share of 0.25 mV would need {a1:.0f} um^2; 100 um^2 at W/L 100 "
+         f"gives {math.sqrt(2) * AVT_P / math.sqrt(w1 * l1):.2f} mV, gm/ID {p1['gm_id']:.1f}, gm {gm1 * 1e6:.0f} uS; bulk on TAIL. "
+         "L 2 coupled the kick on INN into IN through twice the gate charge")
     for c in VDD:
         pc = point("pmos", c, l1, 0.3, i1 * ISCALE[c] / w1)
         src = VIN + pc["vgs"]
@@ -65,21 +69,23 @@ def main():
     line("XM9C/XM10C", "w=6u l=0.5u", "PMOS cascodes in weak inversion")
     line("XRN", "rppd w=0.5u l=9.365u b=7", "42 kohm: x 2.4 uA = 0.10 V, M9/M10 near the edge of saturation; 62 kohm left XM3C in triode at 1.08 V, 85 C")
 
-    i6 = 45e-6
+    i6 = 80e-6
     for c in VDD:
-        p6 = point("pmos", c, 0.3, 0.6, i6 * ISCALE[c] / 90.0)
-        print(f"{'XM6' if c == 'tt' else '':6} {'w=90u l=0.3u ng=9' if c == 'tt' else '':28} {c}: {i6 * ISCALE[c] * 1e6:.0f} uA, "
+        p6 = point("pmos", c, 0.3, 0.6, i6 * ISCALE[c] / 135.0)
+        print(f"{'XM6' if c == 'tt' else '':6} {'w=135u l=0.3u ng=15' if c == 'tt' else '':28} {c}: {i6 * ISCALE[c] * 1e6:.0f} uA, "
               f"gm/ID {p6['gm_id']:.1f}, VSG {p6['vgs']:.2f} V (room for the top mirror and its cascode), gm/gds {p6['gm_gds']:.0f}")
-    line("XM7", "w=36u l=12u ng=18", "18 units = 45 uA at VDS 0.33 V, as MB's replica VDS")
+    line("XM7", "w=36u l=6u ng=12", "W/L of 18 units at half their length: about 80 uA at VDS 0.33 V in half the area of 36 "
+         "units; the second stage's gm sets the output impedance that the kick meets")
 
     tot = math.sqrt(2 * (AVT_P / math.sqrt(w1 * l1)) ** 2 + s3 ** 2 + s9 ** 2)
     print(f"offset estimate from these table shares: {tot:.2f} mV sigma (target 0.5); the netlist's gate-voltage sensitivities "
-          "give 0.34 mV and 60 mismatch samples at tt (ideal 2.5 uA bias) gave 0.36 mV")
+          "gave 0.34 mV with the former 200 um^2 pair; 40 mismatch samples of the extracted amplifier at tt (ideal 2.5 uA "
+          "bias) gave 0.38 mV")
     for name, size, why in SWEEPS:
         line(name, size, why)
-    print("recorded on the final netlist with the bias cell, IN through 50 kohm: kick error 25 ns after 525 fF from 0.35 V "
-          "through 200 ohm: tt 21 uV, ss_cold 66 uV, ff_hot 4 uV (limit 200); the 1.2 pF calibration sampling at 187 ns: "
-          "below 2 uV (limit 29); phase margin 73..92 deg (benches/ota_stability.sp)")
+    print("recorded on the drawn block: ref_settling (C6's fine trial with C1's coarse return) 27 to 93 uV at tt, ss_cold, "
+          "ff_hot and 76 to 106 uV over ss at 1.08 and 1.32 V, 0 and 85 C (limit 200); phase margin 75.5 to 88.4 deg "
+          "(benches/ota_stability.sp)")
 
 
 if __name__ == "__main__":

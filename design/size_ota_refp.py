@@ -16,8 +16,12 @@ SWEEPS = [
      "and 294/175/84/2 uV at ss_cold and 31 um (8.1 kohm) balanced the corners, but missed at ss_cold, 1.08 V, 85 C with the drawn fold nodes"),
     ("XCD", "cap_cmim 24 x 24 um", "0.86 pF: 18/24/32 um gave 62/69/132 (tt) and 140/175/268 uV (ss_cold) at RZ 27 um; "
      "24 um holds the kick's first step to 3.7 mV"),
-    ("XCIN", "cap_cmim 40 x 40 um", "2.4 pF on IN: 28/40/50 um gave 121/69/39 uV at tt (RZ 27 um): the kick couples into IN "
-     "through the pair's gate-source capacitance and the ladder's 25..50 kohm"),
+    ("XRD", "rppd w=1u l=3.75u b=0", "1 kohm in series with XCD: 0/0.5/1/2/3/5 kohm swept with a 20 fC kick into the amplifier "
+     "(IN through 37.5 kohm); 1 kohm damps the ring of the loop's output against the load at 1.32 V, 0 C (135 to 79 uV) "
+     "and costs least at 1.08 V, 85 C, where the loop is slowest"),
+    ("XCIN", "cap_cmim 36 x 36 um", "1.9 pF on IN: 28/40/50 um gave 121/69/39 uV at tt with the former 400 um^2 pair (RZ 27 um), "
+     "the kick coupling into IN through the pair's gate charge and the ladder's 25..50 kohm; with the 240 um^2 pair 36 um "
+     "left 5 % more error than 40 um and keeps the cap row, which sets the cell's width, within the area budget"),
 ]
 
 
@@ -36,18 +40,20 @@ def main():
     # input pair
     i1 = 4 * IUNIT
     a1 = (math.sqrt(2) * AVT_N / 0.3) ** 2
-    w1, l1 = 80.0, 5.0
+    w1, l1 = 80.0, 3.0
     p1 = point("nmos", "tt", l1, 0.3, i1 / w1)
     gm1 = p1["gm_id"] * i1
     line("XM5", "w=16u l=6u ng=8", f"tail 8 units = {8 * IUNIT * 1e6:.0f} uA, {i1 * 1e6:.0f} uA a side")
-    line("XM1/XM2", f"w={w1:.0f}u l={l1:.0f}u ng=8", f"pair share of the offset <= 0.3 mV needs >= {a1:.0f} um^2 "
-         f"(sqrt2 x {AVT_N} mV.um/sqrt(WL)); 400 um^2, W/L 16: gm/ID {p1['gm_id']:.1f}, gm {gm1 * 1e6:.0f} uS")
+    line("XM1/XM2", f"w={w1:.0f}u l={l1:.0f}u ng=4", f"a pair share of 0.3 mV would need {a1:.0f} um^2 "
+         f"(sqrt2 x {AVT_N} mV.um/sqrt(WL)); 240 um^2, W/L 27, gives {math.sqrt(2) * AVT_N / math.sqrt(w1 * l1):.2f} mV: "
+         f"gm/ID {p1['gm_id']:.1f}, gm {gm1 * 1e6:.0f} uS. L 5 coupled the kick on INN into IN through more gate charge "
+         "and slowed the loop")
     for c in ("ss_cold", "ff_hot"):
         pc = point("nmos", c, l1, 0.3, i1 * ISCALE[c] / w1)
         print(f"{'':6} {'':28} {c}: VGS {pc['vgs']:.2f} V (no body effect in the table), gm/ID {pc['gm_id']:.1f}")
 
     # second stage
-    i6 = 49e-6
+    i6 = 70e-6
     w6, l6 = 90.0, 0.3
     for c in VDD:
         p6 = point("pmos", c, l6, 0.3 if c != "ss_cold" else 0.15, i6 * ISCALE[c] / w6)
@@ -57,7 +63,8 @@ def main():
               f"against VSD {room:.3f} V; VSG is the room for the fold source and cascode")
     print(f"{'':6} {'':28} gm/ID 16..22 over the corners: saturated at ss_cold (VSD 0.15 V), VSG 0.33..0.37 V at ff_hot;"
           " L 0.3 for a small gate load on N1")
-    line("XM7", "w=36u l=6u ng=18", "18 units = 45 uA nominal (49 uA at VDS 0.93 V): the sink for M6")
+    line("XM7", "w=52u l=6u ng=13", "26 units in one device = 65 uA nominal (about 70 uA at VDS 0.93 V): the sink for M6; "
+         "18 units left the output's impedance higher against the kick")
 
     # fold sources and their bias
     isrc = 4.9 * IUNIT
@@ -85,19 +92,20 @@ def main():
     line("XRN", "rppd w=0.5u l=9.335u b=11", "240 squares, 62 kohm: x 2.3 uA = 0.14 V between the cascode and mirror gates: M9/M10 at VDS 0.15..0.3 V")
 
     tot = math.sqrt(2 * (AVT_N / math.sqrt(w1 * l1)) ** 2 + s3 ** 2 + s9 ** 2)
-    print(f"offset estimate from these table shares: {tot:.2f} mV sigma (target {SIGMA_TARGET}); the netlist's gate-voltage "
-          "sensitivities give 0.38 mV and 80 mismatch samples at tt (ideal 2.5 uA bias) gave 0.44 mV")
+    print(f"offset estimate from these table shares: {tot:.2f} mV sigma (target {SIGMA_TARGET}); the netlist's gate-voltage sensitivities "
+          "gave 0.38 mV with the former 400 um^2 pair; 40 mismatch samples of the extracted amplifier at tt (ideal 2.5 uA "
+          "bias) gave 0.36 mV")
 
     # compensation
     cc = 38 * 38 * 1.5e-15
     print(f"{'XCC':6} {'cap_cmim 38 x 38 um':28} {cc * 1e12:.2f} pF: gm1/(2 pi Cc) = {gm1 / (2 * math.pi * cc) / 1e6:.0f} MHz "
-          "; the input's 25..50 kohm source and CIN bring the loop's unity gain to 10..15 MHz; 34..38 um were swept,"
-          " 38 um for the ff_hot phase margin at the full array in the earlier harness")
+          "; the input's 25..50 kohm source and CIN bring the loop's unity gain to 14..22 MHz; 1.4/1.8/2.2 pF were swept "
+          "with the kick, 2.2 pF the lowest worst case with XRD")
     for name, size, why in SWEEPS:
         line(name, size, why)
-    print("recorded on the final netlist with the bias cell, IN through 50 kohm: kick error 25 ns after 525 fF from 0.95 V "
-          "through 200 ohm: tt 32 uV, ss_cold 84 uV, ff_hot 47 uV (limit 200); the 1.2 pF calibration sampling at 187 ns: "
-          "below 2 uV (limit 29); phase margin 73..89 deg (benches/ota_stability.sp)")
+    print("recorded on the drawn block: ref_settling (C6's fine trial with C1's coarse return) 44 to 103 uV at tt, ss_cold, "
+          "ff_hot and 87 to 119 uV over ss at 1.08 and 1.32 V, 0 and 85 C (limit 200); phase margin 82.8 to 98.3 deg "
+          "(benches/ota_stability.sp)")
 
 
 if __name__ == "__main__":

@@ -207,3 +207,9 @@ failing case, severity, the fix built, and the run or test that covers it.
        feedback wire is in circuits/huisarcal.spice and the decks.
      - ota_stability on the extracted followers (huisarcal.toml, ota_refp.toml, ota_refn.toml), with the
        quarter-area Miller cap caught there (tests/faults/ota_refp_miller_quarter.patch).
+   * - 20
+     - ref_settling kicked C6 alone; a conversion's E9 edge (C6's fine trial with C1's coarse return) left
+       346 uV at ss, 1.08 V, 85 C.
+     - major
+     - The deck drives that edge; faster followers.
+     - ref_settling, ref_settling_slow_crossed.

@@ -72,18 +72,22 @@ def spectrum_and_dnl(spec, out):
 
 def kick(spec, out):
     fig, axes = plt.subplots(1, 2, figsize=(8, 3.2))
+    edges = ((axes[0], 1, 1.5125e-6, "VREFP2, E9: C6 onto VREFP2, C1 back"),
+             (axes[1], 3, 0.8125e-6, "VREFN2, E9: C6 onto VREFN2, C1 back"))
     for corner in CORNERS:
         data = np.loadtxt(need(spec / "ref_settling" / corner / "ref_settling.txt"))
-        for axis, column, start in ((axes[0], 1, 4.2e-6), (axes[1], 3, 6.5e-6)):
+        for axis, column, edge, _ in edges:
             time, level = data[:, column - 1], data[:, column]
-            window = (time > start - 50e-9) & (time < start + 300e-9)
-            final = level[(time > start + 0.9e-6) & (time < start + 0.95e-6)].mean()
-            axis.plot((time[window] - start) * 1e9, (level[window] - final) * 1e3, color=COLOURS[corner], label=corner)
-    for axis, title in zip(axes, ("VREFP2, C6 kick", "VREFN2, C6 kick")):
-        axis.axvline(25, color="grey", linewidth=0.5)
+            before = level[(time > edge - 5e-9) & (time < edge - 0.2e-9)].mean()
+            window = (time > edge - 5e-9) & (time < edge + 40e-9)
+            axis.plot((time[window] - edge) * 1e9, (level[window] - before) * 1e3, color=COLOURS[corner], label=corner)
+    for axis, _, _, title in edges:
+        axis.axvspan(25, 31.25, color="grey", alpha=0.15)
+        for limit in (-0.2, 0.2):
+            axis.axhline(limit, color="grey", linewidth=0.5)
         axis.set_title(title, fontsize=9)
-        axis.set_xlabel("time after the kick (ns)")
-        axis.set_ylim(-3, 3)
+        axis.set_xlabel("time after E9 (ns)")
+        axis.set_ylim(-1, 1)
         axis.grid(alpha=0.3)
     axes[0].set_ylabel("error (mV)")
     axes[1].legend(fontsize=8)

@@ -19,9 +19,10 @@ def sink_row(order):
     amp.row([amp.tie("VSS", False)] + units + [amp.tie("VSS", False)], strap=True)
 
 
-# ng mirror, all 2/12 units: fold sinks and bias units in the middle, the output sink's units as their dummies
+# output sink, then the ng mirror's 2/12 units: fold sinks and bias units between dummies
 amp.channel(start=0.0)
-for order in ("77777777", "d777777d", "7ABABBA7", "7BAbnAB7"):
+amp.row([amp.tie("VSS", False), amp.device("XM7"), amp.tie("VSS", False)], strap=True)
+for order in ("dABABBAd", "dBAbnABd"):
     sink_row(order)
 
 # nmos cascodes, the bias resistors, and the tail mirror as 8/2 units around its diode
@@ -37,7 +38,7 @@ drains, gates = {"A": "F1", "B": "F2"}, {"A": "INN", "B": "INP"}
 amp.row([amp.tie("TAIL", True), amp.dummy(tail, "TAIL", "TAIL"),
          amp.interleaved(pair, "ABBAB", "TAIL", drains, gates, "TAIL"), amp.tie("TAIL", True),
          amp.interleaved(pair, "AABBA", "TAIL", drains, gates, "TAIL"),
-         amp.dummy(tail, "TAIL", "TAIL"), amp.tie("TAIL", True), amp.gap(2.5),
+         amp.dummy(tail, "TAIL", "TAIL"), amp.tie("TAIL", True), amp.gap(20.0),
          amp.tie("VDD", True), amp.dummy(mirror, "VDD"), amp.device("XM9"), amp.device("XM10"), amp.dummy(mirror, "VDD"),
          amp.dummy(mirror_cascode, "VDD"), amp.device("XM9C"), amp.device("XM10C"), amp.dummy(mirror_cascode, "VDD"),
          amp.device("XM6"), amp.tie("VDD", True), amp.gap(0.5), amp.resistor("XRZ")])

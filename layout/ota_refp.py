@@ -20,20 +20,21 @@ def units(order):
                                                                                            amp.tie("VSS", False)]
 
 
-# output sink units, then tail and bias units around the diode, the output sink apart from the tail
+# output sink, then tail and bias units around the diode, the output sink apart from the tail
 amp.channel(start=0.0)
-amp.row(units("777777777777"), strap=True)
-amp.row(units("775555BN5555"), strap=True)
+amp.row([amp.tie("VSS", False), amp.device("XM7"), amp.tie("VSS", False)], strap=True)
+amp.row(units("5555BN5555"), strap=True)
 
-# the last sink units, the nmos mirror and its cascodes, bias resistors, pmos cascodes and the second stage
-amp.row([amp.tie("VSS", False)] + amp.units(unit, "7777", names) + [amp.dummy(mirror, "VSS"), amp.device("XM9"), amp.device("XM10"),
+# the nmos mirror and its cascodes, bias and damping resistors, pmos cascodes and the second stage
+amp.row([amp.tie("VSS", False), amp.dummy(mirror, "VSS"), amp.device("XM9"), amp.device("XM10"),
          amp.dummy(mirror, "VSS"), amp.dummy(mirror_cascode, "VSS"), amp.device("XM9C"), amp.device("XM10C"),
          amp.dummy(mirror_cascode, "VSS"), amp.tie("VSS", False), amp.gap(1.0), amp.resistor("XRN"), amp.gap(0.5),
-         amp.resistor("XRP"), amp.gap(1.0), amp.tie("VDD", True), amp.dummy(cascode, "VDD"), amp.device("XM3C"),
+         amp.resistor("XRP"), amp.gap(0.5), amp.resistor("XRD"), amp.gap(1.0), amp.tie("VDD", True),
+         amp.dummy(cascode, "VDD"), amp.device("XM3C"),
          amp.device("XMPBC"), amp.device("XM4C"), amp.dummy(cascode, "VDD"), amp.device("XM6"), amp.tie("VDD", True)],
         strap=True)
 
-# input pair AB BA beside the fold sources and their replica, the zero resistor under the Miller cap
+# input pair AB BA beside the fold sources and their replica, the zero and damping resistors under the caps
 pair_nets, pair_gates = {"A": "F1", "B": "F2"}, {"A": "INN", "B": "INP"}
 fold_nets, fold_gates = {"A": "F1", "B": "F2"}, {"A": "PG", "B": "PG"}
 amp.row([amp.tie("VSS", False), amp.dummy(mirror, "VSS"),

@@ -158,12 +158,12 @@ and the switch row lies below it with the gate pins on the bottom edge. The extr
 (runs/cdac_extraction.md, from layout/weights.py) gives 27.3 fF of TOP wiring to ground, 555 fF of wiring
 in all, and each group's weight within 0.062 % of its unit count.
 
-The comparator (24.0 x 53.0 um, 1,272 um2), the followers' amplifiers (109.1 x 74.4 and 107.1 x 79.6 um)
-and the bias (29.7 x 25.2 um, 748 um2) are drawn with the matching that each needs: common-centroid input
-pairs, interdigitated mirrors and loads with dummies, and the comparator's latch mirrored about its axis
-with PP and PM routed as mirror images. The followers' caps lie over their device rows; even so both
-are over their 8,000 um2 budget. doc/datasheet.md describes each floorplan, and doc/failures.md what the
-drawn followers changed (their zero resistors, for the kick recovery).
+The comparator (24.0 x 53.0 um, 1,272 um2), the followers' amplifiers (103.7 x 76.4 um, 7,926 um2, and
+107.1 x 73.2 um, 7,840 um2) and the bias (29.7 x 25.2 um, 748 um2) are drawn with the matching that each
+needs: common-centroid input pairs, interdigitated mirrors and loads with dummies, and the comparator's
+latch mirrored about its axis with PP and PM routed as mirror images. The followers' caps lie over their
+device rows. doc/datasheet.md describes each floorplan, and doc/failures.md what the drawn followers
+changed for the kick recovery.
 
 ![comparator layout](doc/comparator_layout.png) ![bias layout](doc/bias_layout.png)
 

@@ -297,11 +297,11 @@ trunks on either side of it. The caps lie on Metal5 and TopMetal1 over the devic
 pair, XC1 over the loads, XC2 and XC3 over the latch), and the SR latch and inverters sit at the output end.
 
 The followers' amplifiers (layout/ota_refp.py and layout/ota_refn.py, on layout/amplifier.py) are
-109.1 x 74.4 um (8,114 um2) and 107.1 x 79.6 um (8,517 um2), over their 8,000 um2 budget (signoff/pending).
-The input pairs are common-centroid and the fold sources, sinks and mirrors interdigitated with dummies.
-The three caps (input, Miller and output) lie on Metal5 and TopMetal1 over the device rows, which route
-in Metal1 to Metal3 only; drawn beside the rows they took 14,300 um2. The Miller zero resistor sits at
-the Miller cap, and the long rppd are bent into stripes.
+103.7 x 76.4 um (7,926 um2) and 107.1 x 73.2 um (7,840 um2), inside their 8,000 um2 budget. The output
+sink is one multi-finger device in the bottom row. The input pairs are common-centroid and the fold
+sources, sinks and mirrors interdigitated with dummies. The three caps (input, Miller and output) lie on
+Metal5 and TopMetal1 over the device rows, which route in Metal1 to Metal3 only; drawn beside the rows
+they took 14,300 um2. The long rppd are bent into stripes.
 
 The bias cell (layout/bias.py) is 29.7 x 25.2 um (748 um2). The beta-multiplier pair sits in one row as
 dummy, B B, A, B B, dummy, so that XMN1 lies on XMN2's centroid. Above it the PMOS mirror and its 4:1:1
@@ -341,8 +341,9 @@ spike is the C6 transition at code 575.
 
 ![reference kick settling](ref_kick.png)
 
-The fine references after the C6 kick into the extracted array (ref_settling). The grey line is the
-25 ns at which the error is taken.
+The fine references after a conversion's E9 edge, C6's fine trial with C1's coarse return, into the
+extracted array (ref_settling), against their level just before the edge. The grey band is the window
+from 25 ns to the strobe in which the error is read, and the grey lines are its 0.2 mV limit.
 
 ![16-input transfer](transfer.png)
 

@@ -28,8 +28,10 @@ Each entry: what failed, where it was seen, its cause, and the fix now in the so
 
 - **ref_settling's operating point converged only by ngspice's transient fallback** (a signoff note in
   the first whole run: a node may float or be unsettled). Cause: the same DC solve of latches, bias and
-  array as above. Fix: the deck powers up from zero like the converter bench; its figures were unchanged
-  (7.9 / 53.8 uV at tt, 35.4 / 133.7 uV at ss_cold, 7.7 / 6.1 uV at ff_hot) and the note is gone.
+  array as above. Fix: the deck powered up from zero like the converter bench; its figures were unchanged
+  (7.9 / 53.8 uV at tt, 35.4 / 133.7 uV at ss_cold, 7.7 / 6.1 uV at ff_hot) and the note was gone. With
+  the drawn blocks the DC solve converges by gmin stepping at every corner and crossing, and the deck
+  starts from it again since its reading needs 0.2 ns steps, which made the 4 us power-up most of its run.
 
 - **cdac's ref_settling row stayed open in its analog configuration.** signoff/cdac.toml listed all seven
   blocks in `cells`, and in kind analog a row passes only when every listed block is drawn, so the row
@@ -109,6 +111,31 @@ Each entry: what failed, where it was seen, its cause, and the fix now in the so
   +0.67 mV (ff) and left 353 uV of VREFN2 error 25 ns after the kick at ss, 1.08 V, 85 C. Fix: RN
   42 kohm (188 uV there). 36 kohm gave 212 uV at ss, 1.32 V, 0 C, because the 25 ns point falls on a
   recovery that rings with a period of about 15 ns, so each value was swept at every corner.
+- **The fine references missed 0.2 mV 25 ns after a conversion's own fine-phase edge**: 346 uV (VREFN2)
+  and 283 uV (VREFP2) at ss, 1.08 V, 85 C in a whole-converter run with the controller, against 161 uV in
+  ref_settling. At E9 the controller applies C1's coarse return with C6's fine trial, so TOP rises about
+  9.5 mV while C6 falls VF/32 and C6 draws about twice its own charge from the fine reference. The deck had
+  moved C6 alone, with every other plate still, and read one instant. It now drives two conversions as the
+  controller does and reads the largest error from 25 ns to the strobe with 0.2 ns steps: 343 and 275 uV
+  on the former followers. Two causes in the followers, found in a lumped test (a 20 fC kick into the
+  amplifier with its load, IN through 37.5 kohm): the kick on OUT, which is INN, pulled IN through the input
+  pair's gate charge, and IN recovers through the tap and CIN in about 100 ns (with IN held ideally the
+  same follower read 70 instead of 300 uV); and OUT rang with the loop's inductive output impedance
+  against the load (1.7 kohm peak near 40 MHz). Fix: shorter input pairs (ota_refn 100/1 from 100/2,
+  ota_refp 80/3 from 80/5), second stages at about 80 uA (ota_refn) and 65 uA (ota_refp) instead of
+  45 uA, ota_refn's Miller loop 1.4 pF and 7.4 kohm with 0.4 pF on OUT, and ota_refp's 0.86 pF on OUT
+  through 1 kohm. The shorter pairs (240 and 100 um^2) leave 0.36 and 0.38 mV of offset sigma in
+  40 mismatch samples of each extracted amplifier at tt, inside the 0.5 mV budget. Tried and dropped
+  in the lumped test: more fold current in ota_refp (305 uV at ss, 1.32 V, 0 C), a larger output
+  capacitor (a slower tail), and zero resistors below 7 or above 10 kohm (a slow tail or a ring whose
+  phase at 25 ns moved with the corner). The cost is about 80 uW more at tt. Drawn with the output sinks as
+  2/12 um units, the followers grew to 8,824 and 10,140 um2 (one and two more unit rows); see the next entry.
+- **The followers' areas missed their 8,000 um2 budget** (8,114 and 8,517 um2, then 8,824 and 10,140 um2
+  with the larger second stages). The unit rows of the output sinks, with their dummies and ties, and in
+  ota_refp the row of three caps over the cell set the size. Fix: each output sink is one multi-finger
+  device in a row of its own (ota_refn 36/6 um in 12 fingers, the units' W/L at half their area; ota_refp
+  52/6 um in 13 fingers), and ota_refp's input capacitor is 1.9 pF (2.4 pF left 5 % less kick error):
+  7,926 and 7,840 um2.
 
 ## controller
 
@@ -184,6 +211,10 @@ Each entry: what failed, where it was seen, its cause, and the fix now in the so
   bench's transient takes steps of at most 1 ns. The cause inside the step was not traced. The finer step
   also moved seed 3's VREFN2 error from -0.459 to -0.208 LSB (seeds 1, 2, 4 and 5 within 0.01 LSB), so
   the 5 ns steps were coarser than the walk's quarter-LSB decisions need on some seeds.
+- **Calibration seed 5 stopped on 'timestep too small' with the mended followers** (19.47 us, gear with
+  1 ns steps, the same in a rerun of its deck). The trapezoidal rule with the same steps ran it through,
+  and on the seven other seeds gave the gear method's errors within 0.002 LSB. Fix: the calibration
+  bench's transient uses the trapezoidal rule; the converter bench keeps gear.
 - **The bias layout failed DRC twice in its bottom band**: the substrate tie's pSD ended 0.2 um from the
   gates of XMIN, XMYD and XMS (pSD.j wants 0.3 um from an NFET gate), and XMS's gate contact sat 0.11 um
   from Activ (Cnt.e wants 0.14 um for a contact on poly). Fix: a narrower tie, the band's devices moved
