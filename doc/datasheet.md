@@ -183,8 +183,10 @@ can end a code apart. VREFN2 then sat -0.307 and -0.058 LSB from its ideal level
 With EN low no result or calibration starts, and one in progress is abandoned at the next rising
 edge (plates idle, no DVALID). An abandoned result leaves nothing behind, and the next one starts its
 sum afresh. An abandoned calibration leaves CAL_DONE low and stays requested, so it
-runs again from the start once EN rises. While CAL_DONE is low and no calibration runs, the trim codes
-follow TSP and TSN. They are taken in the last cycle of every conversion, so TSP and TSN must change only
+runs again from the start once EN rises. After EN rises, results are valid once the fine references
+have settled. The 96 idle cycles that open a calibration provide this, and a result started without a
+calibration must wait as long. While CAL_DONE is low and no calibration runs, the trim codes follow TSP
+and TSN. They are taken in the last cycle of every conversion, so TSP and TSN must change only
 between results, or an 11- or 12-bit result taken before the first calibration mixes two trim codes.
 
 After reset the plates are idle on VREFP1, the top-plate reset is closed, D11..D0 are 0, DVALID,
