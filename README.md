@@ -61,42 +61,44 @@ estimated wire loads, so signoff marks the converter's rows "met on the schemati
 80 uA preamplifier with neutralising caps (below). The real-number model (model/huisarcal_analog.sv, run
 in Verilator) takes its parameters from block simulations at the same corner, on the same netlists. Every
 figure below was printed by `signoff run` on the six configurations in signoff/ in a clean clone by
-`.ci/run` on 2026-12-21, at commit 8642ff9: 27.6 minutes on 8 cores with nothing else running and
-9,629 core-seconds in all (2.67 core-hours, run times in runs/cpu.md), under the 3 core-hours that keep
-CI inside 120 minutes on a 2-core machine. Worst value over the corners tt (1.2 V, 27 C), ss_cold (ss,
+`.ci/run` on 2026-12-21, at commit fccfb31: 43.7 minutes on 8 cores with nothing else running and
+14,150 core-seconds in all (3.93 core-hours, run times in runs/cpu.md). That is over the 3 core-hours
+that keep CI inside 120 minutes on a 2-core machine (doc/failures.md, CPU): the benches that the last change
+does not touch (the controller's flow and bench, the model, the bias and comparator decks) took 1.3 to 2.1
+times their CPU in the run of 8642ff9 on an earlier host (2.67 core-hours), and the new ref_settling deck
+takes 91 to 125 s a corner against 40 to 75 s for the former one. Worst value over the corners tt (1.2 V, 27 C), ss_cold (ss,
 1.08 V, 0 C, resistors and capacitors wcs) and ff_hot (ff, 1.32 V, 85 C, bcs) unless the row names fewer.
 
-The verdict of that run: SIGNOFF PASS for huisarcal.toml, cdac.toml, comparator.toml and bias.toml, and
-SIGNOFF OPEN for ota_refp.toml and ota_refn.toml, whose own area rows (8,000 um2) are missed by 114 and
-517 um2 and stand in signoff/pending. Each block's configuration lists that block alone and brings the
+The verdict of that run: SIGNOFF PASS for all six configurations (huisarcal, cdac, comparator,
+ota_refp, ota_refn and bias). Each block's configuration lists that block alone and brings the
 others in as their extractions where drawn and as schematics with wire loads where not.
 
 | row (limit) | worst figure | source, bench | status |
 |---|---|---|---|
 | function_tt: bad codes of 16 after calibration (0) | 0 | extracted blocks, converter, tt | met |
 | function: bad codes at every corner (0) | 0 at tt, ss_cold and ff_hot | extracted blocks, converter | met |
-| static_error, after one fitted offset (+/-2 LSB) | 0.00 LSB at every corner | extracted blocks, converter | met |
-| refp2_error after the walk (+/-0.5 LSB) | +0.184 ff_hot; +0.049 tt, +0.015 ss_cold | extracted blocks, converter | met |
-| refn2_error after the walk (+/-0.5 LSB) | -0.288 ss_cold; -0.058 tt, +0.008 ff_hot | extracted blocks, converter | met |
-| refp2_error_mismatch, 8 seeds at tt (+/-0.5 LSB) | -0.099 to +0.188 LSB | extracted blocks, calibration | met |
-| refn2_error_mismatch, 8 seeds at tt (+/-0.5 LSB) | -0.225 to -0.014 LSB | extracted blocks, calibration | met |
-| model_agreement: model code minus transistor code, 16 inputs (+/-1 LSB) | 0 at every input and corner | model against extracted blocks, converter | met |
-| walk_agreement (project row): transistors' end code minus the model's answer, each reference (+/-1 code) | 0 and 0 at tt; 0 and +1 at ss_cold; -1 and 0 at ff_hot | model against extracted blocks, converter | met |
-| power at tt (500 uW) | 356 uW: 306 uW of transistors (VDD and references) + the controller's 50 uW budget | extracted blocks, converter, tt | met |
-| function_12bit_tt (project row): 12-bit sums at 4 inputs against floor(4x + 1/2), one fitted offset removed (+/-4 codes) | -1 to +1 codes | extracted blocks, converter, tt | met |
-| model_agreement_12bit (project row): model sum minus transistor sum, 4 inputs (+/-4 codes) | 0 to +1 | model against extracted blocks, converter, tt | met |
-| function_12bit_subranged_tt (project row): sub-ranged results at the same 4 inputs, as the 12-bit row (+/-4 codes) | -1 to +1 codes | extracted blocks, converter, tt | met |
-| model_agreement_12bit_subranged (project row): model result minus transistor result (+/-4 codes) | 0 to +1 | model against extracted blocks, converter, tt | met |
-| sndr, -0.5 dBFS, 4096 points (54 dB) | 59.49 dB (ff_hot); 59.99 tt, 60.25 ss_cold | model, model | met |
-| sndr_11bit (project row; 59 dB) | 62.53 dB (ff_hot); 63.33 tt, 63.93 ss_cold | model, model | met |
-| sndr_12bit (project row; 61.5 dB) | 64.80 dB (ff_hot); 65.59 tt, 66.13 ss_cold | model, model | met |
-| sndr_12bit_subranged (project row; 59 dB) | 63.72 dB (ff_hot); 64.94 tt, 65.66 ss_cold | model, model | met |
-| dnl (stretch, +/-0.5 LSB) | -0.125 to +0.312 LSB (ss_cold); -0.062 to +0.313 at tt and ff_hot | model, model | met |
+| static_error, after one fitted offset (+/-2 LSB) | +0.94 LSB at ss_cold (input 100 a code above the other 15); 0.00 at tt and ff_hot | extracted blocks, converter | met |
+| refp2_error after the walk (+/-0.5 LSB) | +0.037 ff_hot; +0.022 tt, -0.017 ss_cold | extracted blocks, converter | met |
+| refn2_error after the walk (+/-0.5 LSB) | -0.319 ss_cold; -0.086 tt, -0.116 ff_hot | extracted blocks, converter | met |
+| refp2_error_mismatch, 8 seeds at tt (+/-0.5 LSB) | -0.295 to +0.181 LSB | extracted blocks, calibration | met |
+| refn2_error_mismatch, 8 seeds at tt (+/-0.5 LSB) | -0.423 to +0.012 LSB | extracted blocks, calibration | met |
+| model_agreement: model code minus transistor code, 16 inputs (+/-1 LSB) | -1 at input 100 at ss_cold (100 on transistors, 99 in the model); 0 at every other input and corner | model against extracted blocks, converter | met |
+| walk_agreement (project row): transistors' end code minus the model's answer, each reference (+/-1 code) | 0 and 0 at tt; 0 and +1 at ss_cold; 0 and 0 at ff_hot | model against extracted blocks, converter | met |
+| power at tt (500 uW) | 439 uW: 389 uW of transistors (VDD and references) + the controller's 50 uW budget | extracted blocks, converter, tt | met |
+| function_12bit_tt (project row): 12-bit sums at 4 inputs against floor(4x + 1/2), one fitted offset removed (+/-4 codes) | -0.25 to +0.75 codes | extracted blocks, converter, tt | met |
+| model_agreement_12bit (project row): model sum minus transistor sum, 4 inputs (+/-4 codes) | 0 | model against extracted blocks, converter, tt | met |
+| function_12bit_subranged_tt (project row): sub-ranged results at the same 4 inputs, as the 12-bit row (+/-4 codes) | -0.25 to +0.75 codes | extracted blocks, converter, tt | met |
+| model_agreement_12bit_subranged (project row): model result minus transistor result (+/-4 codes) | 0 | model against extracted blocks, converter, tt | met |
+| sndr, -0.5 dBFS, 4096 points (54 dB) | 59.60 dB (ff_hot); 60.02 tt, 60.27 ss_cold | model, model | met |
+| sndr_11bit (project row; 59 dB) | 62.57 dB (ff_hot); 63.47 tt, 63.95 ss_cold | model, model | met |
+| sndr_12bit (project row; 61.5 dB) | 65.23 dB (ff_hot); 65.71 tt, 66.06 ss_cold | model, model | met |
+| sndr_12bit_subranged (project row; 59 dB) | 63.87 dB (ff_hot); 65.00 tt, 65.58 ss_cold | model, model | met |
+| dnl (stretch, +/-0.5 LSB) | -0.125 to +0.312 LSB (ff_hot); -0.062 to +0.313 at tt and ss_cold | model, model | met |
 | comparator_noise, estimate from .noise (200 uV rms) | 85.8 uV (ff_hot); 61.0 tt, 52.7 ss_cold | extracted comparator, comparator_noise (its latch share now pessimistic, doc/failures.md) | met |
 | decision_time at ss_cold, 1 mV overdrive (5 ns) | 0.60 ns | extracted comparator, comparator_delay | met in huisarcal.toml and comparator.toml |
-| ref_settling, 25 ns after the largest fine kick (200 uV) | 66.9 uV (ff_hot); 59.1 tt, 51.7 ss_cold | extracted blocks, ref_settling | met in huisarcal.toml and cdac.toml |
-| ref_settling_slow_crossed (project row; 200 uV at ss, 1.08 and 1.32 V, 0 and 85 C) | 161 uV (VREFN2, 1.08 V, 85 C) | extracted blocks, ref_settling | met |
-| ota_stability, phase margin (60 deg) | 66.6 deg (ff_hot, full array load) | extracted followers, ota_stability | met in huisarcal.toml and both followers' configurations |
+| ref_settling, the largest error from 25 ns after a conversion's fine-phase edge (C6's fine trial with C1's coarse return) until the strobe (200 uV) | 102.7 uV (ss_cold, VREFP2); 76.0 tt, 44.3 ff_hot | extracted blocks, ref_settling | met in huisarcal.toml and cdac.toml |
+| ref_settling_slow_crossed (project row; 200 uV at ss, 1.08 and 1.32 V, 0 and 85 C) | 118.6 uV (VREFP2, 1.08 V, 85 C) | extracted blocks, ref_settling | met |
+| ota_stability, phase margin (60 deg) | 75.5 deg (ota_refn at ff_hot, full array load) | extracted followers, ota_stability | met in huisarcal.toml and both followers' configurations |
 | bias_startup (5 us) | 0.42 us (ss_cold) | extracted bias, bias_startup | met in huisarcal.toml and bias.toml |
 | controller_bench: failures (0) | 0 of 895 checks, every mode among them | RTL around the model, controller_bench | met |
 | requests_during_calibration (project row; 0 failures) | 0 | RTL around the model, controller_bench | met |
@@ -106,7 +108,7 @@ others in as their extractions where drawn and as schematics with wire loads whe
 | controller_route: violations (0) | 0 | routed controller, controller_flow | met |
 | controller_power (project row; 50 uW at typical) | 49.73 uW (56.54 uW for 12-bit results, a one-off run outside CI) | routed netlist, activity of 400 conversions and a walk, controller_flow | met |
 | DRC (kit deck) and LVS of each drawn block | no violation, every netlist matched (cdac, comparator, ota_refp, ota_refn, bias) | each block's configuration | met |
-| area of each drawn block (project rows: comparator 1,500, followers 8,000, bias 800 um2) | comparator 1,272, ota_refp 8,114, ota_refn 8,517, bias 748 um2 | each block's configuration | followers missed, in signoff/pending |
+| area of each drawn block (project rows: comparator 1,500, followers 8,000, bias 800 um2) | comparator 1,272, ota_refp 7,926, ota_refn 7,840, bias 748 um2 | each block's configuration | met |
 | full_calibration (stretch, +/-1 step; recorded, not in CI) | +1 and +2 steps (trim codes 17 and 17 against the model's 16 and 15), runs/full_calibration.md; with the 40 uA comparator +1 and 0 (runs/full_calibration_3f18145.md) | extracted core, `make full-calibration` | missed on VREFN2, in signoff/pending |
 
 Every planted fault is caught: a quarter-area Miller capacitor in ota_refp (ota_stability in
@@ -134,8 +136,8 @@ plate step at which the decision turns, the model's trip point makes it turn at 
 top plate's capacitance comes from a 4 LSB step above the turn. The former front end, with a trip point
 from the comparator alone and cp from a 0.22 V step that saturates the preamplifier, put the model's turn
 30 to 80 uV off and its walk up to two codes off (runs/model_front_end.md, doc/failures.md). With the
-kept comparator the transistors' VREFN2 walk still ends one code above the model's at every corner, and
-VREFP2 one code above at tt, so the row holds there with no code to spare. The cold walk of
+kept comparator the transistors' walk ends on the model's codes at tt and ff_hot, and one code above on
+VREFN2 at ss_cold. The cold walk of
 `make full-calibration` ends one more code above on VREFN2 (runs/full_calibration.md, signoff/pending).
 
 The preamplifier was then chosen from a comparison of four sizings repeated on the corrected model
@@ -143,7 +145,7 @@ The preamplifier was then chosen from a comparison of four sizings repeated on t
 the conversions followed cal_done). The 80 uA preamplifier with caps that neutralise its input
 pair's gate-drain overlap (t80n) is kept: it is the quietest sizing whose converter bench passes at every
 corner with the walk within one code of the model's and whose converter stays under 400 uW at typical
-(356 uW). Its noise is 59.2 uV at tt and 74.7 uV at ff_hot (schematic, comparator_noise), against 83.4 and
+(356 uW with the followers of that time). Its noise is 59.2 uV at tt and 74.7 uV at ff_hot (schematic, comparator_noise), against 83.4 and
 108.9 uV for the 40 uA preamplifier, and the 12-bit mode gives 65.05 dB at ff_hot on the model against
 64.06 dB. The two 120 uA sizings gain 0.06 to 0.16 dB more and take 405 uW.
 
@@ -173,8 +175,9 @@ changed for the kick recovery.
 
 `make crossed` runs each block's shortest bench at ten crossings of the operating range (ss at 1.08 V
 85 C and at 1.32 V 0 C, ff at 1.08 V 0 and 85 C, resistors bcs with ss and wcs with ff, sf and fs at
-both supply and temperature ends). runs/crossed.md holds every figure, from the schematics and the
-extracted core, as recorded before the comparator, followers and bias were drawn (not rerun since). Two blocks were mended there: ota_refn's fold cascode ran in triode at 1.08 V 85 C
+both supply and temperature ends). runs/crossed.md holds every figure, from the drawn blocks' extractions and the schematics
+of the trim ladder and select drivers, with every row met at every crossing (ref_settling at most
+118.6 uV, ss at 1.08 V, 85 C). Two blocks were mended in an earlier run there: ota_refn's fold cascode ran in triode at 1.08 V 85 C
 (VREFN2 kick error 353 uV), and the VREFP2 trim window kept only 2.72 LSB below the ideal level at ff
 with wcs resistors. The slow-device kick recovery binds at 1.08 V 85 C, so it became the project row
 ref_settling_slow_crossed.

@@ -129,10 +129,10 @@ offset already gives up, so no conversion is spent to recover it.
 
 | mode | result | rate | code edges of an ideal converter, LSB above VREFN1 | SNDR, worst corner | DNL at tt, no mismatch |
 |---|---|---|---|---|---|
-| 10-bit | 0 to 1023 | 1 MS/s | 1 to 1023 | 59.61 dB, ff_hot (model, model) | -0.062 to +0.313 LSB (model, model) |
-| 11-bit | 0 to 2046 | 500 kS/s | 3/8 to 1022 7/8, every 1/2 | 62.69 dB, ff_hot (model, model) | -0.062 to +0.625 codes (model, runs/model_dnl.md) |
-| 12-bit | 0 to 4092 | 250 kS/s | 1/8 to 1022 7/8, every 1/4 | 65.05 dB, ff_hot (model, model) | -0.187 to +1.313 codes (model, runs/model_dnl.md) |
-| 12-bit sub-ranged | 0 to 4095 | 889 kS/s | 1/8 to 1023 5/8, every 1/4 | 64.06 dB, ff_hot (model, model) | -0.187 to +1.188 codes (model, runs/model_dnl.md) |
+| 10-bit | 0 to 1023 | 1 MS/s | 1 to 1023 | 59.60 dB, ff_hot (model, model) | -0.062 to +0.313 LSB (model, model) |
+| 11-bit | 0 to 2046 | 500 kS/s | 3/8 to 1022 7/8, every 1/2 | 62.57 dB, ff_hot (model, model) | -0.062 to +0.625 codes (model, runs/model_dnl.md) |
+| 12-bit | 0 to 4092 | 250 kS/s | 1/8 to 1022 7/8, every 1/4 | 65.23 dB, ff_hot (model, model) | -0.187 to +1.313 codes (model, runs/model_dnl.md) |
+| 12-bit sub-ranged | 0 to 4095 | 889 kS/s | 1/8 to 1023 5/8, every 1/4 | 63.87 dB, ff_hot (model, model) | -0.187 to +1.188 codes (model, runs/model_dnl.md) |
 
 The SNDR figures are from the `signoff run` named under the electrical characteristics. The DNL of every
 mode is largest at the C6 transition, where a DNL error of e LSB in the 10-bit transfer becomes about 2e
@@ -206,7 +206,7 @@ cannot glitch. The tap selects are decoded from the trim registers, which change
 
 Minimum, typical and maximum are taken over the corners tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, 0 C,
 resistors and capacitors wcs) and ff_hot (ff, 1.32 V, 85 C, bcs); typical is tt. Every figure comes from
-the `signoff run` of `.ci/run` at commit 8642ff9 unless the row names a record in runs/. The source
+the `signoff run` of `.ci/run` at commit fccfb31 unless the row names a record in runs/. The source
 says what was simulated: the model (model/huisarcal_analog.sv with block figures from the same corner),
 the schematic (transistor netlists with estimated wire loads) or extracted (the drawn cdac, comparator,
 followers and bias from their extractions with each device's fingers merged, and trim_ladder and
@@ -217,39 +217,39 @@ cdac_drv as schematics).
 | resolution | | 10 | | bits | 11 and 12 in the modes |
 | conversion rate (16 MHz clock, 16 cycles) | | 1 | | MS/s | 500, 250 and 889 kS/s in the modes |
 | input range, VREFN1 to VREFP1 | 0.35 | | 0.95 | V | |
-| SNDR, -0.5 dBFS, 4096 points, after the 8-pair walk | 59.49 | 59.99 | 60.25 | dB | model, model |
+| SNDR, -0.5 dBFS, 4096 points, after the 8-pair walk | 59.60 | 60.02 | 60.27 | dB | model, model |
 | SNDR with unit mismatch, comparator offset and noise, 100 seeds at tt | 58.20 | 59.76 (median) | | dB | model, runs/model_mc.md (8 pairs) |
 | DNL, no mismatch | -0.125 | | +0.313 | LSB | model, model (16 hits a code) |
-| SNDR, 11-bit mode, -0.5 dBFS, 4096 results | 62.53 | 63.33 | 63.93 | dB | model, model |
-| SNDR, 12-bit mode | 64.80 | 65.59 | 66.13 | dB | model, model |
-| SNDR, 12-bit sub-ranged mode | 63.72 | 64.94 | 65.66 | dB | model, model |
+| SNDR, 11-bit mode, -0.5 dBFS, 4096 results | 62.57 | 63.47 | 63.95 | dB | model, model |
+| SNDR, 12-bit mode | 65.23 | 65.71 | 66.06 | dB | model, model |
+| SNDR, 12-bit sub-ranged mode | 63.87 | 65.00 | 65.58 | dB | model, model |
 | SNDR in the 11-bit, 12-bit and sub-ranged modes with unit mismatch, comparator offset and noise, 100 seeds at tt | 60.02, 60.94, 60.66 | 62.94, 64.80, 64.20 (median) | | dB | model, runs/model_mc.md |
 | DNL of the 11-bit sums at tt, no mismatch | -0.062 | | +0.625 | codes | model, runs/model_dnl.md |
 | DNL of the 12-bit sums at tt, no mismatch | -0.187 | | +1.313 | codes | model, runs/model_dnl.md |
 | DNL of the sub-ranged mode at tt, no mismatch | -0.187 | | +1.188 | codes | model, runs/model_dnl.md |
 | DNL of the 12-bit sums with unit mismatch, 20 seeds at tt (5 hits a code) | -1.000 | | +3.600 | codes | model, runs/model_mc.md |
-| 12-bit sums at 4 inputs against floor(4x + 1/2), one fitted offset removed, tt | -1.00 | | +1.00 | codes | extracted, converter |
-| sub-ranged results at the same 4 inputs against floor(4x + 1/2), one fitted offset removed, tt | -1.00 | | +1.00 | codes | extracted, converter |
-| model sum minus transistor sum, 4 inputs in 12-bit mode, tt | 0 | | +1 | codes | model and extracted, converter |
-| model result minus transistor result, 4 inputs in sub-ranged mode, tt | 0 | | +1 | codes | model and extracted, converter |
+| 12-bit sums at 4 inputs against floor(4x + 1/2), one fitted offset removed, tt | -0.25 | | +0.75 | codes | extracted, converter |
+| sub-ranged results at the same 4 inputs against floor(4x + 1/2), one fitted offset removed, tt | -0.25 | | +0.75 | codes | extracted, converter |
+| model sum minus transistor sum, 4 inputs in 12-bit mode, tt | 0 | | 0 | codes | model and extracted, converter |
+| model result minus transistor result, 4 inputs in sub-ranged mode, tt | 0 | | 0 | codes | model and extracted, converter |
 | DNL with unit mismatch, 100 seeds at tt | -1.000 | | +1.001 | LSB | model, runs/model_mc.md |
-| static error at 16 inputs after calibration, one fitted offset removed | 0.00 | 0.00 | 0.00 | LSB | extracted, converter |
-| fitted offset (at every corner every code is its ideal code minus 1) | -1.00 | -1.00 | -1.00 | LSB | extracted, converter |
-| model code minus transistor code, 16 inputs | 0 | 0 | 0 | LSB | model and extracted, converter |
-| transistors' trim code minus the model's answer, each reference | -1 | 0 | +1 | codes | model and extracted, converter |
-| VREFP2 after the walk, against VREFP1 - VF/32 | +0.015 | +0.049 | +0.184 | LSB | extracted, converter |
-| VREFN2 after the walk, against VREFN1 - VF/32 | -0.288 | -0.058 | +0.008 | LSB | extracted, converter |
-| VREFP2 after the walk, 8 mismatch seeds at tt | -0.099 | | +0.188 | LSB | extracted, calibration |
-| VREFN2 after the walk, 8 mismatch seeds at tt | -0.225 | | -0.014 | LSB | extracted, calibration |
-| fine-reference error 25 ns after the C6 kick | | 59 | 161 | uV | extracted, ref_settling (max: ss at 1.08 V, 85 C) |
-| follower phase margin | 66.6 | 70.4 | | deg | extracted, ota_stability (ota_refn at full array load) |
+| static error at 16 inputs after calibration, one fitted offset removed | -0.06 | 0.00 | +0.94 | LSB | extracted, converter |
+| fitted offset (at tt and ff_hot every code is its ideal code minus 1) | -1.00 | -1.00 | -0.94 | LSB | extracted, converter |
+| model code minus transistor code, 16 inputs | -1 | 0 | 0 | LSB | model and extracted, converter |
+| transistors' trim code minus the model's answer, each reference | 0 | 0 | +1 | codes | model and extracted, converter |
+| VREFP2 after the walk, against VREFP1 - VF/32 | -0.017 | +0.022 | +0.037 | LSB | extracted, converter |
+| VREFN2 after the walk, against VREFN1 - VF/32 | -0.319 | -0.086 | -0.086 | LSB | extracted, converter |
+| VREFP2 after the walk, 8 mismatch seeds at tt | -0.295 | | +0.181 | LSB | extracted, calibration |
+| VREFN2 after the walk, 8 mismatch seeds at tt | -0.423 | | +0.012 | LSB | extracted, calibration |
+| fine-reference error from 25 ns after a conversion's fine-phase edge (C6's fine trial with C1's coarse return) until the strobe | | 76 | 119 | uV | extracted, ref_settling (max: ss at 1.08 V, 85 C) |
+| follower phase margin | 75.5 | 77.8 | | deg | extracted, ota_stability (ota_refn at full array load) |
 | comparator noise, rms at the input (estimate from .noise) | 52.7 | 61.0 | 85.8 | uV | extracted, comparator_noise (latch share pessimistic) |
 | comparator decision time, 1 mV overdrive, ss_cold | | | 0.60 | ns | extracted, comparator_delay |
 | comparator offset, sigma at its input, 30 seeds at tt | | 0.73 | | mV | extracted, runs/comparator_offset.md (mean -0.52 mV; 1.08 mV on the schematic, runs/model_mc.md) |
 | comparator power, strobed every 16 MHz cycle | 100.5 | 121.0 | 144.5 | uW | schematic, comparator_delay in runs/preamp_sizing.md |
 | front-end offset at the input, no mismatch | -0.79 | -0.79 | -0.71 | LSB | extracted, model bench's block simulations (front end in place) |
 | bias start-up from EN | 0.24 | 0.31 | 0.42 | us | extracted, bias_startup |
-| power at 1 MS/s, transistors and the controller's 50 uW budget | 254.8 | 356.0 | 533.0 | uW | extracted, converter |
+| power at 1 MS/s, transistors and the controller's 50 uW budget | 311.7 | 438.8 | 658.9 | uW | extracted, converter |
 | controller power at typical, routed, 10-bit conversions | | 49.73 | | uW | routed netlist, controller_flow |
 | controller power at typical, routed, 12-bit results | | 56.54 | | uW | routed netlist, a one-off run of flow/activity_tb.sv with +mode=2 (not in CI) |
 | controller setup and hold slack, slow and fast, 5 % derate | 0.110 | | | ns | routed netlist, controller_flow |
@@ -265,10 +265,10 @@ stock flow (controller):
 
 | block | power | source |
 |---|---|---|
-| bias, trim ladder and both followers, static | 191.6 uW | extracted bias and followers, the model bench's reference tables at tt |
-| comparator, select drivers and array switching | 114.4 uW | extracted, converter (the rest of the transistors' 306.0 uW); the comparator alone takes 121.0 uW in comparator_delay with its own bias diode and a strobe every cycle (runs/preamp_sizing.md) |
+| bias, trim ladder and both followers, static | 274.4 uW | extracted bias and followers, the model bench's reference tables at tt |
+| comparator, select drivers and array switching | 114.4 uW | extracted, converter (the rest of the transistors' 388.8 uW); the comparator alone takes 121.0 uW in comparator_delay with its own bias diode and a strobe every cycle (runs/preamp_sizing.md) |
 | controller, routed, at typical | 49.7 uW | routed netlist, controller_flow |
-| total with the controller's 50 uW budget | 356.0 uW | converter, the power row |
+| total with the controller's 50 uW budget | 438.8 uW | converter, the power row |
 
 ### Input span after comparator offset
 
@@ -327,12 +327,12 @@ of each device merged back into one multi-finger device (layout/merge.py), as th
 
 ## Plots
 
-Made by doc/plots.py from the `signoff run` of commit 8642ff9.
+Made by doc/plots.py from the `signoff run` of commit fccfb31.
 
 ![VREFP2 and VREFN2 against trim code](trim_tables.png)
 
 The fine references against their ideal levels over the 32 trim codes at the three corners, from the
-model bench's block simulations (schematic followers and ladder). Each step is 0.25 LSB, and the
+model bench's block simulations (extracted followers, the ladder's schematic). Each step is 0.25 LSB, and the
 ideal level lies inside the range at every corner.
 
 ![model spectrum and DNL](model_tt.png)
@@ -351,5 +351,5 @@ from 25 ns to the strobe in which the error is read, and the grey lines are its 
 
 Code minus ideal code at the 16 DC inputs after calibration, on transistors with the extracted core and
 from the model, at the three corners. At tt and ff_hot every code is its ideal code minus 1, the front
-end's offset. At ss_cold the offset is -0.69 LSB, so the code centres sit near a code edge and three
-inputs convert one code higher on transistors than in the model.
+end's offset. At ss_cold the front end's offset is -0.73 LSB, so the code centres sit near a code edge
+and one input (100) converts one code higher on transistors than in the model.

@@ -268,6 +268,15 @@ Each entry: what failed, where it was seen, its cause, and the fix now in the so
   638 s against 270 to 573 s with 5 ns steps in the run before. The six configurations' DRC, LVS and
   block benches add about 5 minutes of wall time.
 
+- **`make test` took 14,150 core-seconds (3.93 core-hours) in the clean-clone run at fccfb31**, 43.7 minutes
+  on 8 cores, over the 3 core-hour bound. This host is slower: benches that the follower mend does not
+  touch took 1.3 to 2.1 times their CPU at 8642ff9 (controller_flow 727 against 488 s, controller_bench 145
+  against 93 s, the model 81 to 94 against 55 to 59 s, comparator_delay 18 against 14 s), and the converter
+  (1.4 to 1.6 times) and calibration benches (1.35 times over the 8 seeds) grew about as much. The new
+  ref_settling deck (two conversions with 0.2 ns steps) takes 91 to 125 s a corner against 40 to 75 s for
+  the former one, ten runs in all. The same code was not run again on the earlier host, so the share of
+  the host is an estimate from those benches. Open: no cut was made here.
+
 ## model
 
 - **A comparator mismatch seed stopped with 'timestep too small'** (seed 27 of `make model-mc`, at 4.7 us
