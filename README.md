@@ -63,10 +63,10 @@ in Verilator) takes its parameters from block simulations at the same corner, on
 figure below was printed by `signoff run` on the six configurations in signoff/ in a clean clone by
 `.ci/run` on 2026-12-21, at commit fccfb31: 43.7 minutes on 8 cores with nothing else running and
 14,150 core-seconds in all (3.93 core-hours, run times in runs/cpu.md). That is over the 3 core-hours
-that keep CI inside 120 minutes on a 2-core machine (doc/failures.md, CPU): the benches that the last change
-does not touch (the controller's flow and bench, the model, the bias and comparator decks) took 1.3 to 2.1
-times their CPU in the run of 8642ff9 on an earlier host (2.67 core-hours), and the new ref_settling deck
-takes 91 to 125 s a corner against 40 to 75 s for the former one. Worst value over the corners tt (1.2 V, 27 C), ss_cold (ss,
+that keep CI inside 120 minutes on a 2-core machine (doc/failures.md, CPU). The host is the larger part:
+the code before the follower mend (d3dd908, the same lock) took 13,827 core-seconds (3.84 core-hours) on
+this host (runs/cpu_d3dd908.md) against 9,629 (2.67) on an earlier one, and the mend adds 323, mostly in
+the new ref_settling deck. Worst value over the corners tt (1.2 V, 27 C), ss_cold (ss,
 1.08 V, 0 C, resistors and capacitors wcs) and ff_hot (ff, 1.32 V, 85 C, bcs) unless the row names fewer.
 
 The verdict of that run: SIGNOFF PASS for all six configurations (huisarcal, cdac, comparator,

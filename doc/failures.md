@@ -269,13 +269,12 @@ Each entry: what failed, where it was seen, its cause, and the fix now in the so
   block benches add about 5 minutes of wall time.
 
 - **`make test` took 14,150 core-seconds (3.93 core-hours) in the clean-clone run at fccfb31**, 43.7 minutes
-  on 8 cores, over the 3 core-hour bound. This host is slower: benches that the follower mend does not
-  touch took 1.3 to 2.1 times their CPU at 8642ff9 (controller_flow 727 against 488 s, controller_bench 145
-  against 93 s, the model 81 to 94 against 55 to 59 s, comparator_delay 18 against 14 s), and the converter
-  (1.4 to 1.6 times) and calibration benches (1.35 times over the 8 seeds) grew about as much. The new
-  ref_settling deck (two conversions with 0.2 ns steps) takes 91 to 125 s a corner against 40 to 75 s for
-  the former one, ten runs in all. The same code was not run again on the earlier host, so the share of
-  the host is an estimate from those benches. Open: no cut was made here.
+  on 8 cores, over the 3 core-hour bound. A clean-clone run of d3dd908, the code before the follower mend
+  with the same lock, took 13,827 core-seconds (3.84 core-hours) on the same host (runs/cpu_d3dd908.md),
+  against 9,629 at 8642ff9 on an earlier host. The mend adds 323 core-seconds: the new ref_settling deck
+  (two conversions with 0.2 ns steps) takes 91 to 125 s a run against 58 to 82 s for the former one here,
+  and the calibration bench with the trapezoidal rule takes 234 s less over its 8 seeds. Open: no cut
+  was made here.
 
 ## model
 
