@@ -1,15 +1,6 @@
 huisarcal fine-reference settling after the conversion's own fine-phase edge
-* Two 10-bit conversions, each driven as the controller drives one (16 MHz, 62.5 ns cycles, the edge Ek
-* starting cycle k): track in cycles 0 to 2, top plate opened at the falling edge in cycle 2, coarse trials
-* of C6..C1 at E3..E8, and at E9 C1's coarse decision with C6's fine trial. Each input makes C1's coarse
-* trial fail, so C1 returns from VREFN1 to VREFP1 on the same edge as C6 moves to a fine reference.
-* The comparator is strobed on every falling edge from cycle 3 on, as in a conversion.
-* N: input 496 LSB above VREFN1, coarse C6 and C2 kept; at E9 C6 moves from VREFN1 to VREFN2.
-* P: input 1015.6 LSB above VREFN1, no coarse move kept; at E9 C6 moves from VREFP1 to VREFP2.
-* Figure: the largest error of the fine reference from 25 ns after E9 until the strobe (31.25 ns), against
-* its level just before E9.
-* The transient starts from the DC operating point with the converter enabled and idle, so the followers
-* start settled; the first strobe resolves the comparator's SR latch.
+* conversions start at tn0 (C6 onto VREFN2 at E9) and tp0 (C6 onto VREFP2 at E9), C1 returning on that edge
+* from the DC operating point, converter enabled and idle; the first strobe resolves the SR latch
 .param tp=62.5n tn0=0.25u tp0=0.95u
 VDD vdd 0 {vdd}
 VRP1 rp1s 0 0.95
@@ -21,7 +12,7 @@ CRN1 vrefn1 0 100p
 VVCM vcms 0 0.65
 RVCM vcms vcm 50
 CVCM vcm 0 100p
-* 0.640625 V (496 LSB) for N, 0.945078 V (1015.6 LSB) for P, changed while idle
+* 496 LSB (C6 and C2 kept, C1 rejected) then 1015.6 LSB (every coarse trial rejected), changed while idle
 VIN vins 0 PWL(0 0.640625 0.9u 0.640625 0.91u 0.945078)
 RIN vins vin 1k
 
@@ -120,12 +111,12 @@ XCMP vdd 0 top vcm strobe ib_cmp cmpout comparator
 XCPO cmpout 0 cparasitic c=5f
 
 .control
-save v(vrefp2) v(vrefn2) v(top)
+save v(vrefp2) v(vrefn2)
 * largest step 0.2 ns: the recovery rings with a period of about 15 ns
 tran 0.1n 1.55u 0 0.2n
 * waveform for the datasheet's plot
 wrdata ref_settling.txt v(vrefp2) v(vrefn2)
-* E9 at 0.8125 us (N) and 1.5125 us (P); the strobe 31.25 ns later
+* error against the level just before E9 (0.8125 and 1.5125 us), from 25 ns after it to the strobe
 meas tran m_n0 avg v(vrefn2) from=0.8075u to=0.8123u
 meas tran m_nmax max v(vrefn2) from=0.8375u to=0.84375u
 meas tran m_nmin min v(vrefn2) from=0.8375u to=0.84375u

@@ -14,7 +14,7 @@ XRP PG PB VSS rppd w=0.5u l=9.75u b=11
 * tail, 20 uA: gm/id 23 in the pair
 XM5 TAIL IBIAS VSS VSS sg13_lv_nmos w=16u l=6u ng=8 as=3.34p ad=3.34p ps=21.34u pd=21.34u
 * 240 um2 each: 0.25 mV a device, 20 um fingers to share a row with the fold sources; l 3 for less gate
-* charge and a faster loop (l 5: 275 uV at 1.08 V 85 C after the kick)
+* charge toward IN and a faster loop
 XM1 F1 INN TAIL VSS sg13_lv_nmos w=80u l=3u ng=4 as=18.6p ad=18.6p ps=101.86u pd=101.86u
 XM2 F2 INP TAIL VSS sg13_lv_nmos w=80u l=3u ng=4 as=18.6p ad=18.6p ps=101.86u pd=101.86u
 * fold sources, 12.3 uA; 220 um2 holds their offset share to 0.12 mV

@@ -12,11 +12,11 @@ IUNIT = 2.5e-6
 # recorded kick sweeps
 SWEEPS = [
     ("XRZ", "rppd w=1u l=8.72u b=2", "7.4 kohm: 4/6/8/12 kohm swept with a 20 fC kick into the amplifier (IN through 37.5 kohm), "
-     "then 7/7.9/9/10 kohm on the drawn block; below 6.5 kohm a slow tail stays near 1 mV at 25 ns, above 9 kohm the ring's "
+     "then 7/7.9/9/10 kohm on the drawn block; at 6 kohm and below a slow tail stays near 1 mV at 25 ns, from 9 kohm the ring's "
      "phase at 25 ns moves with the corner"),
     ("XCC", "cap_cmim 31 x 31 um", "1.4 pF: 1.0/1.2/1.4/1.7 pF swept with RZ and the second stage; 1.4 pF gave the lowest worst case "
      "over ss 1.08 V 85 C, ss 1.32 V 0 C and ff_hot"),
-    ("XCD", "cap_cmim 16.5 x 16.5 um", "0.4 pF: 0.4/0.86/1.4/2.1 pF swept; a larger capacitor lowers the kick's first step "
+    ("XCD", "cap_cmim 16.5 x 16.5 um", "0.4 pF: 0.4/0.86/1.5/2.4/3.4 pF swept; a larger capacitor lowers the kick's first step "
      "but slows its tail"),
     ("XCIN", "cap_cmim 40 x 40 um", "2.4 pF on IN: 30/40 um gave 71/42 uV at tt and 112/85 uV at ss_cold (first harness, RZ 30 um)"),
 ]

@@ -17,8 +17,8 @@ SWEEPS = [
     ("XCD", "cap_cmim 24 x 24 um", "0.86 pF: 18/24/32 um gave 62/69/132 (tt) and 140/175/268 uV (ss_cold) at RZ 27 um; "
      "24 um holds the kick's first step to 3.7 mV"),
     ("XRD", "rppd w=1u l=3.75u b=0", "1 kohm in series with XCD: 0/0.5/1/2/3/5 kohm swept with a 20 fC kick into the amplifier "
-     "(IN through 37.5 kohm); 1 kohm damps the ring of the loop's output against the load at 1.32 V, 0 C (135 to 79 uV) "
-     "and costs least at 1.08 V, 85 C, where the loop is slowest"),
+     "(IN through 37.5 kohm); 1 kohm damps the ring of the loop's output against the load at 1.32 V, 0 C and costs "
+     "least at 1.08 V, 85 C, where the loop is slowest"),
     ("XCIN", "cap_cmim 36 x 36 um", "1.9 pF on IN: 28/40/50 um gave 121/69/39 uV at tt with the former 400 um^2 pair (RZ 27 um), "
      "the kick coupling into IN through the pair's gate charge and the ladder's 25..50 kohm; with the 240 um^2 pair 36 um "
      "left 5 % more error than 40 um and keeps the cap row, which sets the cell's width, within the area budget"),

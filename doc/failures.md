@@ -127,8 +127,8 @@ Each entry: what failed, where it was seen, its cause, and the fix now in the so
   through 1 kohm. The shorter pairs (240 and 100 um^2) leave 0.36 and 0.38 mV of offset sigma in
   40 mismatch samples of each extracted amplifier at tt, inside the 0.5 mV budget. Tried and dropped
   in the lumped test: more fold current in ota_refp (305 uV at ss, 1.32 V, 0 C), a larger output
-  capacitor (a slower tail), and zero resistors below 7 or above 10 kohm (a slow tail or a ring whose
-  phase at 25 ns moved with the corner). The cost is about 80 uW more at tt. Drawn with the output sinks as
+  capacitor (a slower tail), and ota_refn zero resistors of 6 kohm or less or of 9 kohm or more (a slow tail
+  or a ring whose phase at 25 ns moved with the corner). The cost is about 80 uW more at tt. Drawn with the output sinks as
   2/12 um units, the followers grew to 8,824 and 10,140 um2 (one and two more unit rows); see the next entry.
 - **The followers' areas missed their 8,000 um2 budget** (8,114 and 8,517 um2, then 8,824 and 10,140 um2
   with the larger second stages). The unit rows of the output sinks, with their dummies and ties, and in
