@@ -34,11 +34,12 @@ amp.row([amp.tie("VSS", False), amp.dummy(mirror, "VSS"), amp.device("XM9"), amp
          amp.device("XMPBC"), amp.device("XM4C"), amp.dummy(cascode, "VDD"), amp.device("XM6"), amp.tie("VDD", True)],
         strap=True)
 
-# input pair AB BA beside the fold sources and their replica, the zero and damping resistors under the caps
+# input pair AB BA beside the fold sources and their replica, the zero and damping resistors under the caps;
+# a substrate tie between the pair's halves, whose 20 um fingers reach too far from the end ties (LU.b)
 pair_nets, pair_gates = {"A": "F1", "B": "F2"}, {"A": "INN", "B": "INP"}
 fold_nets, fold_gates = {"A": "F1", "B": "F2"}, {"A": "PG", "B": "PG"}
 amp.row([amp.tie("VSS", False), amp.dummy(mirror, "VSS"),
-         amp.interleaved(pair, "AB", "TAIL", pair_nets, pair_gates),
+         amp.interleaved(pair, "AB", "TAIL", pair_nets, pair_gates), amp.tie("VSS", False),
          amp.interleaved(pair, "BA", "TAIL", pair_nets, pair_gates),
          amp.dummy(mirror, "VSS"), amp.tie("VSS", False), amp.gap(1.0),
          amp.tie("VDD", True), amp.dummy(replica, "VDD"), amp.interleaved(fold, "AB", "VDD", fold_nets, fold_gates),

@@ -301,7 +301,9 @@ pair, XC1 over the loads, XC2 and XC3 over the latch), and the SR latch and inve
 The followers' amplifiers (layout/ota_refp.py and layout/ota_refn.py, on layout/amplifier.py) are
 103.7 x 76.4 um (7,926 um2) and 107.1 x 73.2 um (7,840 um2), inside their 8,000 um2 budget. The output
 sink is one multi-finger device in the bottom row. The input pairs are common-centroid and the fold
-sources, sinks and mirrors interdigitated with dummies. The three caps (input, Miller and output) lie on
+sources, sinks and mirrors interdigitated with dummies. ota_refp's pair has a substrate tie between its
+two halves, as its 20 um fingers would otherwise lie more than 20 um from a tie at their far ends (the
+kit's latch-up rule LU.b). The three caps (input, Miller and output) lie on
 Metal5 and TopMetal1 over the device rows, which route in Metal1 to Metal3 only; drawn beside the rows
 they took 14,300 um2. The long rppd are bent into stripes.
 

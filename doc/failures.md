@@ -219,6 +219,11 @@ Each entry: what failed, where it was seen, its cause, and the fix now in the so
   gates of XMIN, XMYD and XMS (pSD.j wants 0.3 um from an NFET gate), and XMS's gate contact sat 0.11 um
   from Activ (Cnt.e wants 0.14 um for a contact on poly). Fix: a narrower tie, the band's devices moved
   up to 0.72 um, and the gate contact raised.
+- **ota_refp's input pair broke the kit's latch-up rule LU.b** (every part of an n+ active outside
+  NWell within 20 um of a substrate tie) at the far ends of its 20 um fingers, found by a point-wise
+  reading of the rule; the signoff drc item passed, as the kit deck's LU.b flags only an n+ active that
+  no widened tie touches at all. Cause: the pair row's ties stood only at its ends and in the strap
+  under the gates. Fix: a substrate tie between the pair's two halves.
 
 ## CPU
 
