@@ -61,13 +61,15 @@ estimated wire loads, so signoff marks the converter's rows "met on the schemati
 80 uA preamplifier with neutralising caps (below). The real-number model (model/huisarcal_analog.sv, run
 in Verilator) takes its parameters from block simulations at the same corner, on the same netlists. Every
 figure below was printed by `signoff run` on the six configurations in signoff/ in a clean clone by
-`.ci/run` on 2026-12-21, at commit fccfb31: 43.7 minutes on 8 cores with nothing else running and
-14,150 core-seconds in all (3.93 core-hours, run times in runs/cpu.md). That is over the 3 core-hours
-that keep CI inside 120 minutes on a 2-core machine (doc/failures.md, CPU). The host is the larger part:
-the code before the follower mend (d3dd908, the same lock) took 13,827 core-seconds (3.84 core-hours) on
-this host (runs/cpu_d3dd908.md) against 9,629 (2.67) on an earlier one, and the mend adds 323, mostly in
-the new ref_settling deck. Worst value over the corners tt (1.2 V, 27 C), ss_cold (ss,
-1.08 V, 0 C, resistors and capacitors wcs) and ff_hot (ff, 1.32 V, 85 C, bcs) unless the row names fewer.
+`.ci/run` on 2026-12-24, at commit 8c32ec8: 47.0 minutes on 8 cores with nothing else running and
+16,094 core-seconds in all (4.47 core-hours, run times in runs/cpu.md). That is over the 3 core-hours
+that keep CI inside 120 minutes on a 2-core machine (doc/failures.md, CPU). Runs of 2026-12-21, on an
+8-core machine of the same kind (whether the same host is not recorded), gave 14,150 core-seconds (3.93
+core-hours) at fccfb31, whose sources differ from 8c32ec8 only by a substrate tie in ota_refp, comments,
+one saved vector and a fault patch's context line, and 13,827 (3.84) for the code before the follower
+mend (d3dd908, the same lock, runs/cpu_d3dd908.md); 8642ff9 took 9,629 (2.67) on an earlier host.
+Worst value over the corners tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, 0 C, resistors and capacitors wcs)
+and ff_hot (ff, 1.32 V, 85 C, bcs) unless the row names fewer.
 
 The verdict of that run: SIGNOFF PASS for all six configurations (huisarcal, cdac, comparator,
 ota_refp, ota_refn and bias). Each block's configuration lists that block alone and brings the
@@ -80,7 +82,7 @@ others in as their extractions where drawn and as schematics with wire loads whe
 | static_error, after one fitted offset (+/-2 LSB) | +0.94 LSB at ss_cold (input 100 a code above the other 15); 0.00 at tt and ff_hot | extracted blocks, converter | met |
 | refp2_error after the walk (+/-0.5 LSB) | +0.037 ff_hot; +0.022 tt, -0.017 ss_cold | extracted blocks, converter | met |
 | refn2_error after the walk (+/-0.5 LSB) | -0.319 ss_cold; -0.086 tt, -0.116 ff_hot | extracted blocks, converter | met |
-| refp2_error_mismatch, 8 seeds at tt (+/-0.5 LSB) | -0.295 to +0.181 LSB | extracted blocks, calibration | met |
+| refp2_error_mismatch, 8 seeds at tt (+/-0.5 LSB) | -0.171 to +0.217 LSB | extracted blocks, calibration | met |
 | refn2_error_mismatch, 8 seeds at tt (+/-0.5 LSB) | -0.423 to +0.012 LSB | extracted blocks, calibration | met |
 | model_agreement: model code minus transistor code, 16 inputs (+/-1 LSB) | -1 at input 100 at ss_cold (100 on transistors, 99 in the model); 0 at every other input and corner | model against extracted blocks, converter | met |
 | walk_agreement (project row): transistors' end code minus the model's answer, each reference (+/-1 code) | 0 and 0 at tt; 0 and +1 at ss_cold; 0 and 0 at ff_hot | model against extracted blocks, converter | met |
@@ -96,8 +98,8 @@ others in as their extractions where drawn and as schematics with wire loads whe
 | dnl (stretch, +/-0.5 LSB) | -0.125 to +0.312 LSB (ff_hot); -0.062 to +0.313 at tt and ss_cold | model, model | met |
 | comparator_noise, estimate from .noise (200 uV rms) | 85.8 uV (ff_hot); 61.0 tt, 52.7 ss_cold | extracted comparator, comparator_noise (its latch share now pessimistic, doc/failures.md) | met |
 | decision_time at ss_cold, 1 mV overdrive (5 ns) | 0.60 ns | extracted comparator, comparator_delay | met in huisarcal.toml and comparator.toml |
-| ref_settling, the largest error from 25 ns after a conversion's fine-phase edge (C6's fine trial with C1's coarse return) until the strobe (200 uV) | 102.7 uV (ss_cold, VREFP2); 76.0 tt, 44.3 ff_hot | extracted blocks, ref_settling | met in huisarcal.toml and cdac.toml |
-| ref_settling_slow_crossed (project row; 200 uV at ss, 1.08 and 1.32 V, 0 and 85 C) | 118.6 uV (VREFP2, 1.08 V, 85 C) | extracted blocks, ref_settling | met |
+| ref_settling, the largest error from 25 ns after a conversion's fine-phase edge (C6's fine trial with C1's coarse return) until the strobe (200 uV) | 102.3 uV (ss_cold, VREFP2); 76.0 tt, 44.5 ff_hot | extracted blocks, ref_settling | met in huisarcal.toml and cdac.toml |
+| ref_settling_slow_crossed (project row; 200 uV at ss, 1.08 and 1.32 V, 0 and 85 C) | 118.2 uV (VREFP2, 1.08 V, 85 C) | extracted blocks, ref_settling | met |
 | ota_stability, phase margin (60 deg) | 75.5 deg (ota_refn at ff_hot, full array load) | extracted followers, ota_stability | met in huisarcal.toml and both followers' configurations |
 | bias_startup (5 us) | 0.42 us (ss_cold) | extracted bias, bias_startup | met in huisarcal.toml and bias.toml |
 | controller_bench: failures (0) | 0 of 895 checks, every mode among them | RTL around the model, controller_bench | met |
@@ -176,8 +178,8 @@ changed for the kick recovery.
 `make crossed` runs each block's shortest bench at ten crossings of the operating range (ss at 1.08 V
 85 C and at 1.32 V 0 C, ff at 1.08 V 0 and 85 C, resistors bcs with ss and wcs with ff, sf and fs at
 both supply and temperature ends). runs/crossed.md holds every figure, from the drawn blocks' extractions and the schematics
-of the trim ladder and select drivers, with every row met at every crossing (ref_settling at most
-118.6 uV, ss at 1.08 V, 85 C). Two blocks were mended in an earlier run there: ota_refn's fold cascode ran in triode at 1.08 V 85 C
+of the trim ladder and select drivers, with every row met at every crossing in its run at 8c32ec8
+(ref_settling at most 118.2 uV, ss at 1.08 V, 85 C). Two blocks were mended in an earlier run there: ota_refn's fold cascode ran in triode at 1.08 V 85 C
 (VREFN2 kick error 353 uV), and the VREFP2 trim window kept only 2.72 LSB below the ideal level at ff
 with wcs resistors. The slow-device kick recovery binds at 1.08 V 85 C, so it became the project row
 ref_settling_slow_crossed.

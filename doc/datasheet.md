@@ -206,7 +206,7 @@ cannot glitch. The tap selects are decoded from the trim registers, which change
 
 Minimum, typical and maximum are taken over the corners tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, 0 C,
 resistors and capacitors wcs) and ff_hot (ff, 1.32 V, 85 C, bcs); typical is tt. Every figure comes from
-the `signoff run` of `.ci/run` at commit fccfb31 unless the row names a record in runs/. The source
+the `signoff run` of `.ci/run` at commit 8c32ec8 unless the row names a record in runs/. The source
 says what was simulated: the model (model/huisarcal_analog.sv with block figures from the same corner),
 the schematic (transistor netlists with estimated wire loads) or extracted (the drawn cdac, comparator,
 followers and bias from their extractions with each device's fingers merged, and trim_ladder and
@@ -239,9 +239,9 @@ cdac_drv as schematics).
 | transistors' trim code minus the model's answer, each reference | 0 | 0 | +1 | codes | model and extracted, converter |
 | VREFP2 after the walk, against VREFP1 - VF/32 | -0.017 | +0.022 | +0.037 | LSB | extracted, converter |
 | VREFN2 after the walk, against VREFN1 - VF/32 | -0.319 | -0.086 | -0.086 | LSB | extracted, converter |
-| VREFP2 after the walk, 8 mismatch seeds at tt | -0.295 | | +0.181 | LSB | extracted, calibration |
+| VREFP2 after the walk, 8 mismatch seeds at tt | -0.171 | | +0.217 | LSB | extracted, calibration |
 | VREFN2 after the walk, 8 mismatch seeds at tt | -0.423 | | +0.012 | LSB | extracted, calibration |
-| fine-reference error from 25 ns after a conversion's fine-phase edge (C6's fine trial with C1's coarse return) until the strobe | | 76 | 119 | uV | extracted, ref_settling (max: ss at 1.08 V, 85 C) |
+| fine-reference error from 25 ns after a conversion's fine-phase edge (C6's fine trial with C1's coarse return) until the strobe | | 76 | 118 | uV | extracted, ref_settling (max: ss at 1.08 V, 85 C) |
 | follower phase margin | 75.5 | 77.8 | | deg | extracted, ota_stability (ota_refn at full array load) |
 | comparator noise, rms at the input (estimate from .noise) | 52.7 | 61.0 | 85.8 | uV | extracted, comparator_noise (latch share pessimistic) |
 | comparator decision time, 1 mV overdrive, ss_cold | | | 0.60 | ns | extracted, comparator_delay |
@@ -329,7 +329,7 @@ of each device merged back into one multi-finger device (layout/merge.py), as th
 
 ## Plots
 
-Made by doc/plots.py from the `signoff run` of commit fccfb31.
+Made by doc/plots.py from the `signoff run` of commit 8c32ec8.
 
 ![VREFP2 and VREFN2 against trim code](trim_tables.png)
 

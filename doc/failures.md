@@ -280,6 +280,19 @@ Each entry: what failed, where it was seen, its cause, and the fix now in the so
   (two conversions with 0.2 ns steps) takes 91 to 125 s a run against 58 to 82 s for the former one here,
   and the calibration bench with the trapezoidal rule takes 234 s less over its 8 seeds. Open: no cut
   was made here.
+- **`make test` took 16,094 core-seconds (4.47 core-hours) in the clean-clone run at 8c32ec8**, 47.0
+  minutes on 8 cores, on 2026-12-24 on a machine of the same kind (whether the same host as fccfb31's run
+  is not recorded). Its sources differ from fccfb31's only by a substrate tie in ota_refp, comments, one
+  saved vector and a fault patch's context line, and every nominal figure of the converter bench came out
+  the same. Against fccfb31 (runs/cpu.md now and as committed in bab8e24): the 8 calibration seeds took
+  7,041 s against 5,830, the converter 5,090 s against 4,556, the controller bench 176 s against 145 and
+  the DRC of cdac, bias and comparator 1.6 to 2.2 times as long, while the controller flow and the model
+  took 3 % less. With the tie Magic names and orders ota_refp's devices differently in its extraction, and
+  the calibration seeds' VREFP2 errors moved (-0.171 to +0.217 LSB against -0.295 to +0.181; VREFN2 the
+  same), so the mismatch draws are taken to fall on other devices and the walks to take other paths. How
+  much of the rest is the host was not measured (no run of both commits side by side); `make crossed`
+  after it, with only a one-minute extraction and text editing beside it, took 2,979 s of CPU for the same 78 runs that took 1,980 s at
+  fccfb31 (runs/crossed.md). Open: no cut was made.
 
 ## model
 
