@@ -303,9 +303,9 @@ The followers' amplifiers (layout/ota_refp.py and layout/ota_refn.py, on layout/
 sink is one multi-finger device in the bottom row. The input pairs are common-centroid and the fold
 sources, sinks and mirrors interdigitated with dummies. ota_refp's pair has a substrate tie between its
 two halves, as its 20 um fingers would otherwise lie more than 20 um from a tie at their far ends (the
-kit's latch-up rule LU.b). The three caps (input, Miller and output) lie on
-Metal5 and TopMetal1 over the device rows, which route in Metal1 to Metal3 only; drawn beside the rows
-they took 14,300 um2. The long rppd are bent into stripes.
+kit's latch-up rule LU.b). The three caps (input, Miller and output) lie on Metal5 and TopMetal1 over
+the device rows, which route in Metal1 to Metal3 only; drawn beside the rows they took 14,300 um2. The
+long rppd are bent into stripes.
 
 The bias cell (layout/bias.py) is 29.7 x 25.2 um (748 um2). The beta-multiplier pair sits in one row as
 dummy, B B, A, B B, dummy, so that XMN1 lies on XMN2's centroid. Above it the PMOS mirror and its 4:1:1

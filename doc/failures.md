@@ -291,8 +291,8 @@ Each entry: what failed, where it was seen, its cause, and the fix now in the so
   the calibration seeds' VREFP2 errors moved (-0.171 to +0.217 LSB against -0.295 to +0.181; VREFN2 the
   same), so the mismatch draws are taken to fall on other devices and the walks to take other paths. How
   much of the rest is the host was not measured (no run of both commits side by side); `make crossed`
-  after it, with only a one-minute extraction and text editing beside it, took 2,979 s of CPU for the same 78 runs that took 1,980 s at
-  fccfb31 (runs/crossed.md). Open: no cut was made.
+  after it, with only a one-minute extraction and text editing beside it, took 2,979 s of CPU for the
+  same 78 runs that took 1,980 s at fccfb31 (runs/crossed.md). Open: no cut was made.
 
 ## model
 
